@@ -1,0 +1,90 @@
+# ==============================================================================
+# Makefile  novrail_ldo build, tests and sign-off
+# ==============================================================================
+
+SHELL     := bash
+TCLSH     ?= tclsh
+STAGE     := scripts/stage.sh
+BUILD     := build
+
+CELLS     := ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider
+DEVICES   := nfet_01v8_lvt pfet_01v8
+PROCESSES := tt ss ff
+TEMP_tt   := 27
+TEMP_ss   := 0
+TEMP_ff   := 85
+
+TABLES    := $(foreach d,$(DEVICES),$(foreach p,$(PROCESSES),$(BUILD)/gmid/$(d)_$(p).tbl))
+SIM       := $(CELLS:%=$(BUILD)/netlist/sim/%.spice)
+LVS       := $(CELLS:%=$(BUILD)/netlist/lvs/%.spice)
+
+.PHONY: all tables netlist sizing report test signoff pending check clean
+
+all: tables netlist sizing
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+define table_rule
+$(BUILD)/gmid/%_$(1).tbl: gmid/sweep.tcl gmid/lookup.tcl
+	@mkdir -p $$(@D)
+	$(TCLSH) gmid/sweep.tcl -device $$* -process $(1) -temp $(TEMP_$(1)) -out $$@
+endef
+$(foreach p,$(PROCESSES),$(eval $(call table_rule,$(p))))
+
+# ------------------------------------------------------------------------------
+# Netlists from xschem
+# ------------------------------------------------------------------------------
+
+netlist: $(SIM) $(LVS)
+
+$(BUILD)/netlist/sim/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
+	cells/netlist.sh sim $(@D) $*
+
+$(BUILD)/netlist/lvs/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
+	cells/netlist.sh lvs $(@D) $*
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+sizing: $(BUILD)/sizing/report.txt
+
+# The committed copies in sizing/ are held to these by signoff's rebuilt check.
+report: $(BUILD)/sizing/report.txt
+	cp $(BUILD)/sizing/report.txt $(BUILD)/sizing/sizes.txt sizing/
+
+$(BUILD)/sizing/report.txt: sizing/size.tcl benches/loop.sp spice/ldo.spice spice/ldo_amp.spice $(TABLES) $(SIM)
+	$(TCLSH) sizing/size.tcl -tables $(BUILD)/gmid -netlists $(BUILD)/netlist/sim -out $(BUILD)/sizing > /dev/null
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: $(TABLES) $(SIM) $(LVS) $(BUILD)/sizing/report.txt
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	signoff run signoff/ldo.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check:
+	@rm -f $(BUILD)/cpu_seconds.txt
+	$(STAGE) tables $(MAKE) --no-print-directory tables
+	$(STAGE) netlist $(MAKE) --no-print-directory netlist
+	$(STAGE) sizing $(MAKE) --no-print-directory sizing
+	$(STAGE) tests $(TCLSH) tests/all.tcl
+	$(STAGE) signoff signoff run signoff/ldo.toml
+	@$(MAKE) --no-print-directory pending
+	@echo "CPU seconds by stage:"
+	@cat $(BUILD)/cpu_seconds.txt
+	@awk '{ total += $$2 } END { printf "total      %8.1f\n", total }' $(BUILD)/cpu_seconds.txt
+
+clean:
+	rm -rf $(BUILD)

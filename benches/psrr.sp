@@ -1,0 +1,44 @@
+novrail_ldo supply-rejection bench
+* ==============================================================================
+* psrr.sp  supply rejection at 1 kHz with 10 uA load
+* ==============================================================================
+
+.include ../spice/ldo.spice
+
+.param vdd=1.8 iload=10u
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and enable
+* ------------------------------------------------------------------------------
+
+vin   vin   0 dc {vdd} ac 1
+vref0 vref0 0 0.9
+rref  vref0 vref 10k
+ven   en0   0 {vdd}
+ren   en0   en 1k
+
+xdut vin 0 en vref vout ldo
+
+cload vout 0 100p
+iload vout 0 {iload}
+
+* The AC run needs an operating point. These guesses steer it to the
+* regulating solution, and the op is checked before the figure is printed.
+.nodeset v(vout)=1.4 v(xdut.vfb)=0.9 v(xdut.xamp.gate)=1.0 v(xdut.xamp.vbn)=0.6
+
+.control
+op
+ac dec 20 100 100k
+let rejection_db = -db(v(vout))
+meas ac rejection_1k find rejection_db at=1k
+let vout_op = op1.v(vout)
+if vout_op > 1.3 and vout_op < 1.5
+  let psrr_db = rejection_1k
+  print vout_op psrr_db
+else
+  echo "Error: the operating point does not regulate"
+  print vout_op
+end
+.endc
+
+.end

@@ -1,0 +1,639 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# size.tcl  gm/ID sizing of novrail_ldo with a calibrated loop model
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root gmid]
+package require gmid
+
+proc usage {} {
+    puts stderr "usage: tclsh sizing/size.tcl -tables DIR -netlists DIR -out DIR"
+    exit 2
+}
+
+set options [dict create -tables [file join $root build gmid] \
+                 -netlists [file join $root build netlist sim] \
+                 -out [file join $root build sizing]]
+if {[llength $argv] % 2} usage
+foreach {key value} $argv {
+    if {![dict exists $options $key]} usage
+    dict set options $key $value
+}
+set tables   [file normalize [dict get $options -tables]]
+set netlists [file normalize [dict get $options -netlists]]
+set out      [file normalize [dict get $options -out]]
+file mkdir $out
+
+# ------------------------------------------------------------------------------
+# Specification and design choices
+# ------------------------------------------------------------------------------
+
+set spec [dict create \
+    vout        1.4 \
+    vref        0.9 \
+    cload       100e-12 \
+    iload_max   100e-6 \
+    vin_min     1.7 \
+    ugf_ss_min  45e3 \
+    ugf_ff_max  85e3 \
+    pm_min      45 \
+]
+
+set beta [expr {9.0 / 14.0}]
+
+# Divider: 14 units of res_xhigh_po at the unit width of the bias resistor.
+# Its 4 uA is the lowest pass current, so it sets the no-load output pole.
+set choice [dict create \
+    divider_units   14 \
+    divider_current 4e-6 \
+    resistor_w      2.85 \
+    bias_units      4 \
+    bias_k          4 \
+    pair_area       40 \
+    pair_l          8 \
+    mirror_area     150 \
+    mirror_l        8 \
+    finger_w        5 \
+    pass_l          0.4 \
+    pass_gmid       16 \
+    gate_floor      0.5 \
+    mim_side        20 \
+    boost_ratio     2 \
+    avt_lvt         5.5e-3 \
+    avt_pfet        5.9e-3 \
+]
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# Resistor sheet and head factors and MIM constants follow the kit's corner
+# parameter files (parameters_res_*.spice, parameters_cap_*.spice).
+set corners {tt ss_cold ff_hot}
+set corner(tt)      {process tt temp 27 vin 1.8 sheet 2000 head 1.0   ca 2.00e-15 dw 0.150}
+set corner(ss_cold) {process ss temp 0  vin 1.7 sheet 2300 head 1.125 ca 2.23e-15 dw 0.245}
+set corner(ff_hot)  {process ff temp 85 vin 1.9 sheet 1700 head 0.875 ca 1.77e-15 dw 0.055}
+
+proc cget {name key} {
+    return [dict get $::corner($name) $key]
+}
+
+# ------------------------------------------------------------------------------
+# Kit passives
+# ------------------------------------------------------------------------------
+
+# res_xhigh_po body and heads, from the kit's subcircuit equations
+proc resistor {w l name} {
+    set leff [expr {$l - 0.0592}]
+    set weff [expr {$w - 0.056}]
+    set body [expr {[cget $name sheet] * $leff / $weff}]
+    set head [expr {188.2 / ($weff + 1.41) * [cget $name head]}]
+    return [expr {$body + 2 * $head}]
+}
+
+proc resistor_length {w r} {
+    set weff [expr {$w - 0.056}]
+    set head [expr {188.2 / ($weff + 1.41)}]
+    return [expr {($r - 2 * $head) * $weff / 2000.0 + 0.0592}]
+}
+
+proc mim {w l name} {
+    set dw [cget $name dw]
+    return [expr {[cget $name ca] * ($w + $dw) * ($l + $dw)}]
+}
+
+# ------------------------------------------------------------------------------
+# Lookup helpers
+# ------------------------------------------------------------------------------
+
+foreach name $corners {
+    set process [cget $name process]
+    foreach device {nfet_01v8_lvt pfet_01v8} {
+        set table($device,$name) [gmid::load [file join $tables ${device}_${process}.tbl]]
+    }
+}
+
+# Operating point of a device of width w that carries id: bisection on VGS.
+proc bias {device name w l id vds vsb} {
+    set handle $::table($device,$name)
+    set low 0.0
+    set high 1.8
+    for {set i 0} {$i < 60} {incr i} {
+        set vgs [expr {0.5 * ($low + $high)}]
+        set point [gmid::forward $handle $l $vgs $vds $vsb -w $w]
+        if {[dict get $point id] > $id} {
+            set high $vgs
+        } else {
+            set low $vgs
+        }
+    }
+    return $point
+}
+
+proc round_up {value step} {
+    return [expr {$step * ceil($value / $step - 1e-9)}]
+}
+
+proc round_to {value step} {
+    return [expr {$step * round($value / $step)}]
+}
+
+# ------------------------------------------------------------------------------
+# Sizes that follow from the choices
+# ------------------------------------------------------------------------------
+
+set unit_r [expr {[dict get $spec vout] / [dict get $choice divider_units] / [dict get $choice divider_current]}]
+set resistor_l [round_to [resistor_length [dict get $choice resistor_w] $unit_r] 0.01]
+
+set pair_l [dict get $choice pair_l]
+set pair_w [round_up [expr {double([dict get $choice pair_area]) / $pair_l}] 0.01]
+set mirror_l [dict get $choice mirror_l]
+set mirror_w [round_up [expr {double([dict get $choice mirror_area]) / $mirror_l}] [dict get $choice finger_w]]
+
+# ------------------------------------------------------------------------------
+# Baseline netlist
+# ------------------------------------------------------------------------------
+
+# Instances of the schematic netlists: cell,instance -> dict of model and sizes
+proc read_netlist {folder} {
+    set found [dict create]
+    foreach path [lsort [glob -nocomplain -directory $folder *.spice]] {
+        set cell ""
+        set text [string map {"\n+" " "} [read [set channel [open $path]]]]
+        close $channel
+        foreach line [split $text "\n"] {
+            set line [string trim $line]
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+                set cell [string tolower $name]
+            } elseif {[regexp -nocase {^\.ends} $line]} {
+                set cell ""
+            } elseif {$cell ne "" && [regexp -nocase {^x(\S+)\s} $line -> instance]} {
+                set words [regexp -all -inline {\S+} $line]
+                set sizes [dict create]
+                foreach word $words {
+                    if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                        dict set sizes [string tolower $key] $value
+                    } elseif {[regexp {^sky130_fd_pr__(\S+)$} $word -> model]} {
+                        dict set sizes model $model
+                    }
+                }
+                if {[dict exists $sizes model]} {
+                    dict set found $cell,[string tolower $instance] $sizes
+                }
+            }
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "size.tcl: no kit device found in $folder/*.spice"
+    }
+    return $found
+}
+
+proc baseline {cell instance key} {
+    set name $cell,$instance
+    if {![dict exists $::netlist $name $key]} {
+        error "size.tcl: the baseline netlist has no $key on $instance of $cell"
+    }
+    return [dict get $::netlist $name $key]
+}
+
+set netlist [read_netlist $netlists]
+
+# ------------------------------------------------------------------------------
+# Calibration against ngspice
+# ------------------------------------------------------------------------------
+
+# The project's loop bench runs on the baseline schematic netlists at tt. Its
+# figures are held against the two-pole model below at the same sizes.
+proc simulate_loop {} {
+    global root netlists out env
+    set folder [file join $out calibration]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+
+    set bench [read [set channel [open [file join $root benches loop.sp]]]]
+    close $channel
+    set lines [lrange [split $bench "\n"] 1 end]
+    set body {}
+    foreach line $lines {
+        if {[string trim $line] eq ".end"} continue
+        regsub {^\.include \.\./spice/ldo\.spice} $line ".include [file join $root spice ldo.spice]" line
+        lappend body $line
+    }
+    set deck [list "novrail_ldo loop calibration at tt" \
+                  ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+                  ".temp 27"]
+    foreach path [lsort [glob -directory $netlists *.spice]] {
+        lappend deck ".include $path"
+    }
+    set deck [concat $deck $body [list \
+        ".control" \
+        "setplot op1" \
+        "print @m.xamp.xota.xm5.msky130_fd_pr__nfet_01v8\[id\]" \
+        ".endc" ".end"]]
+    set channel [open [file join $folder loop.sp] w]
+    puts $channel [join $deck "\n"]
+    close $channel
+
+    set pwd [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b loop.sp 2>@1} log]
+    cd $pwd
+    set channel [open [file join $folder loop.log] w]
+    puts $channel $log
+    close $channel
+    if {$failed && ![regexp {pm_deg\s*=} $log]} {
+        error "size.tcl: the calibration run failed, see [file join $folder loop.log]"
+    }
+    set figures [dict create]
+    foreach {key pattern} {
+        pm_deg   {pm_deg\s*=\s*(\S+)}
+        ugf_khz  {ugf_khz\s*=\s*(\S+)}
+        gain_db  {dc_gain_db\s*=\s*(\S+)}
+        itail    {\[id\]\s*=\s*(\S+)}
+        vout_op  {vout_op\s*=\s*(\S+)}
+    } {
+        if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
+            error "size.tcl: the calibration run printed no $key, see [file join $folder loop.log]"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Loop model
+# ------------------------------------------------------------------------------
+
+# Two-pole Miller loop: the pass gate is the dominant node, the output pole is
+# gm_pass/C_L with the coupling Cc/(Cc + Cgate), the right-half-plane zero is
+# gm_pass/Cc, and the mirror adds a pole-zero doublet.
+proc operating_point {name sizes itail iload} {
+    global spec choice beta
+    set pi [expr {acos(-1)}]
+    set vin [cget $name vin]
+    set vout [dict get $spec vout]
+    set idiv [expr {$vout / ([dict get $choice divider_units] * [resistor [dict get $choice resistor_w] [dict get $sizes resistor_l] $name])}]
+    set ipass [expr {$idiv + $iload}]
+    set half [expr {$itail / 2.0}]
+
+    set pass [bias pfet_01v8 $name [dict get $sizes pass_w] [dict get $sizes pass_l] $ipass [expr {$vin - $vout}] 0]
+    set vgate [expr {$vin - [dict get $pass vgs]}]
+
+    # Mirror diode and pair, with the tail node found by iteration
+    set mirror [bias pfet_01v8 $name [dict get $sizes mirror_w] [dict get $sizes mirror_l] $half 0.9 0]
+    for {set i 0} {$i < 4} {incr i} {
+        set mirror [bias pfet_01v8 $name [dict get $sizes mirror_w] [dict get $sizes mirror_l] $half [dict get $mirror vgs] 0]
+    }
+    set vtail 0.35
+    for {set i 0} {$i < 6} {incr i} {
+        set vds [expr {$vin - [dict get $mirror vgs] - $vtail}]
+        set pair [bias nfet_01v8_lvt $name [dict get $sizes pair_w] [dict get $sizes pair_l] $half $vds $vtail]
+        set vtail [expr {[dict get $spec vref] - [dict get $pair vgs]}]
+    }
+    set pair_out [bias nfet_01v8_lvt $name [dict get $sizes pair_w] [dict get $sizes pair_l] $half [expr {$vgate - $vtail}] $vtail]
+    set mirror_out [bias pfet_01v8 $name [dict get $sizes mirror_w] [dict get $sizes mirror_l] $half [expr {$vin - $vgate}] 0]
+
+    set cc [expr {[dict get $sizes mim_units] * [mim [dict get $choice mim_side] [dict get $choice mim_side] $name]}]
+    set cgate [dict get $pass cgg]
+    set gm1 [dict get $pair gm]
+    set gmpass [dict get $pass gm]
+    set gm3 [dict get $mirror gm]
+    set cload [dict get $spec cload]
+    set rdiv [expr {$vout / $idiv}]
+
+    set ugf [expr {$beta * $gm1 / (2 * $pi * $cc)}]
+    set pole [expr {$gmpass / (2 * $pi * $cload) * $cc / ($cc + $cgate)}]
+    set zero [expr {$gmpass / (2 * $pi * $cc)}]
+    set doublet [expr {$gm3 / (2 * $pi * 2 * [dict get $mirror cgg])}]
+    set gain [expr {$beta * $gm1 / ([dict get $pair_out gds] + [dict get $mirror_out gds]) \
+                        * $gmpass / ([dict get $pass gds] + 1.0 / $rdiv)}]
+
+    return [dict create itail $itail idiv $idiv ipass $ipass vgate $vgate vtail $vtail \
+                gm1 $gm1 gm1_id [dict get $pair gm_id] gm3 $gm3 gmpass $gmpass cgate $cgate cc $cc \
+                ugf $ugf pole $pole zero $zero doublet $doublet gain $gain \
+                pair_vgs [dict get $pair vgs] mirror_vgs [dict get $mirror vgs]]
+}
+
+proc phase_margin {point ugf} {
+    set deg [expr {180 / acos(-1)}]
+    return [expr {90 - $deg * atan($ugf / [dict get $point pole]) - $deg * atan($ugf / [dict get $point zero]) \
+                      - $deg * atan($ugf / [dict get $point doublet]) + $deg * atan($ugf / (2 * [dict get $point doublet]))}]
+}
+
+# Loop gain at f of a one-pole loop with the model's DC gain and unity-gain frequency
+proc loop_gain_db {point ugf f} {
+    set gain [dict get $point gain]
+    set dominant [expr {$ugf / $gain}]
+    return [expr {20 * log10($gain / sqrt(1 + pow($f / $dominant, 2)))}]
+}
+
+# Reference current: a weak-inversion beta multiplier gives n UT ln(K) / R,
+# so it scales with T/R from the calibrated typical value.
+proc tail_current {name itail_tt} {
+    global choice
+    set r_tt [resistor [dict get $choice resistor_w] $::resistor_l tt]
+    set r [resistor [dict get $choice resistor_w] $::resistor_l $name]
+    return [expr {$itail_tt * ([cget $name temp] + 273.15) / (27 + 273.15) * $r_tt / $r}]
+}
+
+# ------------------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------------------
+
+set base [dict create \
+    resistor_l [baseline ldo_divider r1 l] \
+    pair_w     [baseline ldo_ota m1 w]  pair_l   [baseline ldo_ota m1 l] \
+    mirror_w   [baseline ldo_ota m3 w]  mirror_l [baseline ldo_ota m3 l] \
+    pass_w     [baseline ldo_pass m1 w] pass_l   [baseline ldo_pass m1 l] \
+    mim_units  [llength [lsearch -all -glob [dict keys $netlist] ldo_cc,*]] \
+]
+set simulated [simulate_loop]
+set itail_tt [dict get $simulated itail]
+set model_tt [operating_point tt $base $itail_tt 0]
+set calibration [dict create \
+    ugf  [expr {[dict get $simulated ugf_khz] * 1e3 / [dict get $model_tt ugf]}] \
+    pm   [expr {[dict get $simulated pm_deg] - [phase_margin $model_tt [dict get $model_tt ugf]]}] \
+    gain [expr {[dict get $simulated gain_db] - 20 * log10([dict get $model_tt gain])}] \
+]
+
+# ------------------------------------------------------------------------------
+# Pass device
+# ------------------------------------------------------------------------------
+
+# Dropout at ss, 0 C, 1.7 V and 100 uA with the gate at the OTA's floor, and
+# the undershoot bound: gm/ID of 16 or more at 104 uA, so the gate swing from
+# 5 to 104 uA stays small.
+set pass_l [dict get $choice pass_l]
+set dropout_vsd [expr {[cget ss_cold vin] - [dict get $spec vout]}]
+set dropout [gmid::forward $table(pfet_01v8,ss_cold) $pass_l [expr {[cget ss_cold vin] - [dict get $choice gate_floor]}] $dropout_vsd 0]
+set pass_w_dropout [expr {[dict get $spec iload_max] / [dict get $dropout id_w]}]
+set inversion [gmid::inverse $table(pfet_01v8,ss_cold) [dict get $choice pass_gmid] $pass_l -vds $dropout_vsd -vsb 0]
+set pass_w_undershoot [expr {([dict get $spec iload_max] + [dict get $choice divider_current]) / [dict get $inversion id_w]}]
+set pass_w [round_up [expr {max($pass_w_dropout, $pass_w_undershoot)}] [dict get $choice finger_w]]
+set pass_nf [expr {int(round($pass_w / [dict get $choice finger_w]))}]
+
+# ------------------------------------------------------------------------------
+# Miller capacitor
+# ------------------------------------------------------------------------------
+
+# The largest array that keeps the calibrated unity-gain frequency at 45 kHz
+# or more at ss_cold. It must also stay at 85 kHz or less at ff_hot.
+set sized [dict create resistor_l $resistor_l pair_w $pair_w pair_l $pair_l \
+               mirror_w $mirror_w mirror_l $mirror_l pass_w $pass_w pass_l $pass_l mim_units 1]
+foreach name $corners {
+    set unit($name) [operating_point $name $sized [tail_current $name $itail_tt] 0]
+}
+set units_ss [expr {[dict get $calibration ugf] * [dict get $unit(ss_cold) ugf] / [dict get $spec ugf_ss_min]}]
+set units_ff [expr {[dict get $calibration ugf] * [dict get $unit(ff_hot) ugf] / [dict get $spec ugf_ff_max]}]
+set mim_units [expr {int(floor($units_ss))}]
+if {$mim_units < ceil($units_ff)} {
+    error "size.tcl: no MIM array meets both unity-gain bounds ($units_ss units at ss_cold, $units_ff at ff_hot)"
+}
+dict set sized mim_units $mim_units
+
+foreach name $corners {
+    foreach iload {0 1e-5 1e-4} {
+        set point($name,$iload) [operating_point $name $sized [tail_current $name $itail_tt] $iload]
+    }
+    set ugf [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    if {$ugf >= [dict get $point($name,0) pole] || $ugf >= [dict get $point($name,0) zero]} {
+        error "size.tcl: at $name the unity-gain frequency is not below the no-load pole and zero"
+    }
+    if {[dict get $point($name,0) gm1_id] < 10} {
+        error "size.tcl: at $name the pair runs at gm/ID [dict get $point($name,0) gm1_id], below 10"
+    }
+}
+
+# The tail must keep its saturation voltage (about 4 UT) at the 0.9 V common mode.
+if {[dict get $point(ss_cold,0) vtail] < 0.15} {
+    error "size.tcl: the tail has [dict get $point(ss_cold,0) vtail] V at ss_cold, under 0.15 V"
+}
+
+# ------------------------------------------------------------------------------
+# Device list
+# ------------------------------------------------------------------------------
+
+# Every device of the six leaf cells. The bias and enable devices are fixed
+# choices; the rest follow from the sizing above.
+set unit_device [list nfet_01v8 4 8 1]
+set devices {}
+foreach {cell instance model w l nf} [list \
+    ldo_ota     m1    nfet_01v8_lvt $pair_w   $pair_l   1 \
+    ldo_ota     m2    nfet_01v8_lvt $pair_w   $pair_l   1 \
+    ldo_ota     m3    pfet_01v8     $mirror_w $mirror_l 1 \
+    ldo_ota     m4    pfet_01v8     $mirror_w $mirror_l 1 \
+    ldo_ota     m5    nfet_01v8     4         8         1 \
+    ldo_pass    m1    pfet_01v8     $pass_w   $pass_l   $pass_nf \
+    ldo_bias    mn1   nfet_01v8     4         8         1 \
+    ldo_bias    mn2a  nfet_01v8     4         8         1 \
+    ldo_bias    mn2b  nfet_01v8     4         8         1 \
+    ldo_bias    mn2c  nfet_01v8     4         8         1 \
+    ldo_bias    mn2d  nfet_01v8     4         8         1 \
+    ldo_bias    mp1   pfet_01v8     4         8         1 \
+    ldo_bias    mp2   pfet_01v8     4         8         1 \
+    ldo_bias    pdn   nfet_01v8     1         0.5       1 \
+    ldo_bias    pdp   pfet_01v8     1         0.5       1 \
+    ldo_bias    su_pu pfet_01v8     0.42      10        1 \
+    ldo_bias    su_pd nfet_01v8     4         8         1 \
+    ldo_bias    su_st nfet_01v8     0.42      4         1 \
+    ldo_bias    su_en nfet_01v8     0.42      0.5       1 \
+    ldo_bias    b_sw  pfet_01v8     0.42      2         1 \
+    ldo_bias    b_mir pfet_01v8     [expr {4 * [dict get $choice boost_ratio]}] 8 1 \
+    ldo_enable  i1p   pfet_01v8     1         0.15      1 \
+    ldo_enable  i1n   nfet_01v8     0.5       0.15      1 \
+    ldo_enable  i2p   pfet_01v8     1         0.15      1 \
+    ldo_enable  i2n   nfet_01v8     0.5       0.15      1 \
+    ldo_enable  pd    nfet_01v8     2         0.5       1 \
+    ldo_enable  pu    pfet_01v8     2         0.5       1 \
+] {
+    lappend devices [list $cell $instance $model $w $l $nf]
+}
+for {set i 1} {$i <= $mim_units} {incr i} {
+    lappend devices [list ldo_cc c$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
+}
+for {set i 1} {$i <= [dict get $choice divider_units]} {incr i} {
+    lappend devices [list ldo_divider r$i res_xhigh_po [dict get $choice resistor_w] $resistor_l -]
+}
+foreach dummy {rd1 rd2} {
+    lappend devices [list ldo_divider $dummy res_xhigh_po [dict get $choice resistor_w] $resistor_l -]
+}
+for {set i 1} {$i <= [dict get $choice bias_units]} {incr i} {
+    lappend devices [list ldo_bias r$i res_xhigh_po [dict get $choice resistor_w] $resistor_l -]
+}
+
+set channel [open [file join $out sizes.txt] w]
+puts $channel "# Generated by sizing/size.tcl: cell instance model W L nf (um)"
+foreach device $devices {
+    lassign $device cell instance model w l nf
+    puts $channel [format "%-12s %-6s %-14s %8s %8s %3s" $cell $instance $model \
+                       [format %.3f $w] [format %.3f $l] $nf]
+}
+close $channel
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+set lines {}
+proc line {args} {
+    lappend ::lines [join $args ""]
+}
+proc row {label args} {
+    set text [format "  %-34s" $label]
+    foreach value $args {
+        append text [format " %10s" $value]
+    }
+    lappend ::lines $text
+}
+proc fixed {value digits} {
+    return [format "%.${digits}f" $value]
+}
+
+line "novrail_ldo sizing report"
+line "Generated by sizing/size.tcl from the gm/ID tables. Do not edit."
+line ""
+line "1 Calibration against ngspice"
+line ""
+line "The project's loop bench ran at tt, no load, on the schematic netlists as"
+line "built. The model below was evaluated at the same sizes."
+line ""
+row "" model ngspice "sim/model"
+set model_ugf [dict get $model_tt ugf]
+row "unity-gain frequency (kHz)" [fixed [expr {$model_ugf / 1e3}] 1] [fixed [dict get $simulated ugf_khz] 1] [fixed [dict get $calibration ugf] 3]
+row "phase margin (deg)" [fixed [phase_margin $model_tt $model_ugf] 1] [fixed [dict get $simulated pm_deg] 1] \
+    "[fixed [dict get $calibration pm] 1] deg"
+row "DC loop gain (dB)" [fixed [expr {20 * log10([dict get $model_tt gain])}] 1] [fixed [dict get $simulated gain_db] 1] \
+    "[fixed [dict get $calibration gain] 1] dB"
+row "tail current (uA)" - [fixed [expr {$itail_tt * 1e6}] 3] -
+line ""
+line "The unity-gain ratio and the phase and gain offsets are applied to every"
+line "figure below, at every corner."
+line ""
+line "2 Sizes"
+line ""
+row "divider unit (W x L um, kOhm)" "[dict get $choice resistor_w] x [fixed $resistor_l 2]" [fixed [expr {$unit_r / 1e3}] 1]
+row "pair nfet_01v8_lvt (W/L um)" "[fixed $pair_w 2]/[fixed $pair_l 2]"
+row "mirror pfet_01v8 (W/L um)" "[fixed $mirror_w 2]/[fixed $mirror_l 2]"
+row "pass W for dropout (um)" [fixed $pass_w_dropout 1]
+row "pass W for gm/ID 16 at 104 uA (um)" [fixed $pass_w_undershoot 1]
+row "pass pfet_01v8 (W/L um, fingers)" "[fixed $pass_w 0]/[fixed $pass_l 2]" $pass_nf
+row "Miller units, 45 kHz at ss_cold" [fixed $units_ss 2]
+row "Miller units, 85 kHz at ff_hot" [fixed $units_ff 2]
+row "Miller array (20 x 20 um units)" $mim_units
+line ""
+line "3 Loop per corner"
+line ""
+row "" {*}$corners
+set values {}
+foreach name $corners { lappend values [fixed [expr {[dict get $point($name,0) itail] * 1e6}] 3] }
+row "tail current (uA)" {*}$values
+foreach {label key scale digits} {
+    "divider current (uA)"         idiv    1e6 2
+    "pair gm/ID (S/A)"             gm1_id  1   1
+    "gm1 (uS)"                     gm1     1e6 2
+    "Miller capacitor (pF)"        cc      1e12 2
+    "pass gate capacitance (pF)"   cgate   1e12 3
+    "no-load output pole (kHz)"    pole    1e-3 1
+    "right-half-plane zero (kHz)"  zero    1e-3 0
+    "mirror doublet pole (kHz)"    doublet 1e-3 0
+} {
+    set values {}
+    foreach name $corners { lappend values [fixed [expr {[dict get $point($name,0) $key] * $scale}] $digits] }
+    row $label {*}$values
+}
+set ugf_values {}
+foreach name $corners {
+    set unity($name) [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    lappend ugf_values [fixed [expr {$unity($name) / 1e3}] 1]
+}
+row "unity-gain frequency (kHz)" {*}$ugf_values
+foreach iload {0 1e-5 1e-4} label {"phase margin, no load (deg)" "phase margin, 10 uA (deg)" "phase margin, 100 uA (deg)"} {
+    set values {}
+    foreach name $corners {
+        set f [expr {[dict get $calibration ugf] * [dict get $point($name,$iload) ugf]}]
+        lappend values [fixed [expr {[phase_margin $point($name,$iload) $f] + [dict get $calibration pm]}] 1]
+    }
+    row $label {*}$values
+}
+set values {}
+foreach name $corners {
+    set f [expr {[dict get $calibration ugf] * [dict get $point($name,1e-5) ugf]}]
+    lappend values [fixed [expr {[loop_gain_db $point($name,1e-5) $f 1e3] + [dict get $calibration gain]}] 1]
+}
+row "PSRR estimate at 1 kHz, 10 uA (dB)" {*}$values
+line ""
+line "The supply-rejection estimate is the loop gain at 1 kHz, since the mirror"
+line "makes the pass gate follow vin."
+line ""
+line "4 Review figures"
+line ""
+row "" {*}$corners
+
+# gate-drive swing of the pass device from 5 to 104 uA
+set values {}
+set coupled {}
+foreach name $corners {
+    set vsd [expr {[cget $name vin] - [dict get $spec vout]}]
+    set low [bias pfet_01v8 $name $pass_w $pass_l 5e-6 $vsd 0]
+    set high [bias pfet_01v8 $name $pass_w $pass_l 104e-6 $vsd 0]
+    set swing [expr {[dict get $high vgs] - [dict get $low vgs]}]
+    set cc [dict get $point($name,0) cc]
+    lappend values [fixed [expr {$swing * 1e3}] 0]
+    lappend coupled [fixed [expr {$swing * ($cc + [dict get $high cgg]) / $cc * 1e3}] 0]
+}
+row "gate swing 5 to 104 uA (mV)" {*}$values
+row "swing over coupling (mV)" {*}$coupled
+
+# mismatch: the mirror enters the input scaled by gm3/gm1
+set values {}
+set offsets {}
+set sqrt2 [expr {sqrt(2)}]
+foreach name $corners {
+    set ratio [expr {[dict get $point($name,0) gm3] / [dict get $point($name,0) gm1]}]
+    set pair_sigma [expr {$sqrt2 * [dict get $choice avt_lvt] / sqrt($pair_w * $pair_l)}]
+    set mirror_sigma [expr {$ratio * $sqrt2 * [dict get $choice avt_pfet] / sqrt($mirror_w * $mirror_l)}]
+    set sigma [expr {sqrt($pair_sigma ** 2 + $mirror_sigma ** 2) / $beta}]
+    lappend values [fixed $ratio 2]
+    lappend offsets [fixed [expr {3 * $sigma * 1e3}] 1]
+}
+row "gm_mirror/gm1" {*}$values
+row "3-sigma offset at vout (mV)" {*}$offsets
+
+set values {}
+foreach name $corners { lappend values [fixed [dict get $point($name,0) vtail] 3] }
+row "tail VDS at 0.9 V common mode (V)" {*}$values
+set values {}
+foreach name $corners { lappend values [fixed [dict get $point($name,0) vgate] 3] }
+row "no-load gate voltage (V)" {*}$values
+
+# slew-limited start-up: gate pull-down, slew of vout through Cc, settling
+set values {}
+set boosted {}
+foreach name $corners {
+    set itail [dict get $point($name,0) itail]
+    set cc [dict get $point($name,0) cc]
+    set threshold [bias pfet_01v8 $name $pass_w $pass_l 1e-6 0.1 0]
+    set gate_drop [dict get $threshold vgs]
+    set settle [expr {5 / (2 * acos(-1) * $unity($name))}]
+    foreach boost [list 1 [expr {1 + [dict get $choice boost_ratio]}]] listname {values boosted} {
+        set current [expr {$itail * $boost}]
+        set time [expr {($cc + [dict get $point($name,0) cgate]) * $gate_drop / $current \
+                            + $cc * [dict get $spec vout] / $current + $settle}]
+        lappend $listname [fixed [expr {$time * 1e6}] 1]
+    }
+}
+row "start-up after enable, no boost (us)" {*}$values
+row "start-up with the slew boost (us)" {*}$boosted
+line ""
+line "The start-up estimate adds the gate pull-down, the slew of vout at"
+line "I_tail/Cc and five loop time constants. It leaves out the reference start."
+
+set channel [open [file join $out report.txt] w]
+puts $channel [join $lines "\n"]
+close $channel
+puts [join $lines "\n"]
