@@ -6,6 +6,7 @@ SHELL     := bash
 TCLSH     ?= tclsh
 STAGE     := scripts/stage.sh
 BUILD     := build
+JOBS      ?= $(shell nproc)
 
 CELLS     := ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider
 DEVICES   := nfet_01v8_lvt pfet_01v8
@@ -76,7 +77,7 @@ pending:
 
 check:
 	@rm -f $(BUILD)/cpu_seconds.txt
-	$(STAGE) tables $(MAKE) --no-print-directory tables
+	$(STAGE) tables $(MAKE) --no-print-directory -j$(JOBS) tables
 	$(STAGE) netlist $(MAKE) --no-print-directory netlist
 	$(STAGE) sizing $(MAKE) --no-print-directory sizing
 	$(STAGE) tests $(TCLSH) tests/all.tcl

@@ -23,7 +23,7 @@ less than 2 mV (flat runs at ss_cold and ff_hot). The tables show why:
 pfet_01v8 at 104 uA and L = 0.4 um tops out near gm/ID 16 at ff and 18 at tt,
 so the gate swing from 5 to 104 uA stays near 200 mV at ff_hot for any
 width. The pass width is therefore set at gm/ID 16 at ss_cold (175 um, 35
-fingers), and the undershoot of 172 to 184 mV meets the 200 mV limit but
+fingers), and the undershoot of 172 to 186 mV meets the 200 mV limit but
 misses the plan's 165 mV budget. A larger minimum pass current would shrink
 the swing, and the quiescent limit leaves no room for it. The budget miss is
 listed in signoff/pending.

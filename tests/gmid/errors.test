@@ -1,11 +1,6 @@
 # ==============================================================================
 # errors.test  loading of hand-written small tables, good and broken
 # ==============================================================================
-#
-# The tables are in tests/cases/gmid/; the first line of each says what it
-# is. A broken table must fail to load with an error naming the file and
-# what is wrong.
-# ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 namespace import ::tcltest::*

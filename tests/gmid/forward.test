@@ -1,13 +1,6 @@
 # ==============================================================================
 # forward.test  forward lookup against direct ngspice operating points
 # ==============================================================================
-#
-# Runs ngspice on nfet_01v8_lvt at tt, 27 C, at points off every grid axis
-# of the table (L = 0.8 um, VDS = 0.6375 V, VGS = 0.4625 V in weak and
-# 0.8125 V in strong inversion, VSB = 0) and compares the forward lookup of
-# the table in $GMID_TABLES (default build/gmid) with it: 1 % in id, gm and
-# gds. A missing table fails the tests.
-# ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 namespace import ::tcltest::*

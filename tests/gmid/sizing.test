@@ -1,10 +1,6 @@
 # ==============================================================================
 # sizing.test  drain current, inverse lookup and width of the gm/ID package
 # ==============================================================================
-#
-# The inverse tests use the tables in $GMID_TABLES (default build/gmid); a
-# missing table fails them.
-# ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 namespace import ::tcltest::*

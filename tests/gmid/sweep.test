@@ -1,11 +1,6 @@
 # ==============================================================================
 # sweep.test  gmid/sweep.tcl: option errors and one small sweep end to end
 # ==============================================================================
-#
-# The small sweep runs ngspice on nfet_01v8_lvt at tt over a coarse grid
-# (two L, one VSB, VGS and VDS in 0.3 V steps) into build/gmid/tests/ and
-# reads the table back.
-# ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 namespace import ::tcltest::*

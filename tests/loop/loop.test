@@ -8,38 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases loop]
 
-# Runs benches/loop.sp with its ldo.spice include replaced by a toy loop.
-# The toy has no kit device, so no model library is loaded.
-proc run_bench {toy} {
-    global root
-    set channel [open [file join $root benches loop.sp]]
-    set deck [read $channel]
-    close $channel
-    set count [regsub {(?n)^\.include \.\./spice/ldo\.spice$} $deck ".include $toy" deck]
-    if {$count != 1} {
-        error "loop.test: benches/loop.sp has no .include ../spice/ldo.spice line"
-    }
-    set folder [makeDirectory loop_run]
-    set channel [open [file join $folder loop.sp] w]
-    puts $channel $deck
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    set pwd [pwd]
-    cd $folder
-    catch {exec ngspice -b loop.sp 2>@1} log
-    cd $pwd
-    removeDirectory loop_run
-    return $log
-}
-
-proc figure {log name} {
-    if {![regexp "(?n)^$name\\s*=\\s*(\\S+)" $log -> value]} {
-        return ""
-    }
-    return $value
-}
+source [file join $root tests bench_support.tcl]
 
 # Exact loop gain of the toy: 1000 beta / ((1 + jf/p1)(1 + jf/p2)(1 + jf/p3))
 set beta [expr {(9e3 * 1e6 / (9e3 + 1e6)) / (5e3 + 9e3 * 1e6 / (9e3 + 1e6))}]
@@ -74,7 +43,7 @@ set expected_pm [expr {180 + [phase $unity]}]
 set crossing [solve phase -180.0 10 1e8]
 set expected_gm [expr {-20 * log10([magnitude $crossing])}]
 
-set log [run_bench [file join $cases toy_loop.spice]]
+set log [run_bench $root loop.sp [file join $cases toy_loop.spice]]
 
 test loop-ugf {unity-gain frequency of the toy loop within 1%} -body {
     expr {abs([figure $log ugf_khz] * 1e3 / $unity - 1) < 0.01}
@@ -89,7 +58,7 @@ test loop-gm {gain margin of the toy loop within 0.2 dB} -body {
 } -result 1
 
 test loop-inverted {a loop with positive feedback prints no phase margin} -body {
-    set log [run_bench [file join $cases toy_inverted.spice]]
+    set log [run_bench $root loop.sp [file join $cases toy_inverted.spice]]
     list [figure $log pm_deg] [regexp {Error: the operating point does not regulate, or the feedback is positive} $log]
 } -result {{} 1}
 

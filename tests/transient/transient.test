@@ -8,40 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases transient]
 
-# Runs a bench with its ldo.spice include replaced by a toy. The toys hold no
-# kit device, so no model library is loaded.
-proc run_bench {bench toy {parameters {}}} {
-    global root
-    set channel [open [file join $root benches $bench]]
-    set deck [read $channel]
-    close $channel
-    if {[regsub {(?n)^\.include \.\./spice/ldo\.spice$} $deck ".include $toy" deck] != 1} {
-        error "transient.test: benches/$bench has no .include ../spice/ldo.spice line"
-    }
-    foreach {name value} $parameters {
-        regsub {(?n)^\.end$} $deck ".param $name=$value\n.end" deck
-    }
-    set folder [makeDirectory transient_run]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    set pwd [pwd]
-    cd $folder
-    catch {exec ngspice -b deck.sp 2>@1} log
-    cd $pwd
-    removeDirectory transient_run
-    return $log
-}
-
-proc figure {log name} {
-    if {![regexp "(?n)^$name\\s*=\\s*(\\S+)" $log -> value]} {
-        return ""
-    }
-    return $value
-}
+source [file join $root tests bench_support.tcl]
 
 proc near {value expected fraction} {
     if {![string is double -strict $value]} {
@@ -57,7 +24,7 @@ proc near {value expected fraction} {
 set tau 100e-9
 set end_error [expr {99e-3 * (1 - exp(-1))}]
 set expected_settle [expr {(100e-9 + $tau * log($end_error / 13e-3)) * 1e6}]
-set step [run_bench step.sp [file join $cases toy_step.spice]]
+set step [run_bench $root step.sp [file join $cases toy_step.spice]]
 
 test step-undershoot {undershoot of an RC step is the 99 mV drop} -body {
     near [figure $step undershoot_mv] 99.0 0.005
@@ -68,12 +35,12 @@ test step-settle {settling of an RC step to 1% within 1%} -body {
 } -result 1
 
 test step-dead {an output that never regulates gives no settling time} -body {
-    figure [run_bench step.sp [file join $cases toy_dead.spice]] settle_us
+    figure [run_bench $root step.sp [file join $cases toy_dead.spice]] settle_us
 } -result {}
 
 # Enable 30 us after the ramp (at 40 us): the output rises with tau = 1 us
 # and is within 1% of 1.4 V after tau ln(100).
-set start [run_bench startup.sp [file join $cases toy_enable.spice] {en_delay 30u}]
+set start [run_bench $root startup.sp [file join $cases toy_enable.spice] {en_delay 30u}]
 
 test startup-settle {start-up of a first-order response settles in tau ln(100)} -body {
     near [figure $start settle_us] [expr {1e-6 * log(100) * 1e6}] 0.01

@@ -52,43 +52,49 @@ The pins of ldo are the interface of the IP.
 
 ## 2 Results
 
-Every figure below is from the schematic, with estimated wire loads, simulated
-by `signoff run signoff/ldo.toml` in `make check` at the three corners of the
+Every figure below is from the schematic, with estimated wire loads. They were
+made by `signoff run signoff/ldo.toml` inside one `make check` run on a clean
+clone with an empty HOME on 2026-12-25, at the three corners of the
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and
-capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). The worst value over the
-corners and conditions of each row is given. No figure is extracted yet, and
-no figure comes from a model.
+capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
+Each row gives the worst value over its corners and conditions. No figure is
+extracted yet, and no figure comes from a model.
 
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
-| Regulated output after start-up, typical | 1.358 to 1.442 V | 1.4043 V | tt |
-| Regulated output after start-up, every corner | 1.358 to 1.442 V | 1.4049 V | ff_hot, no load |
-| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3922 V | ss_cold, 1.9 V |
-| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4123 V | ff_hot, 1.7 V |
+| Regulated output after start-up, typical | 1.358 to 1.442 V | 1.4035 V | tt |
+| Regulated output after start-up, every corner | 1.358 to 1.442 V | 1.4040 V | ff_hot, no load |
+| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3938 V | ss_cold, 1.7 V |
+| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4113 V | ff_hot, 1.7 V |
 | Quiescent current at no load | at most 10 uA | 5.76 uA | tt |
-| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 52.6 deg | ff_hot, no load |
-| Undershoot for a 1 to 100 uA step | at most 200 mV | 184.9 mV | ff_hot |
-| Settling to 1% after the step | at most 20 us | 8.3 us | ss_cold |
-| Time to 1% after enable | at most 50 us | 34.5 us | ss_cold, en 30 us late |
-| Reference supply current 20 us after enable | at least 0.05 uA | 3.72 uA | ss_cold |
+| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 52.1 deg | ff_hot, no load |
+| Undershoot for a 1 to 100 uA step | at most 200 mV | 186.0 mV | ff_hot |
+| Settling to 1% after the step | at most 20 us | 7.8 us | ss_cold |
+| Time to 1% after enable | at most 50 us | 33.6 us | ss_cold, en 30 us late |
+| Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 2.82 uA | ss_cold |
 | Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.6 dB | ss_cold |
 | Model undershoot against the extracted core | at most 20% | not measured | model not built |
 
-The stretch rows gate nothing: the quiescent current meets 6 uA, and the
-undershoot misses 150 mV. The accuracy and phase-margin rows are bound by the
-specification on the extracted core; until the four drawn cells exist they are
-judged on the schematic and stay open in `signoff/pending`.
+The stretch rows gate nothing. The quiescent current meets 6 uA, and the
+undershoot misses 150 mV. The specification binds the accuracy and
+phase-margin rows on the extracted core. Until the four drawn cells exist they
+are judged on the schematic, and they stay open in `signoff/pending`.
 
-The CPU seconds of each stage of `make check` are printed at its end. One run
-of `make check` on this machine took the following.
+The bias row reads the supply current of ldo_bias, which holds the two
+reference branches and, while vout is still low, the start-up and slew-boost
+currents.
+
+The same `make check` run took the following CPU seconds (user plus system,
+so the figures hold on a machine with fewer cores).
 
 | Stage | CPU seconds |
 |---|---|
-| tables | 60 |
-| netlist | 2 |
-| sizing | 15 |
-| tests | 30 |
-| signoff | 260 |
+| tables | 201.3 |
+| netlist | 0.8 |
+| sizing | 26.0 |
+| tests | 31.2 |
+| signoff | 258.9 |
+| total | 518.2 |
 
 ## 3 Use
 
@@ -117,11 +123,13 @@ The files are arranged as follows.
 | benches/ | one ngspice deck for each row: dc, iq, loop, step, startup, bias, psrr |
 | signoff/ | the configuration, the copy of the locked limits, and the open items |
 | tests/ | tcltest files, and their inputs in tests/cases/ |
+| scripts/ | `stage.sh`, which times each stage of `make check` |
 | doc/ | the design review table and the design notes |
 
 The simulated netlists in build/netlist/sim carry estimated wire loads as
-capacitors marked `lvs_ignore=open`; the netlists in build/netlist/lvs, which
-LVS will compare, have none. Every figure of the benches is computed inside
+capacitors marked `lvs_ignore=open`. They are the only ideal elements in the
+simulated cells, and the netlists in build/netlist/lvs, which LVS will
+compare, have none. Every figure of the benches is computed inside
 ngspice. The loop bench's Tian probe and the settling arithmetic of the step
 and start-up benches are tested on toy circuits of known response
 (tests/loop, tests/transient).
