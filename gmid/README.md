@@ -52,11 +52,13 @@ pfet tables hold magnitudes (|VGS|, |VDS|, |VSB|, |ID|).
 Units: um, V, A, S, F, S/A, A/um, F/um, rad/s (gm_cgg), Hz (ft), A^2/Hz (sid).
 cgg = cgg + cgso + cgdo and cdd = cdd + capbd + cgdo of the BSIM4 operating
 point. gamma = sid / (4 k T gm) comes from the noise section (VDS 0.9 V,
-VSB 0) and is the kit model's channel thermal noise (tnoimod = 1).
+VSB 0) and is the kit model's channel thermal noise (tnoimod = 1). For
+nfet_01v8_lvt it reads 1.2 to 1.4 in weak inversion and up to 1.9 in strong
+inversion, above the usual 2/3, because of that noise model.
 
 ## Tests
 
-    tclsh tests/gmid/all.tcl
+    make test                                   # every tcltest file, tests/gmid/ among them
 
 The forward and sizing tests read the tt tables from `$GMID_TABLES` (default
 `build/gmid`); when a table is missing they fail. Build the tables first.
