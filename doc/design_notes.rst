@@ -35,7 +35,9 @@ With the pair at W/L = 4/10 um the loop bench gave 43.7 kHz at ss_cold, under
 the 45 kHz budget that keeps PSRR at 33 dB. The lengths of 10 and 12 um were
 also outside the gm/ID tables, which end at 8 um. The pair moved to 5/8 um and
 the mirror to 20/8 um (same areas within the plan's bounds), which raised
-gm1 and gave 46.8 kHz at ss_cold and 79.7 kHz at ff_hot.
+gm1 and gave 46.8 kHz at ss_cold and 79.7 kHz at ff_hot (flat runs of the
+loop bench with the pass device still at 300 um). The signoff run of
+2026-12-25 gives 46.8 and 79.4 kHz with the final 175 um.
 
 4 Measures run twice in a controlled deck
 =========================================
@@ -66,3 +68,23 @@ case of the loop test.
 
 ``150 / 8`` in a Tcl expression is 18, so the mirror width came out 15 um
 instead of 20 um. The area quotients now use ``double()``.
+
+8 Lookup misses on a coarse table grid
+=======================================
+
+A first table with VDS in 50 mV steps and VSB at 0, 0.3 and 0.6 V missed a
+direct ngspice operating point by 2.5% in id and 9% in gds near VDS = 0.1 V,
+and by up to 1.4% in gm at an off-grid VSB. The kit's models also jump by up
+to about 10% at some bin edges in L at ss and ff. The table now steps VDS by
+12.5 mV up to 0.25 V, holds VSB at 0, 0.2, 0.4 and 0.6 V, samples every bin
+edge on both sides and never interpolates across one. The forward test points
+now agree within 0.01%.
+
+9 xschem netlists that pass with a fault
+========================================
+
+xschem wrote a netlist and exited 10 for a floating body pin, exited 0 with
+``IS MISSING`` in the netlist for a symbol it could not find, and takes the
+``.subckt`` port order from the cell's symbol rather than its schematic.
+cells/netlist.sh therefore fails on any non-zero exit, on ``IS MISSING``, and
+on a ``.subckt`` line whose ports differ from the cell's table.
