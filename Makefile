@@ -15,11 +15,14 @@ TEMP_tt   := 27
 TEMP_ss   := 0
 TEMP_ff   := 85
 
+DRAWN     := ldo_divider ldo_cc ldo_ota ldo_pass
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 TABLES    := $(foreach d,$(DEVICES),$(foreach p,$(PROCESSES),$(BUILD)/gmid/$(d)_$(p).tbl))
 SIM       := $(CELLS:%=$(BUILD)/netlist/sim/%.spice)
 LVS       := $(CELLS:%=$(BUILD)/netlist/lvs/%.spice)
 
-.PHONY: all tables netlist sizing report test signoff pending check clean
+.PHONY: all tables netlist layout sizing report test signoff pending check clean
 
 all: tables netlist sizing
 
@@ -47,6 +50,20 @@ $(BUILD)/netlist/sim/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
 
 $(BUILD)/netlist/lvs/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
 	cells/netlist.sh lvs $(@D) $*
+
+# ------------------------------------------------------------------------------
+# Layout from Magic Tcl
+# ------------------------------------------------------------------------------
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# Each script draws one cell from the kit's device generators and writes
+# build/layout/CELL.gds; Magic runs in that folder so its scratch files stay there.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "no GDS written for $*"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Sizing

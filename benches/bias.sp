@@ -34,8 +34,9 @@ cload vout 0 100p
 save v(vout) v(vbn) i(vbias_meter)
 tran 20n 40u
 
-* supply current of ldo_bias 20 us after enable
-meas tran ibias find i(vbias_meter) at=40u
+* Supply current of ldo_bias 20 us after enable, averaged over the last
+* microsecond, because the trapezoidal steps ring on a source current.
+meas tran ibias avg i(vbias_meter) from=39u to=40u
 meas tran vbn_end find v(vbn) at=40u
 let ibias_ua = ibias*1e6
 print ibias_ua

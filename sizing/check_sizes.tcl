@@ -83,6 +83,10 @@ proc ::sizes::read_netlists {folder} {
                     dict set device $key $value
                 }
             }
+            # A sized kit device carries its width in its name (res_xhigh_po_2p85)
+            if {![dict exists $device w] && [regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
+                dict set device w $whole.$fraction
+            }
             foreach key {w l} {
                 if {![dict exists $device $key]} {
                     error "check_sizes: $path: $instance of $cell has no $key"

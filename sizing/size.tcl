@@ -71,10 +71,11 @@ set choice [dict create \
 
 # Resistor sheet and head factors and MIM constants follow the kit's corner
 # parameter files (parameters_res_*.spice, parameters_cap_*.spice).
-set corners {tt ss_cold ff_hot}
-set corner(tt)      {process tt temp 27 vin 1.8 sheet 2000 head 1.0   ca 2.00e-15 dw 0.150}
-set corner(ss_cold) {process ss temp 0  vin 1.7 sheet 2300 head 1.125 ca 2.23e-15 dw 0.245}
-set corner(ff_hot)  {process ff temp 85 vin 1.9 sheet 1700 head 0.875 ca 1.77e-15 dw 0.055}
+set corners {tt ss_cold ff_hot ff_hot_1v7}
+set corner(tt)         {process tt temp 27 vin 1.8 sheet 2000 head 1.0   ca 2.00e-15 dw 0.150}
+set corner(ss_cold)    {process ss temp 0  vin 1.7 sheet 2300 head 1.125 ca 2.23e-15 dw 0.245}
+set corner(ff_hot)     {process ff temp 85 vin 1.9 sheet 1700 head 0.875 ca 1.77e-15 dw 0.055}
+set corner(ff_hot_1v7) {process ff temp 85 vin 1.7 sheet 2300 head 1.125 ca 2.23e-15 dw 0.245}
 
 proc cget {name key} {
     return [dict get $::corner($name) $key]
@@ -108,10 +109,14 @@ proc mim {w l name} {
 # Lookup helpers
 # ------------------------------------------------------------------------------
 
+# ff_hot and ff_hot_1v7 share the ff table at 85 C
 foreach name $corners {
     set process [cget $name process]
     foreach device {nfet_01v8_lvt pfet_01v8} {
-        set table($device,$name) [gmid::load [file join $tables ${device}_${process}.tbl]]
+        if {![info exists loaded($device,$process)]} {
+            set loaded($device,$process) [gmid::load [file join $tables ${device}_${process}.tbl]]
+        }
+        set table($device,$name) $loaded($device,$process)
     }
 }
 
@@ -420,7 +425,7 @@ if {[dict get $point(ss_cold,0) vtail] < 0.15} {
 
 # Every device of the six leaf cells. The bias and enable devices are fixed
 # choices; the rest follow from the sizing above.
-set unit_device [list nfet_01v8 4 8 1]
+set resistor_model res_xhigh_po_[string map {. p} [format %.2f [dict get $choice resistor_w]]]
 set devices {}
 foreach {cell instance model w l nf} [list \
     ldo_ota     m1    nfet_01v8_lvt $pair_w   $pair_l   1 \
@@ -457,13 +462,13 @@ for {set i 1} {$i <= $mim_units} {incr i} {
     lappend devices [list ldo_cc c$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
 }
 for {set i 1} {$i <= [dict get $choice divider_units]} {incr i} {
-    lappend devices [list ldo_divider r$i res_xhigh_po [dict get $choice resistor_w] $resistor_l -]
+    lappend devices [list ldo_divider r$i $resistor_model [dict get $choice resistor_w] $resistor_l -]
 }
 foreach dummy {rd1 rd2} {
-    lappend devices [list ldo_divider $dummy res_xhigh_po [dict get $choice resistor_w] $resistor_l -]
+    lappend devices [list ldo_divider $dummy $resistor_model [dict get $choice resistor_w] $resistor_l -]
 }
 for {set i 1} {$i <= [dict get $choice bias_units]} {incr i} {
-    lappend devices [list ldo_bias r$i res_xhigh_po [dict get $choice resistor_w] $resistor_l -]
+    lappend devices [list ldo_bias r$i $resistor_model [dict get $choice resistor_w] $resistor_l -]
 }
 
 set channel [open [file join $out sizes.txt] w]
