@@ -22,7 +22,7 @@ TABLES    := $(foreach d,$(DEVICES),$(foreach p,$(PROCESSES),$(BUILD)/gmid/$(d)_
 SIM       := $(CELLS:%=$(BUILD)/netlist/sim/%.spice)
 LVS       := $(CELLS:%=$(BUILD)/netlist/lvs/%.spice)
 
-.PHONY: all tables netlist layout sizing report test signoff pending check clean
+.PHONY: all tables netlist layout sizing report test signoff pending check crossings clean
 
 all: tables netlist sizing
 
@@ -92,17 +92,28 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Every configuration in signoff/ is run whole, each as a stage of its own.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check:
 	@rm -f $(BUILD)/cpu_seconds.txt
 	$(STAGE) tables $(MAKE) --no-print-directory -j$(JOBS) tables
 	$(STAGE) netlist $(MAKE) --no-print-directory netlist
+	$(STAGE) layout $(MAKE) --no-print-directory -j$(JOBS) layout
 	$(STAGE) sizing $(MAKE) --no-print-directory sizing
 	$(STAGE) tests $(TCLSH) tests/all.tcl
-	$(STAGE) signoff signoff run signoff/ldo.toml
-	@$(MAKE) --no-print-directory pending
-	@echo "CPU seconds by stage:"
-	@cat $(BUILD)/cpu_seconds.txt
-	@awk '{ total += $$2 } END { printf "total      %8.1f\n", total }' $(BUILD)/cpu_seconds.txt
+	@failed=""; for config in $(CONFIGS); do \
+		$(STAGE) $$(basename $$config .toml) signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	echo "CPU seconds by stage:"; \
+	cat $(BUILD)/cpu_seconds.txt; \
+	awk '{ total += $$2 } END { printf "%-12s %8.1f\n", "total", total }' $(BUILD)/cpu_seconds.txt; \
+	if [ -n "$$failed" ]; then echo "signoff failed on:$$failed"; exit 1; fi
+
+# Outside CI: the shortest benches at every corner crossing, into doc/crossings.rst
+crossings: all
+	$(TCLSH) scripts/crossings.tcl -out doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)

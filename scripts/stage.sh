@@ -17,6 +17,6 @@ TIMEFORMAT='%U %S'
 status=$?
 read -r user system < build/.stage_time
 seconds=$(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.1f", u + s }')
-printf 'cpu: %-10s %8s s\n' "$name" "$seconds"
-printf '%-10s %8s\n' "$name" "$seconds" >> "$log"
+printf 'cpu: %-12s %8s s\n' "$name" "$seconds"
+printf '%-12s %8s\n' "$name" "$seconds" >> "$log"
 exit $status
