@@ -1,64 +1,103 @@
 v {xschem version=3.4.7 file_version=1.2
-* ------------------------------------------------------------------
-* ldo_enable.sch
-* Enable buffer, output pull-down, gate pull-up
-* typed out by draw_cells.py
-* ------------------------------------------------------------------
+* ==============================================================================
+* ldo_enable.sch  enable buffer, output pull-down, pass-gate pull-up
+* ==============================================================================
 }
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Enable buffer} -60 -340 0 0 0.45 0.45 {layer=4}
-T {minimum inverter} -40 -165 0 0 0.25 0.25 {layer=8}
-T {minimum inverter} -40 95 0 0 0.25 0.25 {layer=8}
-T {minimum inverter} 220 -165 0 0 0.25 0.25 {layer=8}
-T {minimum inverter} 220 95 0 0 0.25 0.25 {layer=8}
-T {Off-state clamps} 500 -340 0 0 0.45 0.45 {layer=4}
-T {holds pass device off} 520 -165 0 0 0.25 0.25 {layer=8}
-T {empties 100 pF in a few us} 520 95 0 0 0.25 0.25 {layer=8}
-T {Wire loads} 800 -340 0 0 0.45 0.45 {layer=4}
+T {Enable buffer} 140 -400 0 0 0.45 0.45 {layer=4}
+T {minimum length,
+twice i1n for a
+mid-supply trip} 340 -240 0 0 0.25 0.25 {layer=8}
+T {minimum length,
+small gate loads} 340 -30 0 0 0.25 0.25 {layer=8}
 T {estimated
-wire load} 815 -165 0 0 0.25 0.25 {layer=8}
+wire load} 500 0 0 0 0.25 0.25 {layer=8}
+T {as i1p} 840 -240 0 0 0.25 0.25 {layer=8}
+T {as i1n} 840 -30 0 0 0.25 0.25 {layer=8}
 T {estimated
-wire load} 955 -165 0 0 0.25 0.25 {layer=8}
-N 20 -210 20 -190 {lab=onb}
-N -40 -240 -20 -240 {lab=en}
-N 20 -290 20 -270 {lab=vin}
-N 20 -240 60 -240 {lab=vin}
-N 20 -30 20 -10 {lab=onb}
-N -40 20 -20 20 {lab=en}
-N 20 50 20 70 {lab=vss}
-N 20 20 60 20 {lab=vss}
-N 280 -210 280 -190 {lab=on}
-N 220 -240 240 -240 {lab=onb}
-N 280 -290 280 -270 {lab=vin}
-N 280 -240 320 -240 {lab=vin}
-N 280 -30 280 -10 {lab=on}
-N 220 20 240 20 {lab=onb}
-N 280 50 280 70 {lab=vss}
-N 280 20 320 20 {lab=vss}
-N 580 -210 580 -190 {lab=gate}
-N 520 -240 540 -240 {lab=on}
-N 580 -290 580 -270 {lab=vin}
-N 580 -240 620 -240 {lab=vin}
-N 580 -30 580 -10 {lab=vout}
-N 520 20 540 20 {lab=onb}
-N 580 50 580 70 {lab=vss}
-N 580 20 620 20 {lab=vss}
-N 840 -290 840 -270 {lab=on}
-N 840 -210 840 -190 {lab=vss}
-N 980 -290 980 -270 {lab=onb}
-N 980 -210 980 -190 {lab=vss}
-C {iopin.sym} -500 -400 0 0 {name=p1 lab=vin}
-C {iopin.sym} -500 -370 0 0 {name=p2 lab=vss}
-C {ipin.sym} -500 -340 0 0 {name=p3 lab=en}
-C {opin.sym} -500 -310 0 0 {name=p4 lab=on}
-C {opin.sym} -500 -280 0 0 {name=p5 lab=onb}
-C {iopin.sym} -500 -250 0 0 {name=p6 lab=gate}
-C {iopin.sym} -500 -220 0 0 {name=p7 lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=i1p
+wire load} 920 0 0 0 0.25 0.25 {layer=8}
+T {Pass-gate pull-up} 1100 -400 0 0 0.45 0.45 {layer=4}
+T {holds the pass device
+off while disabled,
+L = 0.5 for low leakage
+in regulation} 1320 -240 0 0 0.25 0.25 {layer=8}
+T {Output pull-down} 1460 -400 0 0 0.45 0.45 {layer=4}
+T {empties 100 pF in
+under 1 us, L = 0.5 for
+low leakage in regulation} 1680 -30 0 0 0.25 0.25 {layer=8}
+N 40 -300 220 -300 {lab=vin}
+N 220 -300 320 -300 {lab=vin}
+N 320 -300 720 -300 {lab=vin}
+N 720 -300 820 -300 {lab=vin}
+N 820 -300 1200 -300 {lab=vin}
+N 1200 -300 1300 -300 {lab=vin}
+N 40 60 220 60 {lab=vss}
+N 220 60 320 60 {lab=vss}
+N 320 60 480 60 {lab=vss}
+N 480 60 720 60 {lab=vss}
+N 720 60 820 60 {lab=vss}
+N 820 60 900 60 {lab=vss}
+N 900 60 1560 60 {lab=vss}
+N 1560 60 1660 60 {lab=vss}
+N 80 -120 160 -120 {lab=en}
+N 160 -200 180 -200 {lab=en}
+N 160 -200 160 -120 {lab=en}
+N 160 -120 160 -40 {lab=en}
+N 160 -40 180 -40 {lab=en}
+N 220 -230 220 -300 {lab=vin}
+N 220 -200 320 -200 {lab=vin}
+N 320 -200 320 -300 {lab=vin}
+N 220 -170 220 -120 {lab=onb}
+N 220 -120 220 -70 {lab=onb}
+N 220 -10 220 60 {lab=vss}
+N 220 -40 320 -40 {lab=vss}
+N 320 -40 320 60 {lab=vss}
+N 220 -120 480 -120 {lab=onb}
+N 480 -120 540 -120 {lab=onb}
+N 540 -120 660 -120 {lab=onb}
+N 480 -120 480 -70 {lab=onb}
+N 480 -10 480 60 {lab=vss}
+N 540 -120 540 -160 {lab=onb}
+N 660 -200 680 -200 {lab=onb}
+N 660 -200 660 -120 {lab=onb}
+N 660 -120 660 -40 {lab=onb}
+N 660 -40 680 -40 {lab=onb}
+N 720 -230 720 -300 {lab=vin}
+N 720 -200 820 -200 {lab=vin}
+N 820 -200 820 -300 {lab=vin}
+N 720 -170 720 -120 {lab=on}
+N 720 -120 720 -70 {lab=on}
+N 720 -10 720 60 {lab=vss}
+N 720 -40 820 -40 {lab=vss}
+N 820 -40 820 60 {lab=vss}
+N 720 -120 900 -120 {lab=on}
+N 900 -120 980 -120 {lab=on}
+N 900 -120 900 -70 {lab=on}
+N 900 -10 900 60 {lab=vss}
+N 1120 -200 1160 -200 {lab=on}
+N 1200 -230 1200 -300 {lab=vin}
+N 1200 -200 1300 -200 {lab=vin}
+N 1300 -200 1300 -300 {lab=vin}
+N 1200 -170 1200 -120 {lab=gate}
+N 1200 -120 1240 -120 {lab=gate}
+N 1480 -40 1520 -40 {lab=onb}
+N 1560 -70 1560 -120 {lab=vout}
+N 1560 -120 1600 -120 {lab=vout}
+N 1560 -10 1560 60 {lab=vss}
+N 1560 -40 1660 -40 {lab=vss}
+N 1660 -40 1660 60 {lab=vss}
+C {iopin.sym} 40 -300 0 1 {name=p1 lab=vin}
+C {iopin.sym} 40 60 0 1 {name=p2 lab=vss}
+C {ipin.sym} 80 -120 0 0 {name=p3 lab=en}
+C {opin.sym} 980 -120 0 0 {name=p4 lab=on}
+C {opin.sym} 540 -160 3 0 {name=p5 lab=onb}
+C {iopin.sym} 1240 -120 0 0 {name=p6 lab=gate}
+C {iopin.sym} 1600 -120 0 0 {name=p7 lab=vout}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=i1p
 L=0.15
 W=1
 nf=1
@@ -72,11 +111,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -190 0 1 {name=l1 sig_type=std_logic lab=onb}
-C {lab_pin.sym} -40 -240 0 0 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 -290 0 1 {name=l3 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 60 -240 0 1 {name=l4 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=i1n
+C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=i1n
 L=0.15
 W=0.5
 nf=1
@@ -90,11 +125,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=onb}
-C {lab_pin.sym} -40 20 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 70 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 20 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -240 0 0 {name=i2p
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=i2p
 L=0.15
 W=1
 nf=1
@@ -108,11 +139,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -190 0 1 {name=l9 sig_type=std_logic lab=on}
-C {lab_pin.sym} 220 -240 0 0 {name=l10 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 280 -290 0 1 {name=l11 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 320 -240 0 1 {name=l12 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 260 20 0 0 {name=i2n
+C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=i2n
 L=0.15
 W=0.5
 nf=1
@@ -126,11 +153,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -30 0 1 {name=l13 sig_type=std_logic lab=on}
-C {lab_pin.sym} 220 20 0 0 {name=l14 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 280 70 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 20 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -240 0 0 {name=pu
+C {lab_pin.sym} 1120 -200 0 0 {name=l1 sig_type=std_logic lab=on}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=pu
 L=0.5
 W=2
 nf=1
@@ -144,11 +168,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -190 0 1 {name=l17 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 520 -240 0 0 {name=l18 sig_type=std_logic lab=on}
-C {lab_pin.sym} 580 -290 0 1 {name=l19 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 620 -240 0 1 {name=l20 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 560 20 0 0 {name=pd
+C {lab_pin.sym} 1480 -40 0 0 {name=l2 sig_type=std_logic lab=onb}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -40 0 0 {name=pd
 L=0.5
 W=2
 nf=1
@@ -162,19 +183,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -30 0 1 {name=l21 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 520 20 0 0 {name=l22 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 580 70 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 20 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 840 -240 0 0 {name=cwire_on
+C {capa.sym} 900 -40 0 0 {name=cwire_on
 m=1
 value=2f
 lvs_ignore=open}
-C {lab_pin.sym} 840 -290 0 1 {name=l25 sig_type=std_logic lab=on}
-C {lab_pin.sym} 840 -190 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {capa.sym} 980 -240 0 0 {name=cwire_onb
+C {capa.sym} 480 -40 0 0 {name=cwire_onb
 m=1
 value=2f
 lvs_ignore=open}
-C {lab_pin.sym} 980 -290 0 1 {name=l27 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 980 -190 0 1 {name=l28 sig_type=std_logic lab=vss}
