@@ -23,10 +23,12 @@ ren   en0   en 1k
 * ldo_bias with its real loads
 * ------------------------------------------------------------------------------
 
+* vout is left on its capacitor, so the start-up and boost branches stay on,
+* and isense is left to the OTA's own sense diode.
 vbias_meter vin vin_bias 0
-xenable vin 0 en on onb gate vout ldo_enable
-xbias   vin_bias 0 on onb vout vbn ldo_bias
-xota    vin 0 vbn vref vref gate ldo_ota
+xenable vin 0 en on onb gate vout        ldo_enable
+xbias   vin_bias 0 on onb vout vbn       ldo_bias
+xota    vin 0 vbn vref vref gate isense  ldo_ota
 
 cload vout 0 100p
 

@@ -1,8 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* ------------------------------------------------------------------
-* ldo_ota.sym
-* Error amplifier, five-transistor OTA
-* ------------------------------------------------------------------
+* ==============================================================================
+* ldo_ota.sym  error amplifier with replica kick of its tail
+* ==============================================================================
 }
 G {}
 K {type=subcircuit
@@ -12,27 +11,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -70 -80 70 -80 {}
-L 4 70 -80 70 80 {}
-L 4 -70 80 70 80 {}
-L 4 -70 -80 -70 80 {}
-L 7 0 -100 0 -80 {}
-L 7 0 80 0 100 {}
-L 7 -90 -40 -70 -40 {}
-L 7 -90 0 -70 0 {}
-L 7 -90 40 -70 40 {}
+L 4 -70 -100 70 -100 {}
+L 4 70 -100 70 100 {}
+L 4 -70 100 70 100 {}
+L 4 -70 -100 -70 100 {}
+L 7 0 -120 0 -100 {}
+L 7 0 100 0 120 {}
+L 7 -90 -60 -70 -60 {}
+L 7 -90 -20 -70 -20 {}
+L 7 -90 20 -70 20 {}
 L 7 70 0 90 0 {}
-B 5 -2.5 -102.5 2.5 -97.5 {name=vin dir=inout}
-B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
-B 5 -92.5 -42.5 -87.5 -37.5 {name=vbn dir=in}
-B 5 -92.5 -2.5 -87.5 2.5 {name=inp dir=in}
-B 5 -92.5 37.5 -87.5 42.5 {name=inn dir=in}
+L 7 -90 60 -70 60 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=vin dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+B 5 -92.5 -62.5 -87.5 -57.5 {name=vbn dir=in}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=inp dir=in}
+B 5 -92.5 17.5 -87.5 22.5 {name=inn dir=in}
 B 5 87.5 -2.5 92.5 2.5 {name=out dir=out}
-T {vin} -8 -75 0 0 0.2 0.2 {}
-T {vss} -8 63 0 0 0.2 0.2 {}
-T {vbn} -65 -46 0 0 0.2 0.2 {}
-T {inp} -65 -6 0 0 0.2 0.2 {}
-T {inn} -65 34 0 0 0.2 0.2 {}
+B 5 -92.5 57.5 -87.5 62.5 {name=isense dir=in}
+T {vin} -8 -95 0 0 0.2 0.2 {}
+T {vss} -8 83 0 0 0.2 0.2 {}
+T {vbn} -65 -66 0 0 0.2 0.2 {}
+T {inp} -65 -26 0 0 0.2 0.2 {}
+T {inn} -65 14 0 0 0.2 0.2 {}
 T {out} 65 -6 0 1 0.2 0.2 {}
-T {@symname} -70 -118 0 0 0.3 0.3 {}
-T {@name} 75 -100 0 0 0.2 0.2 {}
+T {isense} -65 54 0 0 0.2 0.2 {}
+T {@symname} -70 -138 0 0 0.3 0.3 {}
+T {@name} 75 -120 0 0 0.2 0.2 {}

@@ -2,8 +2,10 @@
 novrail_ldo design notes
 ==============================
 
-Each note records a failure met while the first cut was built, with its cause
-and the fix. Figures are from the schematic.
+Each note records a failure met while the regulator was built, with its cause
+and the fix. Notes 1 to 9 are from the first cut, on the schematic. Notes 10
+to 14 are from the prototype of the replica kick, on scratch copies of the
+schematic netlists, and the later notes from the drawn cells.
 
 1 pfet_01v8 threshold near 1 V
 ==============================
@@ -88,3 +90,115 @@ xschem wrote a netlist and exited 10 for a floating body pin, exited 0 with
 ``.subckt`` port order from the cell's symbol rather than its schematic.
 cells/netlist.sh therefore fails on any non-zero exit, on ``IS MISSING``, and
 on a ``.subckt`` line whose ports differ from the cell's table.
+
+10 Undershoot at ff_hot_1v7
+===========================
+
+With the fourth corner (ff, 1.7 V, 85 C, passives high) the step bench gave
+203.3 mV of undershoot against the 200 mV limit, and 203 to 204 mV at every
+process at 85 C with the passives high. The divider current falls to 3.5 uA
+with the resistor high, so the pass gate swings furthest, and the 0.6 uA
+tail cannot move the gate within the 400 ns to the minimum while the Miller
+capacitor holds it to vout. The fix is the replica kick of the OTA tail
+(notes 11 to 13, and A1 to A5 of the design review table).
+
+11 Positive inner loop of a DC-coupled replica bias
+====================================================
+
+A first fast path fed a replica of the pass current straight into the OTA
+tail (1/25 of the pass device, mirrored 2:1, with and without a sink that
+cancels the no-load share). It cut the undershoot to 148 to 173 mV, but the
+loop from the pass gate through the replica and the tail back to the OTA
+output is positive feedback, because the mirror diode and the tail node move
+with the tail current and the five-transistor output current falls as the
+tail rises. With vfb held, that loop reached +9.8 dB at 100 uA at tt and
++17.7 dB at ff_hot_1v7, and the loop bench read a low-frequency phase of
+-180 degrees and refused the operating point. The replica is therefore
+coupled to the tail through a capacitor, so the inner loop has no DC gain.
+
+12 Kick node biased through a resistor from vbn
+================================================
+
+A kick node biased from vbn through 0.5 to 5 MOhm, with the kicked device
+carrying up to three quarters of the tail, gave 138 to 164 mV. On a 100 to
+1 uA step the negative kick pulled vbn down through the resistor by about
+0.7 uA, more than the 0.46 uA of the reference at ss_cold, the reference and
+the tail sagged, and vout stayed at 1.55 V for 25 us. The kick node now has a
+diode of its own with about 20 nA from the mirror, so a negative kick only
+turns off the kicked device's small DC share and never reaches vbn.
+
+13 Narrow mirror devices off their ratio
+========================================
+
+A pfet_01v8 of W = 0.5 um mirrored from the 20 um mirror diode carried 5.6
+times its width ratio in a transient operating point at tt, and a 0.42 um
+nfet diode against a 4.2 um device gave 5.2 to 1 for a 10 to 1 ratio. The
+kit bins its models by finger width, and the narrow bins sit far from the
+wide ones in weak inversion. Ratioed devices now share one finger width (the
+mirror in 2 um fingers, m6, the kick diode and the kicked device at 2 um).
+
+14 Ringing in the bias bench's supply current
+=============================================
+
+With 30 mismatch samples at ss_cold the bias bench read -0.70 and -0.56 uA
+in two samples, where vbn showed that the reference had started in every
+one. The current through the supply meter rang between about 1.7 and 4.3 uA
+from one 20 ns step to the next, an artefact of the trapezoidal steps on a
+source current, and the bench read a single point. It now averages the
+current over the last microsecond, which gives 2.95 to 3.09 uA at ss_cold.
+
+15 Extracted Miller array 4% high
+=================================
+
+The drawn ldo_cc reads 9.51 pF at ss_cold in its own bench, against 9.14 pF
+on the schematic and a 9.40 pF bound. Magic's sky130A extraction counts the
+metal4 over every MIM top plate as 36 fF of coupling to the bottom plate,
+because its MIM plane does not shield metal4 from metal3, and the kit's
+device model already holds that capacitance. A lone generator unit shows the
+same 35.8 fF beside 815 fF. Lower contact coverage on the top plate would hide
+most of it but would leave the kit's series resistance optimistic, so the
+array keeps full coverage. The row stands pending with a reason that starts
+with 'tool:', and ldo_cc_schematic.toml holds the same bench and band on the
+schematic.
+
+16 Guard ring without metal
+===========================
+
+The kit's resistor generator draws its guard ring in local interconnect only,
+so the divider's vss had no metal to label or to tie. Setting viagl and viagr
+to 100 puts metal1 on the ring's two sides, and the metal1 drops from the
+resistor heads cross the other two sides in local interconnect.
+
+17 Five upper units in fourteen slots
+=====================================
+
+Five units cannot sit symmetrically among fourteen. The upper units of the
+divider take slots 2, 5, 8, 10 and 13 and the lower ones the rest, so both
+centroids lie within a tenth of a pitch of the row's centre (7.6 and 7.44
+against 7.5). LVS merges series resistors and cannot see the order, so it was
+traced in the extracted netlist.
+
+18 Nets named only by labels
+============================
+
+The first netlist of the redrawn ldo_bias cut the beta multiplier off from
+vbn and vbp, which came out as net1 and net2. xschem names a net from a label
+or a pin and ignores the lab attribute of a wire, and the wired core had
+neither. Labels at the ends of the vbn and vbp buses fixed it, and a netgen
+run of the old netlist against the new one (15 devices, circuits match
+uniquely) showed that the connectivity was kept.
+
+19 A planted fault that crashes instead of failing
+==================================================
+
+Leaving the start-up device's drain unwired makes xschem exit 10, so the
+netlist build fails and the fault is a crash rather than a catch. The planted
+patch mistypes the drain's label instead, which netlists cleanly and leaves
+the reference at 3 to 41 fA against 3.0 to 6.2 uA.
+
+20 Measure results rounded to seven digits
+==========================================
+
+The idle bench first took the excess current of ldo_bias as the difference of
+two averaged measures, which keep seven digits, and read 1.01e-5 uA against
+1.04e-5 uA. It now averages the difference sample by sample.

@@ -4,9 +4,14 @@ novrail_ldo design review table
 
 The plan was reviewed before design work by reading it against the
 specification and working concrete cases through it by hand. The findings
-below were fixed in the plan before any cell was drawn. A later case found by
-reading the plan against the specification is entered as S1. The last column
-names the test or run that covers each finding, or the open item in
+R1 to R8 were fixed in the plan before any cell was drawn. A later case found
+by reading the plan against the specification is entered as S1. The first
+cut was then read as a designer would and run at crossings outside its three
+corners, and the plan for the corners, the layout and the model was reviewed
+again (R9 to R16). The fast path that mends R9 changed the loop, so it was
+reviewed on its own before it was built, by a reviewer who had no part in it
+and who simulated a scratch copy of the prototype (A1 to A5). The last
+column names the test or run that covers each finding, or the open item in
 ``signoff/pending`` that stands in until the part exists.
 
 1 Findings
@@ -102,3 +107,111 @@ names the test or run that covers each finding, or the open item in
        of the four drawn cells, mismatch included.
      - Open (``extracted_vout_low``, ``extracted_vout_high``,
        ``extracted_phase_margin``) until the cells are drawn.
+   * - R9
+     - At 85 C with the resistors and capacitors high the divider's minimum
+       load falls to 3.5 uA, the pass gate swings 210 mV from 4.5 to
+       103.5 uA, and the Miller capacitor carries the gate with vout while
+       the 0.6 uA tail cannot move it. The first cut's undershoot was
+       203.3 mV at ff_hot_1v7 against 200 mV.
+     - high
+     - A fourth locked corner, ff_hot_1v7. A replica of the pass device
+       (3 of its 5 um fingers) drives a sense node, and a capacitor from
+       that node kicks a share of the OTA tail while the pass gate falls
+       (design notes 10 to 13, section 2 of the README). Sized by the
+       sizing script (section 5 of its report).
+     - ``undershoot`` row at the four corners on the extracted core; own
+       ``sense_margin`` row for the second loop.
+   * - R10
+     - The slew boost and the start-up branch were shown off in regulation
+       only by inference from the quiescent current and the unity-gain
+       frequency.
+     - medium
+     - The idle bench prints the supply current of ldo_bias in regulation
+       beside its two reference branches at every corner.
+     - Own ``bias_idle`` row at the four corners.
+   * - R11
+     - The six schematics were typed out by a script and held equal to it,
+       and opened in xschem each was a scatter of devices with a label on
+       every pin.
+     - medium
+     - The six cells are redrawn by hand as wired schematics in the
+       customary arrangement and are the sources. The generator and its
+       equality test are gone. The resistors use the kit's sized symbol
+       res_xhigh_po_2p85, the device that Magic extracts.
+     - ``sizes-schematic`` test against the sizing report; LVS of the four
+       drawn cells.
+   * - R12
+     - A higher minimum load alone needs about 10 uA of divider current for
+       165 mV, which breaks the quiescent limit, and the only reference
+       falls with the resistor as the divider does.
+     - medium
+     - Not used as a fix. The divider stays at 4 uA.
+     - ``iq`` row; ``undershoot`` row.
+   * - R14
+     - A pending undershoot row excuses the row at every corner, so a
+       regression at the corners where it is met would not fail CI.
+     - medium
+     - An own row with the same figure and limit at tt, ss_cold and ff_hot
+       while the locked row is pending.
+     - Own ``undershoot_held`` row, removed once the locked row passes.
+   * - R15
+     - A fast path in ldo_bias or ldo_enable would be judged from the
+       schematic, and a second loop that never crosses vfb is not seen by
+       the loop bench.
+     - medium
+     - The replica sits in ldo_pass and the kick in ldo_ota, both drawn,
+       with the new port isense between them. The sense bench breaks
+       isense with Tian's probe while the main loop is closed.
+     - Own ``sense_margin`` row at 0, 10 and 100 uA at four corners; LVS of
+       ldo_ota and ldo_pass.
+   * - R16
+     - signoff labels every row whose bench holds an undrawn cell 'on the
+       schematic', and ldo_bias and ldo_enable stay schematic, so extracted
+       figures would be mislabelled.
+     - low
+     - The README marks such figures 'extracted core, bias and enable from
+       the schematic' and says why.
+     - README table of results.
+   * - A1
+     - A second 1 to 100 uA step 20 us after a step down: the step down
+       drives the kick node to -0.38 V at ff_hot_1v7, m6's 20 nA needs over
+       80 us to restore it, and the second undershoot is 202.5 mV against
+       200 mV (272.8 mV at a 5 us gap, with vout not yet settled).
+     - high
+     - A clamp, nfet_01v8_lvt W 0.42 um L 2 um from vin with its gate on
+       vbn, holds the kick node near 0 V. The same case then gives
+       173.4 to 174.0 mV at ff_hot_1v7 on the prototype.
+     - Own ``restep`` row (second step 20 us after a step down) at the four
+       corners.
+   * - A2
+     - The undershoot at ff_hot_1v7 is 175.6 mV on the prototype against the
+       plan's 165 mV budget, 24 mV from the limit before extraction.
+     - medium
+     - The budget miss is listed with its figure; the specification's
+       200 mV is met.
+     - ``undershoot`` row extracted; ``budget_undershoot`` in
+       ``signoff/pending``.
+   * - A3
+     - Start-up at ss_cold with en 30 us late takes 35.7 us on the
+       prototype against the plan's 35 us (first cut 33.6 us), because vout
+       overshoots and the kick node is pulled down on the way back.
+     - low
+     - The clamp of A1 gives 35.5 us. The budget miss is listed; the
+       specification's 50 us is met.
+     - ``startup`` row; ``budget_startup`` in ``signoff/pending``.
+   * - A4
+     - The quiescent current at tt is 6.12 uA on the prototype, over the
+       plan's 5.7 to 6.1 uA, and the 6 uA stretch row that the first cut
+       met is missed.
+     - low
+     - The replica's 0.34 uA at no load buys the undershoot. The stretch
+       row gates nothing and is printed as missed.
+     - ``iq`` and ``iq_stretch`` rows.
+   * - A5
+     - The prototype netlist used an ideal capacitor for the kick, had no
+       wire loads on isense and kick, and drew the replica as one 15 um
+       finger instead of three of the pass device's.
+     - low
+     - The cells are drawn as described: two cap_mim_m3_1 units, three
+       replica fingers, and the extracted layout gives the wiring.
+     - LVS of ldo_ota and ldo_pass; every row on the extracted core.

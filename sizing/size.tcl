@@ -53,6 +53,7 @@ set choice [dict create \
     bias_k          4 \
     pair_area       40 \
     pair_l          8 \
+    pair_units      4 \
     mirror_area     150 \
     mirror_l        8 \
     finger_w        5 \
@@ -61,6 +62,19 @@ set choice [dict create \
     gate_floor      0.5 \
     mim_side        20 \
     boost_ratio     2 \
+    tail_w          4 \
+    tail_l          8 \
+    mirror_finger   2 \
+    replica_allow   0.35e-6 \
+    sense_w         0.42 \
+    sense_l         8 \
+    kick_finger     2 \
+    kick_l          8 \
+    kick_ratio      4 \
+    kick_share      0.1 \
+    kick_coupling   0.8 \
+    clamp_w         0.42 \
+    clamp_l         2 \
     avt_lvt         5.5e-3 \
     avt_pfet        5.9e-3 \
 ]
@@ -235,11 +249,11 @@ proc simulate_loop {} {
     foreach path [lsort [glob -directory $netlists *.spice]] {
         lappend deck ".include $path"
     }
-    set deck [concat $deck $body [list \
-        ".control" \
-        "setplot op1" \
-        "print @m.xamp.xota.xm5.msky130_fd_pr__nfet_01v8\[id\]" \
-        ".endc" ".end"]]
+    set probes [list "print @m.xamp.xota.xm5.msky130_fd_pr__nfet_01v8\[id\]"]
+    if {[dict exists $::netlist ldo_ota,mb]} {
+        lappend probes "print @m.xamp.xota.xmb.msky130_fd_pr__nfet_01v8_lvt\[id\]"
+    }
+    set deck [concat $deck $body [list ".control" "setplot op1"] $probes [list ".endc" ".end"]]
     set channel [open [file join $folder loop.sp] w]
     puts $channel [join $deck "\n"]
     close $channel
@@ -259,7 +273,6 @@ proc simulate_loop {} {
         pm_deg   {pm_deg\s*=\s*(\S+)}
         ugf_khz  {ugf_khz\s*=\s*(\S+)}
         gain_db  {dc_gain_db\s*=\s*(\S+)}
-        itail    {\[id\]\s*=\s*(\S+)}
         vout_op  {vout_op\s*=\s*(\S+)}
     } {
         if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
@@ -267,6 +280,18 @@ proc simulate_loop {} {
         }
         dict set figures $key $value
     }
+    set currents [regexp -all -inline {\[id\]\s*=\s*(\S+)} $log]
+    if {[llength $currents] != 2 * [llength $probes]} {
+        error "size.tcl: the calibration run printed [expr {[llength $currents] / 2}] of [llength $probes] tail currents, see [file join $folder loop.log]"
+    }
+    set itail 0.0
+    foreach {- value} $currents {
+        if {![string is double -strict $value]} {
+            error "size.tcl: a tail current of the calibration run is not a number: $value"
+        }
+        set itail [expr {$itail + $value}]
+    }
+    dict set figures itail $itail
     return $figures
 }
 
@@ -315,12 +340,12 @@ proc operating_point {name sizes itail iload} {
     set pole [expr {$gmpass / (2 * $pi * $cload) * $cc / ($cc + $cgate)}]
     set zero [expr {$gmpass / (2 * $pi * $cc)}]
     set doublet [expr {$gm3 / (2 * $pi * 2 * [dict get $mirror cgg])}]
-    set gain [expr {$beta * $gm1 / ([dict get $pair_out gds] + [dict get $mirror_out gds]) \
-                        * $gmpass / ([dict get $pass gds] + 1.0 / $rdiv)}]
+    set ota_gain [expr {$gm1 / ([dict get $pair_out gds] + [dict get $mirror_out gds])}]
+    set gain [expr {$beta * $ota_gain * $gmpass / ([dict get $pass gds] + 1.0 / $rdiv)}]
 
     return [dict create itail $itail idiv $idiv ipass $ipass vgate $vgate vtail $vtail \
                 gm1 $gm1 gm1_id [dict get $pair gm_id] gm3 $gm3 gmpass $gmpass cgate $cgate cc $cc \
-                ugf $ugf pole $pole zero $zero doublet $doublet gain $gain \
+                ugf $ugf pole $pole zero $zero doublet $doublet gain $gain ota_gain $ota_gain \
                 pair_vgs [dict get $pair vgs] mirror_vgs [dict get $mirror vgs]]
 }
 
@@ -420,6 +445,74 @@ if {[dict get $point(ss_cold,0) vtail] < 0.15} {
 }
 
 # ------------------------------------------------------------------------------
+# Replica kick of the tail
+# ------------------------------------------------------------------------------
+
+# Replica fingers: the most whole pass fingers whose no-load current at tt
+# stays within the quiescent allowance.
+set replica_nf [expr {int(floor([dict get $choice replica_allow] * $pass_nf / [dict get $point(tt,0) idiv]))}]
+if {$replica_nf < 1} {
+    error "size.tcl: the replica allowance holds no pass finger"
+}
+set replica_w [expr {$replica_nf * [dict get $choice finger_w]}]
+
+# The kicked device keeps a DC share of the tail through m6 from the mirror
+# diode. With equal finger widths the share is
+#   kick_ratio x (m6 W / mirror W) x (half the tail) x (kick_l / m6 L) / tail,
+# so m6's length follows from the share, and m5 carries the rest.
+set kick_w [expr {[dict get $choice kick_ratio] * [dict get $choice kick_finger]}]
+set kick_nf [dict get $choice kick_ratio]
+set mirror_nf [expr {int(round($mirror_w / [dict get $choice mirror_finger]))}]
+set m6_w [dict get $choice mirror_finger]
+set m6_l [round_to [expr {$mirror_l * [dict get $choice kick_ratio] * $m6_w / $mirror_w * 0.5 / [dict get $choice kick_share]}] 0.5]
+set tail_w [round_to [expr {[dict get $choice tail_w] * (1 - [dict get $choice kick_share])}] 0.05]
+
+# Coupling of the kick capacitor against the gates on the kick node, from the
+# lvt tables at the kick node's DC bias, and the sense node's swing.
+proc kick_figures {name units} {
+    global choice itail_tt mirror_l mirror_w m6_w m6_l kick_w pass_w pass_l replica_w
+    set itail [tail_current $name $itail_tt]
+    set i6 [expr {$itail / 2.0 * $m6_w / $mirror_w * $mirror_l / $m6_l}]
+    set diode [bias nfet_01v8_lvt $name [dict get $choice kick_finger] [dict get $choice kick_l] $i6 0.4 0]
+    set kicked [bias nfet_01v8_lvt $name $kick_w [dict get $choice kick_l] [expr {$i6 * [dict get $choice kick_ratio]}] 0.4 0]
+    set ck [expr {$units * [mim [dict get $choice mim_side] [dict get $choice mim_side] $name]}]
+    set coupling [expr {$ck / ($ck + [dict get $diode cgg] + [dict get $kicked cgg])}]
+
+    set vin [cget $name vin]
+    set vsd [expr {$vin - 1.4}]
+    set idle [expr {[dict get $::point($name,0) idiv] * $replica_w / $pass_w}]
+    set sense_idle [bias nfet_01v8_lvt $name [dict get $choice sense_w] [dict get $choice sense_l] $idle 0.6 0]
+    # At 100 uA the replica may leave saturation: the sense node lies where
+    # the replica, at the pass device's gate drive, and the diode agree.
+    set pass [bias pfet_01v8 $name $pass_w $pass_l [expr {100e-6 + [dict get $::point($name,0) idiv]}] $vsd 0]
+    set low 0.0
+    set high $vin
+    for {set i 0} {$i < 50} {incr i} {
+        set sense [expr {0.5 * ($low + $high)}]
+        set replica [gmid::forward $::table(pfet_01v8,$name) $pass_l [dict get $pass vgs] [expr {$vin - $sense}] 0 -w $replica_w]
+        set load [gmid::forward $::table(nfet_01v8_lvt,$name) [dict get $choice sense_l] $sense $sense 0 -w [dict get $choice sense_w]]
+        if {[dict get $replica id] > [dict get $load id]} {
+            set low $sense
+        } else {
+            set high $sense
+        }
+    }
+    return [dict create i6 $i6 kick_dc [dict get $diode vgs] coupling $coupling ck $ck idle $idle \
+                sense_idle [dict get $sense_idle vgs] sense_full $sense full [dict get $load id] \
+                replica_vsd [expr {$vin - $sense}] swing [expr {$sense - [dict get $sense_idle vgs]}]]
+}
+set kick_units 1
+while {[dict get [kick_figures tt $kick_units] coupling] < [dict get $choice kick_coupling]} {
+    incr kick_units
+    if {$kick_units > 8} {
+        error "size.tcl: no kick capacitor up to 8 units reaches the coupling [dict get $choice kick_coupling]"
+    }
+}
+foreach name $corners {
+    set kick($name) [kick_figures $name $kick_units]
+}
+
+# ------------------------------------------------------------------------------
 # Device list
 # ------------------------------------------------------------------------------
 
@@ -428,12 +521,18 @@ if {[dict get $point(ss_cold,0) vtail] < 0.15} {
 set resistor_model res_xhigh_po_[string map {. p} [format %.2f [dict get $choice resistor_w]]]
 set devices {}
 foreach {cell instance model w l nf} [list \
-    ldo_ota     m1    nfet_01v8_lvt $pair_w   $pair_l   1 \
-    ldo_ota     m2    nfet_01v8_lvt $pair_w   $pair_l   1 \
-    ldo_ota     m3    pfet_01v8     $mirror_w $mirror_l 1 \
-    ldo_ota     m4    pfet_01v8     $mirror_w $mirror_l 1 \
-    ldo_ota     m5    nfet_01v8     4         8         1 \
+    ldo_ota     m1    nfet_01v8_lvt $pair_w   $pair_l   [dict get $choice pair_units] \
+    ldo_ota     m2    nfet_01v8_lvt $pair_w   $pair_l   [dict get $choice pair_units] \
+    ldo_ota     m3    pfet_01v8     $mirror_w $mirror_l $mirror_nf \
+    ldo_ota     m4    pfet_01v8     $mirror_w $mirror_l $mirror_nf \
+    ldo_ota     m5    nfet_01v8     $tail_w   [dict get $choice tail_l] 1 \
+    ldo_ota     md    nfet_01v8_lvt [dict get $choice sense_w] [dict get $choice sense_l] 1 \
+    ldo_ota     mkd   nfet_01v8_lvt [dict get $choice kick_finger] [dict get $choice kick_l] 1 \
+    ldo_ota     mb    nfet_01v8_lvt $kick_w   [dict get $choice kick_l] $kick_nf \
+    ldo_ota     m6    pfet_01v8     $m6_w     $m6_l     1 \
+    ldo_ota     mcl   nfet_01v8_lvt [dict get $choice clamp_w] [dict get $choice clamp_l] 1 \
     ldo_pass    m1    pfet_01v8     $pass_w   $pass_l   $pass_nf \
+    ldo_pass    mr    pfet_01v8     $replica_w $pass_l  $replica_nf \
     ldo_bias    mn1   nfet_01v8     4         8         1 \
     ldo_bias    mn2a  nfet_01v8     4         8         1 \
     ldo_bias    mn2b  nfet_01v8     4         8         1 \
@@ -460,6 +559,9 @@ foreach {cell instance model w l nf} [list \
 }
 for {set i 1} {$i <= $mim_units} {incr i} {
     lappend devices [list ldo_cc c$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
+}
+for {set i 1} {$i <= $kick_units} {incr i} {
+    lappend devices [list ldo_ota ck$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
 }
 for {set i 1} {$i <= [dict get $choice divider_units]} {incr i} {
     lappend devices [list ldo_divider r$i $resistor_model [dict get $choice resistor_w] $resistor_l -]
@@ -525,11 +627,20 @@ row "divider unit (W x L um, kOhm)" "[dict get $choice resistor_w] x [fixed $res
 row "pair nfet_01v8_lvt (W/L um)" "[fixed $pair_w 2]/[fixed $pair_l 2]"
 row "mirror pfet_01v8 (W/L um)" "[fixed $mirror_w 2]/[fixed $mirror_l 2]"
 row "pass W for dropout (um)" [fixed $pass_w_dropout 1]
+row "pass current at dropout (uA)" [fixed [expr {[dict get $dropout id_w] * $pass_w * 1e6}] 0]
 row "pass W for gm/ID 16 at 104 uA (um)" [fixed $pass_w_undershoot 1]
 row "pass pfet_01v8 (W/L um, fingers)" "[fixed $pass_w 0]/[fixed $pass_l 2]" $pass_nf
 row "Miller units, 45 kHz at ss_cold" [fixed $units_ss 2]
 row "Miller units, 85 kHz at ff_hot" [fixed $units_ff 2]
 row "Miller array (20 x 20 um units)" $mim_units
+row "replica pfet_01v8 (W/L um, fingers)" "[fixed $replica_w 0]/[fixed $pass_l 2]" $replica_nf
+row "tail nfet_01v8 (W/L um)" "[fixed $tail_w 2]/[fixed [dict get $choice tail_l] 2]"
+row "kicked nfet_01v8_lvt (W/L um, fingers)" "[fixed $kick_w 2]/[fixed [dict get $choice kick_l] 2]" $kick_nf
+row "kick diode nfet_01v8_lvt (W/L um)" "[fixed [dict get $choice kick_finger] 2]/[fixed [dict get $choice kick_l] 2]"
+row "kick bias m6 pfet_01v8 (W/L um)" "[fixed $m6_w 2]/[fixed $m6_l 2]"
+row "sense diode nfet_01v8_lvt (W/L um)" "[fixed [dict get $choice sense_w] 2]/[fixed [dict get $choice sense_l] 2]"
+row "kick clamp nfet_01v8_lvt (W/L um)" "[fixed [dict get $choice clamp_w] 2]/[fixed [dict get $choice clamp_l] 2]"
+row "kick capacitor (20 x 20 um units)" $kick_units
 line ""
 line "3 Loop per corner"
 line ""
@@ -571,6 +682,11 @@ foreach name $corners {
     lappend values [fixed [expr {[loop_gain_db $point($name,1e-5) $f 1e3] + [dict get $calibration gain]}] 1]
 }
 row "PSRR estimate at 1 kHz, 10 uA (dB)" {*}$values
+set values {}
+foreach name $corners {
+    lappend values [fixed [expr {20 * log10([dict get $point($name,0) ota_gain]) + [dict get $calibration gain]}] 1]
+}
+row "OTA DC gain, no load (dB)" {*}$values
 line ""
 line "The supply-rejection estimate is the loop gain at 1 kHz, since the mirror"
 line "makes the pass gate follow vin."
@@ -637,6 +753,30 @@ row "start-up with the slew boost (us)" {*}$boosted
 line ""
 line "The start-up estimate adds the gate pull-down, the slew of vout at"
 line "I_tail/Cc and five loop time constants. It leaves out the reference start."
+line ""
+line "5 Replica kick"
+line ""
+row "" {*}$corners
+foreach {label key scale digits} {
+    "replica current, no load (uA)"     idle       1e6  3
+    "sense node, no load (V)"           sense_idle 1    3
+    "sense node, 100 uA (V)"            sense_full 1    3
+    "replica current, 100 uA (uA)"      full       1e6  2
+    "replica VSD, 100 uA (V)"           replica_vsd 1   3
+    "sense swing (V)"                   swing      1    3
+    "kick bias current m6 (nA)"         i6         1e9  1
+    "kick node DC (V)"                  kick_dc    1    3
+    "kick capacitor (pF)"               ck         1e12 2
+    "kick coupling"                     coupling   1    3
+} {
+    set values {}
+    foreach name $corners { lappend values [fixed [expr {[dict get $kick($name) $key] * $scale}] $digits] }
+    row $label {*}$values
+}
+line ""
+line "The sense diode is the weakest the tables hold, so the sense node swings"
+line "nearly to vin and the replica leaves saturation at full load, which only"
+line "clips the kick."
 
 set channel [open [file join $out report.txt] w]
 puts $channel [join $lines "\n"]

@@ -2,10 +2,11 @@
 * ldo_amp.spice  error amplifier, bias, enable and pass stage
 * ==============================================================================
 
+* isense carries the replica current of ldo_pass into the kick of ldo_ota.
 .subckt ldo_amp vin vss en vref vfb vout
-xenable vin vss en on onb gate vout ldo_enable
-xbias   vin vss on onb vout vbn     ldo_bias
-xota    vin vss vbn vfb vref gate   ldo_ota
-xpass   vin gate vout               ldo_pass
-xcc     gate vout                   ldo_cc
+xenable vin vss en on onb gate vout  ldo_enable
+xbias   vin vss on onb vout vbn      ldo_bias
+xota    vin vss vbn vfb vref gate isense ldo_ota
+xpass   vin gate vout isense         ldo_pass
+xcc     gate vout                    ldo_cc
 .ends ldo_amp

@@ -34,6 +34,21 @@ test step-settle {settling of an RC step to 1% within 1%} -body {
     near [figure $step settle_us] $expected_settle 0.01
 } -result 1
 
+# The repeated step holds the same RC response 20 us after the step down.
+set restep [run_bench $root restep.sp [file join $cases toy_step.spice]]
+
+test restep-undershoot {undershoot of the second RC step is the 99 mV drop} -body {
+    near [figure $restep restep_mv] 99.0 0.005
+} -result 1
+
+test restep-settle {settling of the second RC step to 1% within 1%} -body {
+    near [figure $restep settle_us] $expected_settle 0.01
+} -result 1
+
+test restep-dead {an output that never regulates gives no settling after the second step} -body {
+    figure [run_bench $root restep.sp [file join $cases toy_dead.spice]] settle_us
+} -result {}
+
 test step-dead {an output that never regulates gives no settling time} -body {
     figure [run_bench $root step.sp [file join $cases toy_dead.spice]] settle_us
 } -result {}

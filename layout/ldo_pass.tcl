@@ -1,0 +1,157 @@
+# ==============================================================================
+# ldo_pass.tcl  pass device array with its replica inside
+# ==============================================================================
+
+set cell ldo_pass
+
+# Finger pitch and ring offset as the kit's generator draws 5 um by 0.4 um
+# fingers; the strips stop 2.5 um and the top pads start 2.705 um from the
+# middle of the row.
+set pitch    0.69
+set ring_gap 0.57
+set riser_w  0.3
+
+# Straps on metal3, 2 um wide for the 100 uA load; each finger's riser
+# carries under 10 uA of it.
+set vin_y    5.0
+set vout_y  -5.0
+set sense_y -7.5
+set strap_w  2.0
+set sense_w  1.0
+
+proc fmt {value} {
+    return [format %.3f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
+        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+    square via1   $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.38
+    square metal3 $x $y 0.38
+    square via2   $x $y 0.28
+}
+
+# Riser from a strip at height y to a strap
+proc riser {x y strap} {
+    set top $::strap_y($strap)
+    via1 $x $y
+    rect metal2 [expr {$x - $::riser_w / 2}] $y [expr {$x + $::riser_w / 2}] $top
+    via2 $x $top
+    lappend ::strap_x($strap) $x
+}
+
+# Ring half width, centre to centre, for nf fingers
+proc half_width {nf} {
+    return [expr {$nf * $::pitch / 2 + $::ring_gap}]
+}
+
+load $cell
+
+array set strap_y [list vin $vin_y vout $vout_y isense $sense_y]
+
+# ------------------------------------------------------------------------------
+# Finger array
+# ------------------------------------------------------------------------------
+
+# Three blocks in one row, 18 pass fingers, the 3 replica fingers, then 17
+# pass fingers. Their rings abut, so the inner ring sides are n-well ties
+# between the blocks; only the outer sides carry metal1, so that the gate
+# line can cross the inner ones.
+#
+# block    nf  left  right  strips from the left
+set blocks {
+    left   18  100   0      {vin vout}
+    replica 3    0   0      {vin isense}
+    right  17    0   100    {vin vout}
+}
+
+set centre(left)    [expr {-[half_width 18] - [half_width 3]}]
+set centre(replica) 0
+set centre(right)   [expr {[half_width 3] + [half_width 17]}]
+
+foreach {name nf left right nets} $blocks {
+    set x $centre($name)
+    load ${cell}_$name
+    set params [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set params w     5
+    dict set params l     0.4
+    dict set params nf    $nf
+    dict set params viagl $left
+    dict set params viagr $right
+    sky130::sky130_fd_pr__pfet_01v8_draw $params
+    load $cell
+    box values 0 0 0 0
+    getcell ${cell}_$name child 0 0 parent [fmt $x]um 0um
+
+    # Sources rise to vin, drains fall to vout or isense, in turn along the row
+    for {set j 0} {$j <= $nf} {incr j} {
+        set strip [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        set net [lindex $nets [expr {$j % 2}]]
+        if {$net eq "vin"} {
+            riser $strip 1.5 vin
+        } else {
+            riser $strip -1.5 $net
+        }
+    }
+    set ring($name) [list [expr {$x - [half_width $nf]}] [expr {$x + [half_width $nf]}]]
+}
+
+# ------------------------------------------------------------------------------
+# Gate lines and well ties
+# ------------------------------------------------------------------------------
+
+set gate_left  [expr {[lindex $ring(left) 0] + $ring_gap + 0.165}]
+set gate_right [expr {[lindex $ring(right) 1] - $ring_gap - 0.165}]
+foreach {low high} {2.705 2.935 -2.935 -2.705} {
+    rect metal1 $gate_left $low $gate_right $high
+}
+
+riser [lindex $ring(left) 0]  2.8 vin
+riser [lindex $ring(right) 1] 2.8 vin
+
+# ------------------------------------------------------------------------------
+# Straps and ports
+# ------------------------------------------------------------------------------
+
+set port 1
+foreach {net width} [list vin $strap_w vout $strap_w isense $sense_w] {
+    set y    $strap_y($net)
+    set low  [expr {[tcl::mathfunc::min {*}$strap_x($net)] - 0.5}]
+    set high [expr {[tcl::mathfunc::max {*}$strap_x($net)] + 0.5}]
+    rect metal3 $low [expr {$y - $width / 2}] $high [expr {$y + $width / 2}]
+    set strap_end($net) [list $low $y]
+}
+
+foreach {net layer} {vin metal3 gate metal1 vout metal3 isense metal3} {
+    if {$net eq "gate"} {
+        box values [fmt $gate_left]um 2.705um [fmt [expr {$gate_left + 0.5}]]um 2.935um
+    } else {
+        lassign $strap_end($net) low y
+        box values [fmt $low]um [fmt [expr {$y - 0.25}]]um [fmt [expr {$low + 0.5}]]um [fmt [expr {$y + 0.25}]]um
+    }
+    label $net c $layer
+    port make $port
+    incr port
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+gds write $cell
+quit -noprompt
