@@ -117,7 +117,7 @@ column names the test or run that covers each finding, or the open item in
      - A fourth locked corner, ff_hot_1v7. A replica of the pass device
        (3 of its 5 um fingers) drives a sense node, and a capacitor from
        that node kicks a share of the OTA tail while the pass gate falls
-       (design notes 10 to 13, section 2 of the README). Sized by the
+       (design notes 10 to 13, section 1.1 of the README). Sized by the
        sizing script (section 5 of its report).
      - ``undershoot`` row at the four corners on the extracted core; own
        ``sense_margin`` row for the second loop.

@@ -6,9 +6,12 @@ supply for loads of 0 to 100 uA, with 100 pF of domain decoupling and no other
 capacitor, and draws at most 10 uA at no load. A five-transistor OTA with an
 nfet_01v8_lvt pair compares the divided output with an external 0.9 V
 reference and drives a pfet_01v8 pass device. A cap_mim_m3_1 Miller capacitor
-from vout to the pass gate makes the gate node dominant. A beta-multiplier
-reference with start-up and slew boost biases the OTA, and the enable input
-powers the regulator down and pulls vout to ground.
+from vout to the pass gate makes the gate node dominant. A replica of three of
+the pass device's fingers kicks the OTA tail through a capacitor while the
+pass gate falls, so a load step is answered before the Miller capacitor has
+carried vout down by the whole gate swing. A beta-multiplier reference with
+start-up and slew boost biases the OTA, and the enable input powers the
+regulator down and pulls vout to ground.
 
 The transistors are sized by a knowledge-based gm/ID flow in Tcl that ships
 with the IP: ngspice sweeps fill lookup tables, and a sizing script calibrates
@@ -23,9 +26,9 @@ a two-pole loop model against ngspice before it sets the sizes.
   +----+-----+    +----+-----+      +----+----+         +----+-----+
 en| ldo_     |on  | ldo_bias |  vbn | ldo_ota |  gate   | ldo_pass |
 --+ enable   +--->+ beta mult+----->+ 5T OTA  +----+--->+ pfet     +---+--> vout
-  |          |onb | start-up |      |         |    |    |          |   |
-  +--+----+--+    | boost    |  vref+ inn     |    |    +----------+   |
-     |    |       +----+-----+  --->+         |  +-+------+            |
+  |          |onb | start-up |      | + kick  |    |    | replica  |   |
+  +--+----+--+    | boost    |  vref+ inn     |<---|----+ isense   |   |
+     |    |       +----+-----+  --->+         |  +-+------+--------+   |
      |    |            ^            | inp     |  | ldo_cc |            |
      |    |  vout      |            +----+----+  | Miller +------------+
      |    +------------+-----------------|-------+--------+            |
@@ -37,8 +40,9 @@ en| ldo_     |on  | ldo_bias |  vbn | ldo_ota |  gate   | ldo_pass |
 ```
 
 ldo_amp holds ldo_enable, ldo_bias, ldo_ota, ldo_pass and ldo_cc. The top
-level ldo joins ldo_amp and ldo_divider on vfb, the only place where the loop
-closes, so the loop bench breaks it there.
+level ldo joins ldo_amp and ldo_divider on vfb, where the main loop closes,
+so the loop bench breaks it there. The replica kick closes a second loop on
+isense, between ldo_pass and ldo_ota, and the sense bench breaks that one.
 
 The pins of ldo are the interface of the IP.
 
@@ -50,65 +54,121 @@ The pins of ldo are the interface of the IP.
 | vref | input     | 0.9 V         | reference, behind its source impedance         |
 | vout | output    | 1.4 V         | regulated output, 0 to 100 uA, 100 pF external |
 
+The leaf cells and their ports are listed below.
+
+| Cell | View | Ports | Contents |
+|---|---|---|---|
+| ldo_enable | schematic | vin vss en on onb gate vout | enable buffer, output pull-down and pass-gate pull-up while disabled |
+| ldo_bias | schematic | vin vss on onb vout vbn | beta multiplier (K = 4, res_xhigh_po_2p85) with start-up, power-down switches and a slew boost that senses vout |
+| ldo_ota | drawn | vin vss vbn inp inn out isense | lvt pair in a common centroid, pfet mirror, tail, and the kick: sense diode on isense, two MIM units to the kick node, kick diode, kicked tail device, its bias from the mirror and a clamp |
+| ldo_pass | drawn | vin gate vout isense | 35 fingers of pfet_01v8 and the 3-finger replica in the middle of the array |
+| ldo_cc | drawn | top bot | ten cap_mim_m3_1 units, top plates on the gate and bottom plates on vout |
+| ldo_divider | drawn | vout vfb vss | 14 res_xhigh_po_2p85 units, 5 above vfb and 9 below, interleaved, with a dummy at each end |
+
+### 1.1 Replica kick
+
+At DC the kick capacitor blocks, so the loop is the plain five-transistor OTA
+at every load and the kicked device carries a tenth of the tail from the kick
+diode's 15 nA. When the load steps up, the pass gate falls, the replica
+current rises from 0.34 uA toward 8 uA, the weak sense diode lifts isense by
+about 1 V, and the capacitor pushes a displacement current into the kick node,
+which the kick diode and the kicked device share 1 to 4. The tail then grows
+for as long as the gate falls. A step down pulls the kick node low; the clamp
+from vin, with its gate on vbn, holds it near 0 V so that the next step up
+finds the kick ready, and vbn is never loaded. A replica fed to the tail at
+DC was tried first and rejected, because that loop is positive feedback with
+up to +17.7 dB of gain once vfb is held (design notes 11 to 13 and the design
+review table, A1 to A5).
+
 ## 2 Results
 
-Every figure below is from the schematic, with estimated wire loads. They were
-made by `signoff run signoff/ldo.toml` inside one `make check` run on a clean
-clone with an empty HOME on 2026-12-25, at the three corners of the
-specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and
-capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
-Each row gives the worst value over its corners and conditions. No figure is
-extracted yet, and no figure comes from a model.
+The figures below were made by `signoff run` on each configuration inside one
+`make check` run on a clean clone with an empty HOME on 2026-12-25. The
+regulator's rows run at the four corners of the specification: tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff,
+1.9 V, 85 C, resistors and capacitors low) and ff_hot_1v7 (ff, 1.7 V, 85 C,
+resistors and capacitors high). Each row gives the worst value over its
+corners and conditions.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| Regulated output after start-up, typical | 1.358 to 1.442 V | 1.4035 V | tt |
-| Regulated output after start-up, every corner | 1.358 to 1.442 V | 1.4040 V | ff_hot, no load |
-| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3938 V | ss_cold, 1.7 V |
-| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4113 V | ff_hot, 1.7 V |
-| Quiescent current at no load | at most 10 uA | 5.76 uA | tt |
-| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 52.1 deg | ff_hot, no load |
-| Undershoot for a 1 to 100 uA step | at most 200 mV | 186.0 mV | ff_hot |
-| Settling to 1% after the step | at most 20 us | 7.8 us | ss_cold |
-| Time to 1% after enable | at most 50 us | 33.6 us | ss_cold, en 30 us late |
-| Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 2.82 uA | ss_cold |
-| Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.6 dB | ss_cold |
-| Model undershoot against the extracted core | at most 20% | not measured | model not built |
+ldo_ota, ldo_pass, ldo_cc and ldo_divider are simulated from their extracted
+layouts (capacitance only), and ldo_bias and ldo_enable, which are never
+drawn, from their schematics with estimated wire loads. signoff labels every
+row whose bench holds an undrawn cell 'on the schematic', so its own table
+reads so for the whole regulator. This README marks such a figure as
+'extracted core', meaning the four drawn cells extracted and bias and enable
+from the schematic. No figure comes from a model yet.
 
-The stretch rows gate nothing. The quiescent current meets 6 uA, and the
-undershoot misses 150 mV. The specification binds the accuracy and
-phase-margin rows on the extracted core. Until the four drawn cells exist they
-are judged on the schematic, and they stay open in `signoff/pending`.
+| Row | Limit | Worst | Basis | Where |
+|---|---|---|---|---|
+| Regulated output after start-up, typical | 1.358 to 1.442 V | 1.4021 V | extracted core | tt |
+| Regulated output after start-up, every corner | 1.358 to 1.442 V | 1.3995 to 1.4026 V | extracted core | ff_hot_1v7, no load |
+| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3928 V | extracted core | ss_cold, 1.7 V |
+| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4099 V | extracted core | ff_hot, 1.7 V |
+| Quiescent current at no load | at most 10 uA | 6.16 uA | extracted core | tt |
+| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 52.9 deg | extracted core | ff_hot, no load |
+| Undershoot for a 1 to 100 uA step | at most 200 mV | 175.9 mV | extracted core | ff_hot_1v7 |
+| Settling to 1% after the step | at most 20 us | 4.3 us | extracted core | ff_hot_1v7 |
+| Time to 1% after enable | at most 50 us | 38.0 us | extracted core | ss_cold, en 30 us late |
+| Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 3.01 uA | extracted core | ss_cold |
+| Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.1 dB | extracted core | ss_cold |
+| Model undershoot against the extracted core | at most 20% | not measured | | model not built |
 
-The bias row reads the supply current of ldo_bias, which holds the two
-reference branches and, while vout is still low, the start-up and slew-boost
-currents.
+The stretch rows gate nothing. The quiescent current misses 6 uA (6.16 uA,
+the replica draws 0.34 uA at no load) and the undershoot misses 150 mV.
+
+The project holds further rows of its own in the same run.
+
+| Row | Limit | Worst | Basis | Where |
+|---|---|---|---|---|
+| Reference current 20 us after enable, 30 mismatch samples | at least 0.05 uA | 2.95 uA | extracted core | ss_cold |
+| Undershoot for a second step, 20 us after a step down | at most 200 mV | 176.3 mV | extracted core | ff_hot_1v7 |
+| Settling after the second step | at most 20 us | 4.3 us | extracted core | ff_hot_1v7 |
+| Gain margin of the replica loop at every frequency, 0, 10 and 100 uA | at least 10 dB | 21.6 dB | extracted core | ff_hot, 10 uA |
+| Supply current of ldo_bias beyond its reference branches, in regulation | at most 0.1 uA | 0.27 nA | extracted core | ff_hot |
+
+Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
+one row on that cell alone at tt, ss_cold and ff_hot.
+
+| Cell | DRC | LVS | Area | Wiring | Row | Limit | Worst | Basis |
+|---|---|---|---|---|---|---|---|---|
+| ldo_ota | 0 errors | match | 7379 um2 | 559 fF | OTA gain on the pass gate | at least 40 dB | 41.4 dB at ss_cold | extracted |
+| ldo_pass | 0 errors | match | 429 um2 | 87 fF | pass current at dropout, gate at 0.5 V | at least 104 uA | 519 uA at ss_cold | extracted |
+| ldo_cc | 0 errors | match | 5351 um2 | 465 fF | Miller capacitance | 6.76 to 9.40 pF | 9.51 pF at ss_cold (open, see below) | extracted |
+| ldo_divider | 0 errors | match | 2599 um2 | 44 fF | feedback ratio | 0.6410 to 0.6447 | 0.64294 | extracted |
+
+The Miller row of ldo_cc stands open with a reason that starts with 'tool:'.
+Magic's extraction counts the metal4 over each MIM top plate as coupling to
+the bottom plate, which the kit's device model already holds, so the drawn
+array reads 4% high. `signoff/ldo_cc_schematic.toml` holds the same bench and
+band on the schematic (9.14 pF at ss_cold) in its place.
+
+The benches' shortest runs were also made once at the 26 crossings of the
+ranges outside CI (`make crossings`, doc/crossings.rst). Every row held; the
+largest undershoot there is 177.6 mV at ss, 85 C, 1.7 V with the passives
+high.
 
 The same `make check` run took the following CPU seconds (user plus system,
 so the figures hold on a machine with fewer cores).
 
-| Stage | CPU seconds |
-|---|---|
-| tables | 201.3 |
-| netlist | 0.8 |
-| sizing | 26.0 |
-| tests | 31.2 |
-| signoff | 258.9 |
-| total | 518.2 |
+CPU_TABLE
 
 ## 3 Use
 
 `make` builds everything from source: the gm/ID tables (`make tables`), the
-netlists from xschem (`make netlist`) and the sizing report (`make sizing`).
+netlists from xschem (`make netlist`), the layouts from Magic Tcl
+(`make layout`, into build/layout) and the sizing report (`make sizing`).
 `make check` is the test command. It builds, runs the tcltest suite, runs
-`signoff run` on each configuration in `signoff/`, prints the open items of
-`signoff/pending`, and prints the CPU seconds of each stage. CI runs it through
-`.ci/run`.
+`signoff run` whole on each configuration in `signoff/`, prints the open items
+of `signoff/pending`, and prints the CPU seconds of each stage. CI runs it
+through `.ci/run`. `make crossings`, outside CI, runs the shortest benches at
+every corner crossing and writes doc/crossings.rst.
 
-The project needs these tools of the machine: ngspice, xschem, tclsh with
-tcltest, and `signoff`, the sign-off command. `signoff` judges what the project
-builds, and its last line is the verdict. Only SIGNOFF PASS is signed off.
-While parts of the specification are open the verdict is SIGNOFF OPEN.
+The project needs these tools of the machine: ngspice, xschem, Magic, netgen
+and KLayout (which signoff drives for extraction, LVS and DRC), tclsh with
+tcltest, patch (for the planted faults), and `signoff`, the sign-off command.
+`signoff` judges what the project builds, and its last line is the verdict.
+Only SIGNOFF PASS is signed off. While parts of the specification are open
+the verdict is SIGNOFF OPEN.
 
 ## 4 Design flow
 
@@ -117,22 +177,39 @@ The files are arranged as follows.
 | Folder | Contents |
 |---|---|
 | gmid/ | `sweep.tcl` drives ngspice sweeps of nfet_01v8_lvt and pfet_01v8 at tt 27 C, ss 0 C and ff 85 C; `lookup.tcl` is the `gmid` package that interpolates them |
-| sizing/ | `size.tcl` calibrates the loop model and sizes the cells; `report.txt` and `sizes.txt` are its committed output; `check_sizes.tcl` holds the schematics to it |
-| cells/ | the six xschem leaf cells and symbols, typed out by `draw_cells.py`, and `netlist.sh` |
+| sizing/ | `size.tcl` calibrates the loop model and sizes the cells, the replica kick included; `report.txt` and `sizes.txt` are its committed output; `check_sizes.tcl` holds the schematics to it |
+| cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
+| layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
-| benches/ | one ngspice deck for each row: dc, iq, loop, step, startup, bias, psrr |
-| signoff/ | the configuration, the copy of the locked limits, and the open items |
-| tests/ | tcltest files, and their inputs in tests/cases/ |
-| scripts/ | `stage.sh`, which times each stage of `make check` |
-| doc/ | the design review table and the design notes |
+| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, sense, psrr, and one for each drawn cell |
+| signoff/ | the configurations, the copy of the locked limits, the shared cell list in `parts/`, and the open items |
+| tests/ | tcltest files, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| scripts/ | `stage.sh`, which times each stage of `make check`, and `crossings.tcl` |
+| doc/ | the design review table, the design notes and the crossing table |
 
-The simulated netlists in build/netlist/sim carry estimated wire loads as
-capacitors marked `lvs_ignore=open`. They are the only ideal elements in the
-simulated cells, and the netlists in build/netlist/lvs, which LVS will
-compare, have none. Every figure of the benches is computed inside
-ngspice. The loop bench's Tian probe and the settling arithmetic of the step
-and start-up benches are tested on toy circuits of known response
-(tests/loop, tests/transient).
+The simulated netlists of ldo_bias and ldo_enable carry estimated wire loads
+as capacitors marked `lvs_ignore=open`. They are the only ideal elements in
+the simulated cells. The four drawn cells carry no wire loads in their
+schematics; signoff extracts them and simulates the extracted netlists.
+Every figure of the benches is computed inside ngspice. The Tian probes of
+the loop and sense benches, the settling arithmetic of the step, restep and
+start-up benches and the current difference of the idle bench are tested on
+toy circuits of known response (tests/loop, tests/sense, tests/transient,
+tests/bias).
+
+The layouts keep the matching that each cell needs. The input pair of ldo_ota
+is a common centroid (ABBA over BAAB) with dummies at both ends, the mirror is
+interdigitated with dummies, and every device has its own guard ring. The
+replica sits in the middle of the pass array, so both see the same gradient.
+The divider interleaves its 5 upper and 9 lower units so that both centroids
+lie within a tenth of a pitch of the row's centre, with a dummy at each end.
+
+Two planted faults are patches applied by signoff to a copy of the project.
+tests/faults/bias_no_startup.patch disconnects the start-up device of
+ldo_bias and must fail the bias_start row, and tests/faults/ota_pair_swap.patch
+swaps the pair's gates in one quadrant of the drawn OTA and must fail LVS. The
+third, which wires the Miller capacitor to vfb, needs the model bench and is
+listed in `signoff/pending`.
 
 The bias resistor is res_xhigh_po of the divider's unit width, so the ratio of
 unity-gain frequency to no-load output pole does not move with the resistor
