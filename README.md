@@ -150,7 +150,23 @@ high.
 The same `make check` run took the following CPU seconds (user plus system,
 so the figures hold on a machine with fewer cores).
 
-CPU_TABLE
+| Stage | CPU seconds |
+|---|---|
+| tables | 221.3 |
+| netlist | 0.9 |
+| layout | 1.8 |
+| sizing | 22.3 |
+| tests | 27.3 |
+| signoff ldo | 635.8 |
+| signoff ldo_cc | 7.8 |
+| signoff ldo_cc_schematic | 1.9 |
+| signoff ldo_divider | 6.4 |
+| signoff ldo_ota | 11.5 |
+| signoff ldo_pass | 7.3 |
+| total | 944.3 |
+
+The signoff run of ldo includes the planted start-up fault, and that of
+ldo_ota the planted pair swap; both were caught.
 
 ## 3 Use
 
