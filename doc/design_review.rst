@@ -44,8 +44,9 @@ column names the test or run that covers each finding, or the open item in
        or more with a tail of 1 uA or less.
      - ``vout_low`` and ``vout_high`` rows, 30 fixed-seed samples at each
        corner and both supplies; the sizing report prints gm_mirror/gm1 and
-       the predicted 3-sigma offset. Extracted figures are open
-       (``extracted_vout_low``, ``extracted_vout_high``).
+       the predicted 3-sigma offset. Since the core is drawn the rows run
+       on its extracted netlists (1.3928 to 1.4099 V in the clean-clone
+       ``make check`` run of 2026-12-25).
    * - R3
      - A strong-inversion pair needs about 0.79 V of VGS at ss_cold, which
        leaves under 0.1 V across the tail at the 0.9 V common mode.
@@ -68,7 +69,8 @@ column names the test or run that covers each finding, or the open item in
      - The bias bench holds en low through the ramp and asserts it with vin
        steady, and the start-up rows also run with en 30 us late.
      - ``bias_start`` row and ``startup`` row with ``en_delay`` at every
-       corner. The planted start-up fault is open (``fault_bias_start``).
+       corner. The planted start-up fault (tests/faults/bias_no_startup.patch)
+       fails ``bias_start`` in every ``make check`` run.
    * - R6
      - Start-up is slew-limited at Cc over the tail current and takes 38 to
        41 us of the 50 us at ss_cold.
@@ -103,10 +105,11 @@ column names the test or run that covers each finding, or the open item in
        but kind models judges them on the schematic, where layout
        capacitance on the mirror gate, vfb and the pass gate is missing.
      - high
-     - The dc and loop benches will run on ldo with the extracted netlists
-       of the four drawn cells, mismatch included.
-     - Open (``extracted_vout_low``, ``extracted_vout_high``,
-       ``extracted_phase_margin``) until the cells are drawn.
+     - The dc and loop benches run on ldo with the extracted netlists of the
+       four drawn cells, mismatch included.
+     - ``vout_low``, ``vout_high`` and ``phase_margin`` rows on the extracted
+       core (1.3928 V, 1.4099 V and 52.9 deg worst in the clean-clone
+       ``make check`` run of 2026-12-25).
    * - R9
      - At 85 C with the resistors and capacitors high the divider's minimum
        load falls to 3.5 uA, the pass gate swings 210 mV from 4.5 to
@@ -153,7 +156,9 @@ column names the test or run that covers each finding, or the open item in
      - medium
      - An own row with the same figure and limit at tt, ss_cold and ff_hot
        while the locked row is pending.
-     - Own ``undershoot_held`` row, removed once the locked row passes.
+     - Own ``undershoot_held`` row while the fix was built. It was removed
+       when the locked ``undershoot`` row passed at all four corners on the
+       extracted core (175.9 mV worst).
    * - R15
      - A fast path in ldo_bias or ldo_enable would be judged from the
        schematic, and a second loop that never crosses vfb is not seen by
