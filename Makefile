@@ -22,9 +22,9 @@ TABLES    := $(foreach d,$(DEVICES),$(foreach p,$(PROCESSES),$(BUILD)/gmid/$(d)_
 SIM       := $(CELLS:%=$(BUILD)/netlist/sim/%.spice)
 LVS       := $(CELLS:%=$(BUILD)/netlist/lvs/%.spice)
 
-.PHONY: all tables netlist layout sizing report test signoff pending check crossings clean
+.PHONY: all tables netlist layout sizing model report test signoff pending check crossings plots clean
 
-all: tables netlist sizing
+all: tables netlist sizing model
 
 # ------------------------------------------------------------------------------
 # gm/ID tables
@@ -79,6 +79,20 @@ $(BUILD)/sizing/report.txt: sizing/size.tcl benches/loop.sp spice/ldo.spice spic
 	$(TCLSH) sizing/size.tcl -tables $(BUILD)/gmid -netlists $(BUILD)/netlist/sim -out $(BUILD)/sizing > /dev/null
 
 # ------------------------------------------------------------------------------
+# SystemVerilog model and its testbench
+# ------------------------------------------------------------------------------
+
+model: $(BUILD)/model/ldo_tb.log
+
+$(BUILD)/model/ldo_tb.log: model/ldo.sv model/ldo_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $(BUILD)/model/ldo_tb.vvp model/ldo.sv model/ldo_tb.sv
+	vvp -n $(BUILD)/model/ldo_tb.vvp > $@.run 2>&1 || { cat $@.run; exit 1; }
+	@grep -q '^ldo_tb: all checks passed' $@.run || { cat $@.run; exit 1; }
+	@mv $@.run $@
+	@cat $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -102,6 +116,7 @@ check:
 	$(STAGE) layout $(MAKE) --no-print-directory -j$(JOBS) layout
 	$(STAGE) sizing $(MAKE) --no-print-directory sizing
 	$(STAGE) tests $(TCLSH) tests/all.tcl
+	$(STAGE) model $(MAKE) --no-print-directory model
 	@failed=""; for config in $(CONFIGS); do \
 		$(STAGE) $$(basename $$config .toml) signoff run $$config || failed="$$failed $$config"; \
 	done; \
@@ -114,6 +129,11 @@ check:
 # Outside CI: the shortest benches at every corner crossing, into doc/crossings.rst
 crossings: all
 	$(TCLSH) scripts/crossings.tcl -out doc/crossings.rst
+
+# Datasheet plots, outside CI
+plots: all layout
+	command -v gnuplot >/dev/null || apt-get install -y gnuplot-nox || { apt-get update && apt-get install -y gnuplot-nox; }
+	$(TCLSH) scripts/plots.tcl -out doc/plots
 
 clean:
 	rm -rf $(BUILD)
