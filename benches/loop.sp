@@ -57,17 +57,20 @@ meas ac dc_phase find loop_deg at=10
 meas ac f_180 when loop_deg=-180 fall=1
 meas ac gain_180 find loop_db when loop_deg=-180 fall=1
 
+* res_xhigh_po can give a false op that still lands vout near 1.4 V, with
+* the reference collapsed, so vbn is checked too.
 let vout_op = op1.v(vout)
 let gate_op = op1.v(xamp.gate)
+let vbn_op = op1.v(xamp.vbn)
 * Figures only for a regulating op with negative feedback at low frequency
-if vout_op > 1.3 and vout_op < 1.5 and abs(dc_phase) < 90
+if vout_op > 1.3 and vout_op < 1.5 and vbn_op > 0.3 and vbn_op < 1.2 and abs(dc_phase) < 90
   let pm_deg = phase_unity + 180
   let ugf_khz = f_unity/1e3
   let gm_db = -gain_180
-  print vout_op gate_op pm_deg ugf_khz gm_db
+  print vout_op gate_op vbn_op pm_deg ugf_khz gm_db
 else
   echo "Error: the operating point does not regulate, or the feedback is positive"
-  print vout_op
+  print vout_op vbn_op
 end
 .endc
 

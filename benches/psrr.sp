@@ -31,13 +31,16 @@ op
 ac dec 20 100 100k
 let rejection_db = -db(v(vout))
 meas ac rejection_1k find rejection_db at=1k
+* res_xhigh_po can give a false op that still lands vout near 1.4 V, with
+* the reference collapsed, so vbn is checked too.
 let vout_op = op1.v(vout)
-if vout_op > 1.3 and vout_op < 1.5
+let vbn_op = op1.v(xdut.xamp.vbn)
+if vout_op > 1.3 and vout_op < 1.5 and vbn_op > 0.3 and vbn_op < 1.2
   let psrr_db = rejection_1k
-  print vout_op psrr_db
+  print vout_op vbn_op psrr_db
 else
   echo "Error: the operating point does not regulate"
-  print vout_op
+  print vout_op vbn_op
 end
 .endc
 

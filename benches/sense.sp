@@ -59,11 +59,14 @@ meas ac sense_peak_db max loop_db
 
 * A loop that stays under unity gain at every frequency is stable whatever
 * its phase, and then has no unity-gain crossing to measure.
+* res_xhigh_po can give a false op that still lands vout near 1.4 V, with
+* the reference collapsed, so vbn is checked too.
 let vout_op = op1.v(vout)
-if vout_op > 1.3 and vout_op < 1.5
+let vbn_op = op1.v(vbn)
+if vout_op > 1.3 and vout_op < 1.5 and vbn_op > 0.3 and vbn_op < 1.2
   let peak_db = sense_peak_db
   let margin_db = -sense_peak_db
-  print vout_op peak_db margin_db
+  print vout_op vbn_op peak_db margin_db
   if peak_db > 0
     meas ac sense_f_unity when loop_db=0 fall=last
     meas ac sense_phase_unity find loop_deg when loop_db=0 fall=last
@@ -72,7 +75,7 @@ if vout_op > 1.3 and vout_op < 1.5
   end
 else
   echo "Error: the operating point does not regulate"
-  print vout_op
+  print vout_op vbn_op
 end
 .endc
 

@@ -202,3 +202,55 @@ the reference at 3 to 41 fA against 3.0 to 6.2 uA.
 The idle bench first took the excess current of ldo_bias as the difference of
 two averaged measures, which keep seven digits, and read 1.01e-5 uA against
 1.04e-5 uA. It now averages the difference sample by sample.
+
+21 Bias that never started in the fit deck
+==========================================
+
+The first pass sweep of the model bench held vout at the supply ramp from
+0 V, and vbn stayed at 0.05 V. The start-up device of ldo_bias is a pfet
+whose gate senses vout, and a vout that rises with vin never turns it on.
+The fit decks now hold vout at 0 V until 14 us, as the pull-down would, and
+then take it to its level.
+
+22 Replica ratio solved upside down
+===================================
+
+The first fit returned a replica ratio of 9.68 instead of 0.094, because the
+least squares was solved for its reciprocal, and the model's step ran into a
+NaN. The ratio is now the solution itself, and the step testbench stops with
+an error on the first NaN.
+
+23 OTA transfer read during a recovery
+======================================
+
+The OTA's transfer sweep began at 1.3 V straight after the boost ramp, so its
+first 30 mV took the mirror's recovery for transfer. The tanh fit gave a
+0.84 uA tail against a 0.53 uA plateau, and at ss_cold no boost was left above
+that tail, so the fit stopped. The vout hold now rests 2 us at 1.15 V before
+a slower sweep, the fit spans -0.2 to +0.06 V of input, and the boost is read
+above the level at 1.15 V. The model's undershoot then lies within 1% of the
+transistor reference at tt, ss_cold and ff_hot_1v7 (signoff sim runs of the
+model bench at each corner on 2026-12-25).
+
+24 Known answer off by a step
+=============================
+
+The model's RC known answer first read 2% high. The gate started at 0 V, so
+the first update ran the pass device fully on for 1 ns and left 45 mV on
+vout. With that fixed, the answer was still one step ahead, because each
+update moves the state over the step that ends at it with the inputs it sees
+then. The pull-up now holds the gate before the update, and the testbench
+counts the load from the update before the one that sees it; the four samples
+then lie within 0.03 mV of 1.4 V (1 - exp(-t / 55 ns)).
+
+25 False operating point accepted by the AC benches
+===================================================
+
+A load sweep of the psrr bench, made for the datasheet's output curve, found
+an operating point at 92 uA with vout at 1.356 V, vbn at 0.16 V and the nodes
+of the bias resistor at gigavolts. This is the false solution of
+res_xhigh_po, and the loop, psrr and sense benches, which checked only that
+vout lay between 1.3 and 1.5 V, would have taken it. They now also require
+vbn between 0.3 and 1.2 V (0.60 to 0.64 V at ff_hot and ss_cold), and a loop
+test holds a toy with its reference collapsed to no figure. The loads that
+the benches run (0, 10 and 100 uA) were never affected.

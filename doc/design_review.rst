@@ -93,8 +93,12 @@ column names the test or run that covers each finding, or the open item in
      - high
      - Fit from the leaf cells with ldo_bias feeding vbn and ldo_divider
        closing the loop; the reference is the whole ldo through the step.
-     - Open (``ldo:spec:model_undershoot``, ``model_bench``,
-       ``fault_miller_vfb``).
+     - ``model_undershoot`` row (the model bench fits from ldo_bias,
+       ldo_enable, ldo_ota, ldo_pass, ldo_cc and ldo_divider, with vout held
+       by the bench, and compares with the step bench on the whole ldo);
+       the planted fault tests/faults/miller_to_vfb.patch, under which the
+       reference undershoots 455.1 mV against the model's 155.0 mV at tt
+       (signoff sim run of 2026-12-25 on a patched copy).
    * - R8
      - The CI time held only on 8 cores.
      - medium
@@ -150,6 +154,16 @@ column names the test or run that covers each finding, or the open item in
      - medium
      - Not used as a fix. The divider stays at 4 uA.
      - ``iq`` row; ``undershoot`` row.
+   * - R13
+     - A model integrated with a step set against the no-load pole near
+       100 kHz diverges or rings at full load, where the output pole is near
+       3 MHz (55 ns).
+     - medium
+     - Fixed step of 1 ns with Heun's method; a known answer at 55 ns and a
+       run at half the step.
+     - model/ldo_tb.sv, run by ``make model`` in ``make check``: the RC
+       known answer lies within 0.03 mV at four times, and halving the step
+       moves the undershoot by 0.001%.
    * - R14
      - A pending undershoot row excuses the row at every corner, so a
        regression at the corners where it is met would not fail CI.

@@ -62,4 +62,11 @@ test loop-inverted {a loop with positive feedback prints no phase margin} -body 
     list [figure $log pm_deg] [regexp {Error: the operating point does not regulate, or the feedback is positive} $log]
 } -result {{} 1}
 
+# A false operating point of res_xhigh_po can leave vout near 1.4 V with the
+# reference collapsed (vbn 0.16 V was seen on ldo at 92 uA).
+test loop-collapsed {a loop whose reference has collapsed prints no phase margin} -body {
+    set log [run_bench $root loop.sp [file join $cases toy_loop.spice] {vbn_toy 0.16}]
+    list [figure $log pm_deg] [regexp {Error: the operating point does not regulate} $log]
+} -result {{} 1}
+
 cleanupTests

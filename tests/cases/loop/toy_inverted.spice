@@ -13,7 +13,7 @@ e3   n4   vss  n3 vss 1
 r3   n4   n5   1k
 c3   n5   vss  159.1549p
 e4   vout vss  n5 vss 1
-rbias vbn vss  1k
+vbias vbn vss  0.6
 .ends
 .subckt ldo_divider vout vfb vss
 rtop vout vfb 5k

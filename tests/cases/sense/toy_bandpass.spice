@@ -25,7 +25,7 @@ ron   on  vss 1meg
 ronb  onb vss 1meg
 .ends
 .subckt ldo_bias vin vss on onb vout vbn
-rvbn  vbn vss 1meg
+vbn   vbn vss 0.6
 .ends
 .subckt ldo_cc top bot
 rcc   top bot 1g
