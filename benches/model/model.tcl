@@ -266,6 +266,13 @@ foreach row $kick_rows {
         lappend extras $extra
     }
 }
+if {[llength $kicks] < 3} {
+    puts stderr "model: no kick of the tail seen after the gate step"
+    exit 1
+}
+
+# The kicked device is four kick diodes wide (8 um against 2 um, with the
+# same length and finger width).
 set ratio 4.0
 set best {}
 foreach n {1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 2.0 2.2} {
@@ -300,6 +307,7 @@ set i_kick [dict get $fitted I_KICK]
 set a1 {}
 set b1 {}
 set y1 {}
+set samples {}
 set previous {}
 foreach row [fit::window $rows 70e-6 71.5e-6] {
     if {$previous ne ""} {

@@ -83,7 +83,8 @@ review table, A1 to A5).
 ## 2 Results
 
 The figures below were made by `signoff run` on each configuration inside one
-`make check` run on a clean clone with an empty HOME on 2026-12-25. The
+`make check` run on a clean clone with an empty HOME on 2026-12-25, at
+revision 6bb0cd2. The
 regulator's rows run at the four corners of the specification: tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff,
 1.9 V, 85 C, resistors and capacitors low) and ff_hot_1v7 (ff, 1.7 V, 85 C,
@@ -96,7 +97,10 @@ drawn, from their schematics with estimated wire loads. signoff labels every
 row whose bench holds an undrawn cell 'on the schematic', so its own table
 reads so for the whole regulator. This README marks such a figure as
 'extracted core', meaning the four drawn cells extracted and bias and enable
-from the schematic. No figure comes from a model yet.
+from the schematic. The model row compares the SystemVerilog model, fitted
+at tt from runs of the leaf cells, with the extracted core. The datasheet
+(doc/datasheet.rst) holds the same figures with the operating conditions, the
+curves and the model.
 
 | Row | Limit | Worst | Basis | Where |
 |---|---|---|---|---|
@@ -110,11 +114,12 @@ from the schematic. No figure comes from a model yet.
 | Settling to 1% after the step | at most 20 us | 4.3 us | extracted core | ff_hot_1v7 |
 | Time to 1% after enable | at most 50 us | 38.0 us | extracted core | ss_cold, en 30 us late |
 | Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 3.01 uA | extracted core | ss_cold |
-| Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.1 dB | extracted core | ss_cold |
-| Model undershoot against the extracted core | at most 20% | not measured | | model not built |
+| Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.0 dB | extracted core | ss_cold |
+| Model undershoot against the extracted core | at most 20% | 0.97% (155.0 against 153.5 mV) | model against extracted core | tt |
 
-The stretch rows gate nothing. The quiescent current misses 6 uA (6.16 uA,
-the replica draws 0.34 uA at no load) and the undershoot misses 150 mV.
+The verdict of signoff/ldo.toml is SIGNOFF PASS. The stretch rows gate
+nothing. The quiescent current misses 6 uA (6.16 uA, the replica draws 0.34 uA
+at no load) and the undershoot misses 150 mV.
 
 The project holds further rows of its own in the same run.
 
@@ -152,39 +157,59 @@ so the figures hold on a machine with fewer cores).
 
 | Stage | CPU seconds |
 |---|---|
-| tables | 221.3 |
-| netlist | 0.9 |
-| layout | 1.8 |
-| sizing | 22.3 |
-| tests | 27.3 |
-| signoff ldo | 635.8 |
-| signoff ldo_cc | 7.8 |
-| signoff ldo_cc_schematic | 1.9 |
-| signoff ldo_divider | 6.4 |
-| signoff ldo_ota | 11.5 |
+| tables | 263.1 |
+| netlist | 1.0 |
+| layout | 2.8 |
+| sizing | 25.2 |
+| tests | 36.5 |
+| model | 18.5 |
+| signoff ldo | 805.2 |
+| signoff ldo_cc | 8.7 |
+| signoff ldo_cc_schematic | 2.2 |
+| signoff ldo_divider | 7.5 |
+| signoff ldo_ota | 12.2 |
 | signoff ldo_pass | 7.3 |
-| total | 944.3 |
+| total | 1190.2 |
 
-The signoff run of ldo includes the planted start-up fault, and that of
-ldo_ota the planted pair swap; both were caught.
+The signoff run of ldo includes the model bench and two planted faults, the
+start-up fault and the Miller capacitor on vfb, and that of ldo_ota the
+planted pair swap. All three were caught.
 
 ## 3 Use
 
 `make` builds everything from source: the gm/ID tables (`make tables`), the
-netlists from xschem (`make netlist`), the layouts from Magic Tcl
-(`make layout`, into build/layout) and the sizing report (`make sizing`).
-`make check` is the test command. It builds, runs the tcltest suite, runs
-`signoff run` whole on each configuration in `signoff/`, prints the open items
-of `signoff/pending`, and prints the CPU seconds of each stage. CI runs it
-through `.ci/run`. `make crossings`, outside CI, runs the shortest benches at
-every corner crossing and writes doc/crossings.rst.
+netlists from xschem (`make netlist`), the sizing report (`make sizing`) and
+the model with its self-checking testbench (`make model`). `make layout`
+draws the four cells into build/layout, where signoff extracts them.
+`make check` is the test command. It builds, runs the tcltest suite and the
+model's testbench, runs `signoff run` whole on each configuration in
+`signoff/`, prints the open items of `signoff/pending`, and prints the CPU
+seconds of each stage. CI runs it through `.ci/run`. Outside CI,
+`make crossings` runs the shortest benches at every corner crossing and
+writes doc/crossings.rst, and `make plots` installs gnuplot where it is
+missing and draws the datasheet's curves into doc/plots from fresh runs.
+
+The views of the IP are the following.
+
+| View | Where |
+|---|---|
+| schematic | cells/*.sch, with spice/ldo_amp.spice and spice/ldo.spice above them |
+| layout | layout/*.tcl for ldo_ota, ldo_pass, ldo_cc and ldo_divider (GDS in build/layout) |
+| extracted netlist | made by signoff from the layouts (build/signoff/NAME/cells) |
+| model | model/ldo.sv, with its testbench model/ldo_tb.sv |
+| datasheet | doc/datasheet.rst, with its curves in doc/plots |
+
+The only logic is the enable buffer, built from transistors inside
+ldo_enable. An Icarus reset test and an OpenROAD flow, which the
+specification asks of logic, therefore do not apply, and no logic fault is
+planted.
 
 The project needs these tools of the machine: ngspice, xschem, Magic, netgen
-and KLayout (which signoff drives for extraction, LVS and DRC), tclsh with
-tcltest, patch (for the planted faults), and `signoff`, the sign-off command.
-`signoff` judges what the project builds, and its last line is the verdict.
-Only SIGNOFF PASS is signed off. While parts of the specification are open
-the verdict is SIGNOFF OPEN.
+and KLayout (which signoff drives for extraction, LVS and DRC), Icarus
+Verilog (iverilog and vvp), tclsh with tcltest, patch (for the planted
+faults), and `signoff`, the sign-off command. `signoff` judges what the
+project builds, and its last line is the verdict. Only SIGNOFF PASS is signed
+off.
 
 ## 4 Design flow
 
@@ -197,11 +222,12 @@ The files are arranged as follows.
 | cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
 | layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
-| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, sense, psrr, and one for each drawn cell |
+| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, sense, psrr, and one for each drawn cell; `model/` holds the model bench, its two fit decks and its step testbench |
+| model/ | `ldo.sv`, the timed real-number model, and `ldo_tb.sv`, its self-checking testbench |
 | signoff/ | the configurations, the copy of the locked limits, the shared cell list in `parts/`, and the open items |
 | tests/ | tcltest files, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| scripts/ | `stage.sh`, which times each stage of `make check`, and `crossings.tcl` |
-| doc/ | the design review table, the design notes and the crossing table |
+| scripts/ | `stage.sh`, which times each stage of `make check`, `crossings.tcl` and `plots.tcl` |
+| doc/ | the datasheet and its plots, the design review table, the design notes and the crossing table |
 
 The simulated netlists of ldo_bias and ldo_enable carry estimated wire loads
 as capacitors marked `lvs_ignore=open`. They are the only ideal elements in
@@ -220,12 +246,20 @@ replica sits in the middle of the pass array, so both see the same gradient.
 The divider interleaves its 5 upper and 9 lower units so that both centroids
 lie within a tenth of a pitch of the row's centre, with a dummy at each end.
 
-Two planted faults are patches applied by signoff to a copy of the project.
-tests/faults/bias_no_startup.patch disconnects the start-up device of
-ldo_bias and must fail the bias_start row, and tests/faults/ota_pair_swap.patch
-swaps the pair's gates in one quadrant of the drawn OTA and must fail LVS. The
-third, which wires the Miller capacitor to vfb, needs the model bench and is
-listed in `signoff/pending`.
+Three planted faults are patches applied by signoff to a copy of the
+project. tests/faults/bias_no_startup.patch disconnects the start-up device
+of ldo_bias and must fail the bias_start row,
+tests/faults/miller_to_vfb.patch wires the Miller capacitor's bottom plate to
+vfb and must fail model_undershoot, and tests/faults/ota_pair_swap.patch
+swaps the pair's gates in one quadrant of the drawn OTA and must fail LVS.
+
+The model bench (benches/model/model.tcl) fits the model at the corner from
+two runs of the leaf cells, in which ldo_bias feeds vbn, ldo_divider gives
+vfb and the OTA drives ldo_pass while the bench holds vout and the gate. It
+then runs the step bench on the whole ldo as the transistor reference and
+the model through the same step in Icarus, and prints the error of the
+model's undershoot. Its arithmetic (benches/model/fit.tcl) is tested on
+known answers in tests/model.
 
 The bias resistor is res_xhigh_po of the divider's unit width, so the ratio of
 unity-gain frequency to no-load output pole does not move with the resistor
