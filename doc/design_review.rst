@@ -97,8 +97,9 @@ column names the test or run that covers each finding, or the open item in
        ldo_enable, ldo_ota, ldo_pass, ldo_cc and ldo_divider, with vout held
        by the bench, and compares with the step bench on the whole ldo);
        the planted fault tests/faults/miller_to_vfb.patch, under which the
-       reference undershoots 455.1 mV against the model's 155.0 mV at tt
-       (signoff sim run of 2026-12-25 on a patched copy).
+       reference undershoots 455.1 mV against the model's 155.0 mV at tt,
+       an error of 65.9% (the ``make check`` run of 2026-12-25 at revision
+       6bb0cd2).
    * - R8
      - The CI time held only on 8 cores.
      - medium
