@@ -10,7 +10,8 @@ cut was then read as a designer would and run at crossings outside its three
 corners, and the plan for the corners, the layout and the model was reviewed
 again (R9 to R16). The fast path that mends R9 changed the loop, so it was
 reviewed on its own before it was built, by a reviewer who had no part in it
-and who simulated a scratch copy of the prototype (A1 to A5). The last
+and who simulated a scratch copy of the prototype (A1 to A5). M1 was found
+by reading the finished model bench against the plan. The last
 column names the test or run that covers each finding, or the open item in
 ``signoff/pending`` that stands in until the part exists.
 
@@ -235,3 +236,15 @@ column names the test or run that covers each finding, or the open item in
      - The cells are drawn as described: two cap_mim_m3_1 units, three
        replica fingers, and the extracted layout gives the wiring.
      - LVS of ldo_ota and ldo_pass; every row on the extracted core.
+   * - M1
+     - The model bench's fit decks hold vout and the pass gate with bench
+       sources to read the OTA's output current and the pass law, so the
+       loop through ldo_divider is open at the gate during the fit, where
+       the plan has the divider closing it. vbn comes from ldo_bias and vfb
+       from ldo_divider in both decks, and no source sits on vbn or vfb.
+     - low
+     - Not changed. The fit decks wire the leaf cells directly and never
+       include ldo_amp.spice, so the Miller fault moves only the reference.
+       A fit with the loop closed through the divider was not tried.
+     - ``model_undershoot`` row (0.97% at tt) and the Miller fault (65.9%),
+       both in the ``make check`` run of 2026-12-25 at revision 6bb0cd2.
