@@ -23,11 +23,12 @@ ren   en0   en 1k
 * ldo_bias with its real loads
 * ------------------------------------------------------------------------------
 
-* vout is left on its capacitor, so the start-up and boost branches stay on,
-* and isense is left to the OTA's own sense diode.
+* vout is left on its capacitor, so the boost branch stays on, and isense is
+* left to the OTA's own sense diode. Only the vin pin of ldo_bias, which feeds
+* the two reference branches, is metered.
 vbias_meter vin vin_bias 0
-xenable vin 0 en on onb gate vout        ldo_enable
-xbias   vin_bias 0 on onb vout vbn       ldo_bias
+xenable vin 0 en on onb gate vout                ldo_enable
+xbias   vin_bias 0 vin on onb vout gate vbn      ldo_bias
 xota    vin 0 vbn vref vref gate isense  ldo_ota
 
 cload vout 0 100p

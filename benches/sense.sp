@@ -23,7 +23,7 @@ ren   en0   en 1k
 
 * The main loop stays closed on vfb, so this is the second loop as it runs.
 xenable  vin 0 en on onb gate vout         ldo_enable
-xbias    vin 0 on onb vout vbn             ldo_bias
+xbias    vin 0 vin on onb vout gate vbn    ldo_bias
 xota     vin 0 vbn vfb vref gate isense_ota ldo_ota
 xpass    vin gate vout isense_pass          ldo_pass
 xcc      gate vout                         ldo_cc

@@ -1,23 +1,23 @@
 novrail_ldo start-up bench
 * ==============================================================================
-* startup.sp  10 us supply ramp, enable with the supply or 30 us later
+* startup.sp  supply ramp, enable with the supply or later
 * ==============================================================================
 
 .include ../spice/ldo.spice
 
-.param vdd=1.8 iload=0 en_delay=0
+.param vdd=1.8 iload=0 en_delay=0 t_ramp=10u
 
 * en follows the ramp when en_delay is 0, else it steps with a 1 ns edge
 * en_delay after the ramp has ended.
-.param en_start='en_delay > 0 ? 10u + en_delay : 1n'
-.param en_high='en_delay > 0 ? 10u + en_delay + 1n : 10u'
+.param en_start='en_delay > 0 ? t_ramp + en_delay : 1n'
+.param en_high='en_delay > 0 ? t_ramp + en_delay + 1n : t_ramp'
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and enable
 * ------------------------------------------------------------------------------
 
-vin   vin   0 pwl(0 0 10u {vdd})
-vref0 vref0 0 pwl(0 0 10u 0.9)
+vin   vin   0 pwl(0 0 {t_ramp} {vdd})
+vref0 vref0 0 pwl(0 0 {t_ramp} 0.9)
 rref  vref0 vref 10k
 ven   en0   0 pwl(0 0 {en_start} 0 {en_high} {vdd})
 ren   en0   en 1k

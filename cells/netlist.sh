@@ -21,7 +21,7 @@ fail() {
 # ----------------------------------------------------------------------
 declare -A PORTS=(
     [ldo_enable]="vin vss en on onb gate vout"
-    [ldo_bias]="vin vss on onb vout vbn"
+    [ldo_bias]="vin vss vaux on onb vout gate vbn"
     [ldo_ota]="vin vss vbn inp inn out isense"
     [ldo_pass]="vin gate vout isense"
     [ldo_cc]="top bot"

@@ -3,10 +3,12 @@
 * ==============================================================================
 
 * isense carries the replica current of ldo_pass into the kick of ldo_ota.
+* The start-up, boost and gate hold of ldo_bias draw from its vaux pin, which
+* is joined to vin here.
 .subckt ldo_amp vin vss en vref vfb vout
-xenable vin vss en on onb gate vout  ldo_enable
-xbias   vin vss on onb vout vbn      ldo_bias
+xenable vin vss en on onb gate vout      ldo_enable
+xbias   vin vss vin on onb vout gate vbn ldo_bias
 xota    vin vss vbn vfb vref gate isense ldo_ota
-xpass   vin gate vout isense         ldo_pass
-xcc     gate vout                    ldo_cc
+xpass   vin gate vout isense             ldo_pass
+xcc     gate vout                        ldo_cc
 .ends ldo_amp

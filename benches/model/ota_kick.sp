@@ -22,7 +22,7 @@ ren   en0   en 1k
 * ------------------------------------------------------------------------------
 
 xenable  vin 0 en on onb gate vout       ldo_enable
-xbias    vin 0 on onb vout vbn           ldo_bias
+xbias    vin 0 vin on onb vout gate vbn  ldo_bias
 xota     vin 0 vbn vfb vref ota_out isense ldo_ota
 vota     ota_out gate 0
 vgatepin gate gate_pass 0

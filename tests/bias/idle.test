@@ -1,5 +1,5 @@
 # ==============================================================================
-# idle.test  the bias idle bench on a known excess current
+# idle.test  the bias idle bench on a known vaux current
 # ==============================================================================
 
 package require tcltest
@@ -17,22 +17,21 @@ proc near {value expected fraction} {
     expr {abs($value / $expected - 1) < $fraction}
 }
 
-test idle-excess {the 50 nA drawn beside the branches is the excess} -body {
-    near [figure [run_bench $root bias_idle.sp $toy] excess_ua] 0.05 0.01
+test idle-aux {the 50 nA drawn from vaux is the figure} -body {
+    near [figure [run_bench $root bias_idle.sp $toy] aux_ua] 0.05 0.01
 } -result 1
 
-test idle-excess-double {twice the excess current reads twice} -body {
-    near [figure [run_bench $root bias_idle.sp $toy {excess_r 18meg}] excess_ua] 0.1 0.01
+test idle-aux-double {twice the vaux current reads twice} -body {
+    near [figure [run_bench $root bias_idle.sp $toy {aux_r 18meg}] aux_ua] 0.1 0.01
 } -result 1
 
-test idle-sum {the supply current is the branches and the excess together} -body {
-    set log [run_bench $root bias_idle.sp $toy]
-    near [figure $log ibias_ua] [expr {[figure $log iref_ua] + [figure $log excess_ua]}] 1e-4
+test idle-vin-apart {the current drawn from vin is not counted} -body {
+    near [figure [run_bench $root bias_idle.sp $toy {branch_r 300k}] aux_ua] 0.05 0.01
 } -result 1
 
 test idle-no-regulation {an output out of regulation prints no figure} -body {
     set log [run_bench $root bias_idle.sp $toy {vout_toy 1.0}]
-    list [figure $log excess_ua] [regexp {Error: the output does not regulate} $log]
+    list [figure $log aux_ua] [regexp {Error: the output does not regulate} $log]
 } -result {{} 1}
 
 cleanupTests

@@ -1,18 +1,11 @@
-* Test input for the bias idle bench: ldo_bias replaced by two level-1 pmos
-* branches named as the bench probes them and a resistor that draws a known
-* excess from vin (1.8 V / 36 MOhm = 50 nA). The other cells hold vout at
+* Test input for the bias idle bench: ldo_bias replaced by a resistor that
+* draws a known current from vaux (1.8 V / 36 MOhm = 50 nA) and a larger one
+* from vin, which the bench must not count. The other cells hold vout at
 * 1.4 V from vin, so the output counts as regulating.
-.param excess_r=36meg vout_toy=1.4
-.model ptoy pmos level=1 vto=-0.5 kp=50u
-.subckt sky130_fd_pr__pfet_01v8 d g s b
-msky130_fd_pr__pfet_01v8 d g s b ptoy w=4u l=8u
-.ends
-.subckt ldo_bias vin vss on onb vout vbn
-xmp1    vbp vbp vin vin sky130_fd_pr__pfet_01v8
-r1      vbp vss 1meg
-xmp2    vbn vbp vin vin sky130_fd_pr__pfet_01v8
-r2      vbn vss 500k
-rexcess vin vss {excess_r}
+.param aux_r=36meg branch_r=1meg vout_toy=1.4
+.subckt ldo_bias vin vss vaux on onb vout gate vbn
+rbranch vin  vss {branch_r}
+raux    vaux vss {aux_r}
 .ends
 .subckt ldo_enable vin vss en on onb gate vout
 ron   on  vss 1meg
