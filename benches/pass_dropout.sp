@@ -13,7 +13,7 @@ vin   vin  0 {vdd}
 vgate gate 0 0.5
 vload vout 0 1.4
 
-xdut vin gate vout isense ldo_pass
+xdut vin 0 gate vout isense ldo_pass
 
 * The replica drain sees the sense diode of ldo_ota, as in use.
 xsense isense isense 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1

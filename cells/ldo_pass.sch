@@ -10,6 +10,8 @@ S {}
 E {}
 T {Pass device} 100 -180 0 0 0.45 0.45 {layer=4}
 T {Replica} 380 -180 0 0 0.45 0.45 {layer=4}
+T {Substrate tie only: the p-tap ring
+around the n-well, no device} 100 205 0 0 0.25 0.25 {layer=8}
 T {175/0.4 in 35 fingers of 5 um:
 gm/ID 16 at 104 uA at ss_cold,
 519 uA at dropout} 60 180 0 0 0.25 0.25 {layer=8}
@@ -37,6 +39,7 @@ N 420 80 560 80 {lab=isense}
 C {iopin.sym} 60 -80 0 1 {name=p1 lab=vin}
 C {ipin.sym} 60 140 0 0 {name=p2 lab=gate}
 C {iopin.sym} 60 80 0 1 {name=p3 lab=vout}
+C {iopin.sym} 60 220 0 1 {name=p5 lab=vss}
 C {opin.sym} 560 80 0 0 {name=p4 lab=isense}
 C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 1 {name=m1
 L=0.4

@@ -23,7 +23,7 @@ declare -A PORTS=(
     [ldo_enable]="vin vss en on onb gate vout"
     [ldo_bias]="vin vss on onb vout vbn"
     [ldo_ota]="vin vss vbn inp inn out isense"
-    [ldo_pass]="vin gate vout isense"
+    [ldo_pass]="vin vss gate vout isense"
     [ldo_cc]="top bot"
     [ldo_divider]="vout vfb vss"
 )

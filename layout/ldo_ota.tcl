@@ -11,6 +11,33 @@ set riser_w 0.3
 set spine_w 0.4
 set margin  1.2
 
+# MOS generator rules
+set gate_to_diffcont 0.145  ;# gate edge to diffusion contact centre
+set contact_size     0.17   ;# licon
+set diff_surround    0.06   ;# diffusion around licon
+set poly_surround    0.08   ;# poly around licon
+set diff_tap_space   0.28   ;# diffusion to guard ring tap
+set diff_gate_space  0.20   ;# gate poly to guard ring tap
+set poly_spacing     0.21   ;# between the rows of m 2
+set well_surround    0.18   ;# n-well around the n-tap ring
+set mcon_side        0.03   ;# metal1 beside an mcon row
+set mcon_end         0.06   ;# metal1 past the end of an mcon row
+set via1_pad         0.32   ;# metal1 and metal2 around via1
+set m1_half          [expr {$contact_size / 2 + $mcon_side}]
+array set gate_to_polycont {
+    nfet 0.275
+    pfet 0.32
+}
+
+# MIM generator rules
+set bot_surround 0.2    ;# metal3 bottom plate around the top plate
+set cap_surround 0.2    ;# top plate around its contact
+set top_surround 0.005  ;# metal4 around the top-plate contact
+set end_spacing  1.2    ;# bottom plate to its contact strip
+set end_surround 0.1    ;# metal3 around the strip's via3
+set via_size     0.32   ;# via3
+set via_surround 0.08   ;# metal4 around the strip's via3
+
 proc fmt {value} {
     return [format %.3f $value]
 }
@@ -27,8 +54,8 @@ proc square {layer x y size} {
 }
 
 proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
+    square metal1 $x $y $::via1_pad
+    square metal2 $x $y $::via1_pad
     square via1   $x $y 0.26
 }
 
@@ -44,6 +71,105 @@ proc via3 {x y} {
     square via3   $x $y 0.32
 }
 
+# ------------------------------------------------------------------------------
+# Device geometry
+# ------------------------------------------------------------------------------
+
+# name    generator                    w     l   nf  m
+set devices {
+    mirror  sky130_fd_pr__pfet_01v8      2     8   12  2
+    pair    sky130_fd_pr__nfet_01v8_lvt  1.25  8   6   2
+    m6      sky130_fd_pr__pfet_01v8      2     16  1   1
+    md      sky130_fd_pr__nfet_01v8_lvt  0.42  8   1   1
+    mcl     sky130_fd_pr__nfet_01v8_lvt  0.42  2   1   1
+    m5      sky130_fd_pr__nfet_01v8      3.6   8   1   1
+    kick    sky130_fd_pr__nfet_01v8_lvt  2     8   5   1
+}
+foreach {name generator w l nf m} $devices {
+    set size($name) [dict create generator $generator w $w l $l nf $nf m $m]
+}
+
+proc dim {name key} {
+    return [dict get $::size($name) $key]
+}
+
+proc kind {name} {
+    return [expr {[string match *pfet* [dim $name generator]] ? "pfet" : "nfet"}]
+}
+
+# Offsets from the device's centre, as the generator draws them
+proc finger_pitch {name} {
+    return [expr {[dim $name l] + 2 * $::gate_to_diffcont}]
+}
+
+proc strip_x {name j} {
+    return [expr {($j - [dim $name nf] / 2.0) * [finger_pitch $name]}]
+}
+
+proc gate_x {name k} {
+    return [expr {($k - ([dim $name nf] - 1) / 2.0) * [finger_pitch $name]}]
+}
+
+# Poly contact centre, from the centre of its row
+proc poly_y {name} {
+    return [expr {[dim $name w] / 2.0 + $::gate_to_polycont([kind $name])}]
+}
+
+# Via1 on a poly contact, its inner edge flush with the contact's metal1
+proc pad_y {name} {
+    return [expr {[poly_y $name] + $::via1_pad / 2 - $::m1_half}]
+}
+
+proc row_h {name} {
+    return [expr {2 * ([poly_y $name] + $::contact_size / 2 + $::poly_surround)}]
+}
+
+proc row_y {name row} {
+    return [expr {($row - ([dim $name m] - 1) / 2.0) * ([row_h $name] + $::poly_spacing)}]
+}
+
+# Centre line of the guard ring's side
+proc ring_x {name} {
+    set gap [expr {$::contact_size + 2 * $::diff_surround + $::diff_tap_space}]
+    return [expr {[dim $name nf] * [finger_pitch $name] / 2 + $gap}]
+}
+
+# Outer edge of the guard ring's tap, or of its n-well
+proc ring_h {name} {
+    set m    [dim $name m]
+    set core [expr {$m * [row_h $name] + ($m - 1) * $::poly_spacing}]
+    set edge [expr {$core / 2 + $::diff_gate_space + $::diff_surround + $::contact_size}]
+    if {[kind $name] eq "pfet"} {
+        set edge [expr {$edge + $::well_surround}]
+    }
+    return $edge
+}
+
+# Half length of the metal1 on a poly contact
+proc gate_reach {name} {
+    return [expr {[dim $name l] / 2.0 - $::poly_surround + $::mcon_end}]
+}
+
+# Kick capacitor units: plate centre to its bottom-plate strip, plate to
+# plate, and the ends of the top-plate contact and of the strip
+set cap_side    20
+set cap_cover   5
+set contact_x   [expr {$cap_side / 2.0 + $bot_surround + $end_spacing}]
+set cap_skew    [expr {$end_spacing + $via_size / 2 + $end_surround}]
+set cap_pitch   [expr {$contact_x + $cap_side / 2.0 + $bot_surround + $cap_skew}]
+set plate_end   [expr {$cap_side / 2.0 - $cap_surround + $top_surround}]
+set strip_end   [expr {$cap_side / 2.0 + $bot_surround - $end_surround + $via_surround / 2}]
+set contact_w   [expr {($cap_side - 2 * $cap_surround) * $cap_cover / 100.0 + 2 * $top_surround}]
+set strip_w     [expr {$via_size + 2 * $via_surround}]
+set bar_gap     0.8
+set bar_w       1.0
+set bar_in      [expr {$strip_end + $bar_gap}]
+set bar_out     [expr {$bar_in + $bar_w}]
+
+# ------------------------------------------------------------------------------
+# Wiring helpers
+# ------------------------------------------------------------------------------
+
 # The generators draw at the origin, so each device gets a cell of its own.
 proc device {name generator x y params} {
     load ${::cell}_$name
@@ -56,6 +182,11 @@ proc device {name generator x y params} {
     box values 0 0 0 0
     getcell ${::cell}_$name child 0 0 parent [fmt $x]um [fmt $y]um
     set ::origin($name) [list $x $y]
+}
+
+proc mos {name x y} {
+    set params [dict remove $::size($name) generator]
+    device $name [dim $name generator] $x $y [concat $params {viagl 100 viagr 100}]
 }
 
 # Riser from a contact at (dx, dy) of a device to a bus
@@ -73,6 +204,20 @@ proc riser {name dx dy bus} {
 proc bridge {name x1 y1 x2 y2} {
     lassign $::origin($name) x0 y0
     rect metal1 [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+}
+
+# Metal1 along the poly contacts of gates k1 to k2, centred at height y
+proc gate_line {name y k1 k2} {
+    set reach [gate_reach $name]
+    bridge $name [expr {[gate_x $name $k1] - $reach}] [expr {$y - $::m1_half}] \
+        [expr {[gate_x $name $k2] + $reach}] [expr {$y + $::m1_half}]
+}
+
+# Metal1 from strip j of a row out to the guard ring's side
+proc tie {name j {y 0} {half 0.3}} {
+    set x    [strip_x $name $j]
+    set ring [expr {$x < 0 ? -[ring_x $name] : [ring_x $name]}]
+    bridge $name $x [expr {$y - $half}] $ring [expr {$y + $half}]
 }
 
 # Buses one pitch apart from y0 upwards; returns the last one's height
@@ -96,9 +241,9 @@ load $cell
 # with the kick devices beside the pair, and the mirror. Half heights are the
 # generators' tap edges, or the n-well edge for the mirror.
 set tail_y   0.0
-set tail_h   2.67
-set pair_h   2.665
-set mirror_h 3.685
+set tail_h   [tcl::mathfunc::max [ring_h m5] [ring_h kick]]
+set pair_h   [tcl::mathfunc::max [ring_h pair] [ring_h m6] [ring_h md] [ring_h mcl]]
+set mirror_h [ring_h mirror]
 
 # Risers from the row above a channel end in its upper buses and risers from
 # the row below in its lower ones, so two risers at one x never overlap.
@@ -132,155 +277,160 @@ set spine_x0 54.0
 
 # Mirror rows of 12 fingers of 2 um. Pairs of fingers share a drain, so the
 # rows read D AA BB AA BB AA D over D BB AA BB AA BB D (A m3, B m4, D dummy).
-device mirror sky130_fd_pr__pfet_01v8 0 $mirror_y {
-    w 2 l 8 nf 12 m 2 viagl 100 viagr 100
-}
+mos mirror 0 $mirror_y
 
 # Pair rows of 6 fingers of 1.25 um: D ABBA D over D BAAB D (A m1, B m2).
-device pair sky130_fd_pr__nfet_01v8_lvt 0 $pair_y {
-    w 1.25 l 8 nf 6 m 2 viagl 100 viagr 100
-}
+mos pair 0 $pair_y
 
-device m6  sky130_fd_pr__pfet_01v8     -36.5 $pair_y {w 2 l 16 viagl 100 viagr 100}
-device md  sky130_fd_pr__nfet_01v8_lvt  32.3 $pair_y {w 0.42 l 8 viagl 100 viagr 100}
-device mcl sky130_fd_pr__nfet_01v8_lvt  40.9 $pair_y {w 0.42 l 2 viagl 100 viagr 100}
+mos m6  -36.5 $pair_y
+mos md   32.3 $pair_y
+mos mcl  40.9 $pair_y
 
 # Tail m5, then mkd and the four fingers of mb in one row of 2 um fingers
-device m5   sky130_fd_pr__nfet_01v8     -45.5 $tail_y {w 3.6 l 8 viagl 100 viagr 100}
-device kick sky130_fd_pr__nfet_01v8_lvt -17.3 $tail_y {w 2 l 8 nf 5 viagl 100 viagr 100}
+mos m5   -45.5 $tail_y
+mos kick -17.3 $tail_y
 
-# Kick capacitors ck1 and ck2, their top bar level with the tail row
+# Kick capacitors ck1 and ck2, their top bar level with the tail row. Magic's
+# extraction counts every metal4 over a top plate as coupling to the bottom
+# plate, so the contacts are drawn at 5% coverage.
 set cap_x 28.6
-set cap_y [expr {$tail_y + $tail_h - 11.94}]
-device caps sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y {w 20 l 20 nx 2 ny 1}
+set cap_y [expr {$tail_y + $tail_h - $bar_out}]
+device caps sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y \
+    [list w $cap_side l $cap_side nx 2 ny 1 ccov $cap_cover]
 
 # ------------------------------------------------------------------------------
 # Mirror wiring
 # ------------------------------------------------------------------------------
 
-set finger 8.29
-proc mirror_strip {j} { return [expr {-49.74 + $j * $::finger}] }
-proc mirror_gate  {k} { return [expr {-45.595 + $k * $::finger}] }
-
 # The dummies' gates and outer strips go to the ring, so they are all vin.
+# Each row takes its gates from the poly contacts on its outer side.
 #
-# strip  pad     pad span       bus     drains 2 6 10, drains 4 8
-foreach {strip_y pad_y pad_lo pad_hi channel a b} {
-     1.59  2.955  2.795  3.025  top     nd  out
-    -1.59 -2.955 -3.025 -2.795  mirror  out nd
+# row  side  bus     drains 2 6 10, drains 4 8
+foreach {row side channel a b} {
+    1    1     top     nd  out
+    0   -1     mirror  out nd
 } {
+    set strip_y [row_y mirror $row]
     for {set j 0} {$j <= 12} {incr j} {
         switch $j {
             2 - 6 - 10 { set net $a }
             4 - 8      { set net $b }
             default    { set net vin }
         }
-        riser mirror [mirror_strip $j] $strip_y ${channel}_$net
+        riser mirror [strip_x mirror $j] $strip_y ${channel}_$net
     }
-    bridge mirror [expr {[mirror_gate 1] - 3.98}] $pad_lo [expr {[mirror_gate 10] + 3.98}] $pad_hi
-    riser mirror [mirror_gate 5] $pad_y ${channel}_nd
+    set gate_y [expr {$strip_y + $side * [poly_y mirror]}]
+    gate_line mirror $gate_y 1 10
+    riser mirror [gate_x mirror 5] [expr {$strip_y + $side * [pad_y mirror]}] ${channel}_nd
 
-    bridge mirror -50.425 $pad_lo [expr {[mirror_gate 0] - 3.98}] $pad_hi
-    bridge mirror [expr {[mirror_gate 11] + 3.98}] $pad_lo 50.425 $pad_hi
-    bridge mirror -50.31 [expr {$strip_y - 0.3}] [mirror_strip 0] [expr {$strip_y + 0.3}]
-    bridge mirror [mirror_strip 12] [expr {$strip_y - 0.3}] 50.31 [expr {$strip_y + 0.3}]
+    set ring  [expr {[ring_x mirror] + $m1_half}]
+    set reach [gate_reach mirror]
+    set low   [expr {$gate_y - $m1_half}]
+    set high  [expr {$gate_y + $m1_half}]
+    bridge mirror -$ring $low [expr {[gate_x mirror 0] - $reach}] $high
+    bridge mirror [expr {[gate_x mirror 11] + $reach}] $low $ring $high
+    tie mirror 0 $strip_y
+    tie mirror 12 $strip_y
 }
 
 # ------------------------------------------------------------------------------
 # Pair wiring
 # ------------------------------------------------------------------------------
 
-proc pair_strip {j} { return [expr {-24.87 + $j * $::finger}] }
-proc pair_gate  {k} { return [expr {-20.725 + $k * $::finger}] }
-
 # Shared diffusion puts drains at the row ends. Each end dummy therefore has
 # its gate on the drain net beside it as well, so that all three terminals
 # meet and LVS drops it; a gate on vss would leave it a device of its own.
 #
-# strip  pad    bus  strips j0 to j6                   gates f0 to f5
-foreach {strip_y pad_y channel strips gates} {
-     1.17  2.115 mid  {nd nd tail out tail nd nd}     {nd inp inn inn inp nd}
-    -1.17 -2.115 bot  {out out tail nd tail out out}  {out inn inp inp inn out}
+# row  side  bus  strips j0 to j6                   gates f0 to f5
+foreach {row side channel strips gates} {
+    1    1     mid  {nd nd tail out tail nd nd}     {nd inp inn inn inp nd}
+    0   -1     bot  {out out tail nd tail out out}  {out inn inp inp inn out}
 } {
+    set strip_y [row_y pair $row]
+    set via_y   [expr {$strip_y + $side * [pad_y pair]}]
     set j 0
     foreach net $strips {
-        riser pair [pair_strip $j] $strip_y ${channel}_$net
+        riser pair [strip_x pair $j] $strip_y ${channel}_$net
         incr j
     }
     set k 0
     foreach net $gates {
-        riser pair [pair_gate $k] $pad_y ${channel}_$net
+        riser pair [gate_x pair $k] $via_y ${channel}_$net
         incr k
     }
 }
-riser pair 25.44 -2.2 bot_vss
+
+# The ring's vss riser stands at a free point of its right side.
+riser pair [ring_x pair] -2.2 bot_vss
 
 # ------------------------------------------------------------------------------
 # Kick devices beside the pair
 # ------------------------------------------------------------------------------
 
-riser m6 -8.145 0 bot_kick
-riser m6  8.145 0 bot_vin
-riser m6  0 -1.365 bot_nd
-bridge m6 8.145 -0.3 8.715 0.3
+riser m6 [strip_x m6 0] 0 bot_kick
+riser m6 [strip_x m6 1] 0 bot_vin
+riser m6 0 -[pad_y m6] bot_nd
+tie m6 1
 
-riser md -4.145 0 bot_isense
-riser md  0 -0.53 bot_isense
-riser md  4.145 0 bot_vss
-bridge md 4.145 -0.2 4.715 0.2
+# The narrow strips of md carry a narrower tie.
+riser md [strip_x md 0] 0 bot_isense
+riser md 0 -[pad_y md] bot_isense
+riser md [strip_x md 1] 0 bot_vss
+tie md 1 0 0.2
 
-riser mcl -1.145 0 bot_vin
-riser mcl  1.145 0 bot_kick
-riser mcl  0 -0.53 bot_vbn
-riser mcl  1.715 -0.75 bot_vss
+riser mcl [strip_x mcl 0] 0 bot_vin
+riser mcl [strip_x mcl 1] 0 bot_kick
+riser mcl 0 -[pad_y mcl] bot_vbn
+riser mcl [ring_x mcl] -0.75 bot_vss
 
 # ------------------------------------------------------------------------------
 # Tail row
 # ------------------------------------------------------------------------------
 
-riser m5 -4.145 0 low_tail
-riser m5  4.145 0 low_vss
-riser m5  0 2.12 low_vbn
-bridge m5 4.145 -0.3 4.715 0.3
+riser m5 [strip_x m5 0] 0 low_tail
+riser m5 [strip_x m5 1] 0 low_vss
+riser m5 0 [pad_y m5] low_vbn
+tie m5 1
 
 # Strips j0 to j5: the mkd drain, then the sources and drains of mb
 set j 0
 foreach net {kick vss tail vss tail vss} {
-    riser kick [expr {-20.725 + $j * $finger}] 0 low_$net
+    riser kick [strip_x kick $j] 0 low_$net
     incr j
 }
-bridge kick -20.56 1.16 20.56 1.39
-riser kick 0 1.32 low_kick
-bridge kick 20.725 -0.3 21.295 0.3
+gate_line kick [poly_y kick] 0 4
+riser kick 0 [pad_y kick] low_kick
+tie kick 5
 
 # ------------------------------------------------------------------------------
 # Kick capacitors
 # ------------------------------------------------------------------------------
 
-# From the array centre, the top plates sit at x -12.26 and 10.8 and end
-# 9.805 um above and below the middle; the bottom-plate strips sit at -0.86
-# and 22.2 and end at 10.14 um.
-set bar_in  10.94
-set bar_out 11.94
-foreach plate {-12.26 10.8} {
-    set x [expr {$cap_x + $plate}]
-    rect metal4 [expr {$x - 0.5}] [expr {$cap_y + 9.14}] [expr {$x + 0.5}] [expr {$cap_y + $bar_in}]
+# Each top-plate contact runs on up to a bar above the units, and each
+# bottom-plate strip down to a bar below them.
+set first [expr {-($cap_pitch + $cap_skew) / 2}]
+set hb    [expr {$bar_w / 2}]
+set hc    [expr {$contact_w / 2}]
+set hs    [expr {$strip_w / 2}]
+foreach unit {0 1} {
+    set x [expr {$cap_x + $first + $unit * $cap_pitch}]
+    rect metal4 [expr {$x - $hc}] [expr {$cap_y + $plate_end}] [expr {$x + $hc}] [expr {$cap_y + $bar_in}]
+    set plate($unit) $x
+    set x [expr {$x + $contact_x}]
+    rect metal4 [expr {$x - $hs}] [expr {$cap_y - $bar_in}] [expr {$x + $hs}] [expr {$cap_y - $strip_end}]
+    set strip($unit) $x
 }
-foreach strip {-0.86 22.2} {
-    set x [expr {$cap_x + $strip}]
-    rect metal4 [expr {$x - 0.5}] [expr {$cap_y - $bar_in}] [expr {$x + 0.5}] [expr {$cap_y - 9.14}]
-}
-rect metal4 [expr {$cap_x - 12.76}] [expr {$cap_y + $bar_in}] [expr {$cap_x + 11.3}] [expr {$cap_y + $bar_out}]
-rect metal4 [expr {$cap_x - 1.36}] [expr {$cap_y - $bar_out}] [expr {$cap_x + 22.7}] [expr {$cap_y - $bar_in}]
+rect metal4 [expr {$plate(0) - $hb}] [expr {$cap_y + $bar_in}] [expr {$plate(1) + $hb}] [expr {$cap_y + $bar_out}]
+rect metal4 [expr {$strip(0) - $hb}] [expr {$cap_y - $bar_out}] [expr {$strip(1) + $hb}] [expr {$cap_y - $bar_in}]
 
 # The top bar rises to the kick bus and the second strip to the isense bus.
-set x [expr {$cap_x + 10.8}]
-rect metal4 [expr {$x - 0.5}] [expr {$cap_y + $bar_out}] [expr {$x + 0.5}] $bus_y(low_kick)
+set x $plate(1)
+rect metal4 [expr {$x - $hb}] [expr {$cap_y + $bar_out}] [expr {$x + $hb}] $bus_y(low_kick)
 via3 $x $bus_y(low_kick)
 lappend bus_x(low_kick) $x
 
-set x [expr {$cap_x + 22.2}]
-rect metal4 [expr {$x - 0.5}] [expr {$cap_y + 10.14}] [expr {$x + 0.5}] $bus_y(bot_isense)
+set x $strip(1)
+rect metal4 [expr {$x - $hb}] [expr {$cap_y + $strip_end}] [expr {$x + $hb}] $bus_y(bot_isense)
 via3 $x $bus_y(bot_isense)
 lappend bus_x(bot_isense) $x
 

@@ -11,6 +11,17 @@ set pitch    0.69
 set ring_gap 0.57
 set riser_w  0.3
 
+# The n-tap rings' centre lines lie 3.33 um above and below the middle, and
+# the n-well reaches 0.265 um past them.
+set ring_y    3.33
+set well_over 0.265
+
+# p-tap ring outside the n-well
+set tap_space 0.13   ;# p-tap to n-well (diff/tap.11)
+set tap_w     0.17   ;# tap and licon width
+set tap_inset 0.3    ;# contacts stop short of the corners
+set m1_w      0.23   ;# metal1 over an mcon row
+
 # Straps on metal3, 2 um wide for the 100 uA load; each finger's riser
 # carries under 10 uA of it.
 set vin_y    5.0
@@ -125,6 +136,31 @@ riser [lindex $ring(left) 0]  2.8 vin
 riser [lindex $ring(right) 1] 2.8 vin
 
 # ------------------------------------------------------------------------------
+# Substrate tie
+# ------------------------------------------------------------------------------
+
+# The kit's substrate guard ring draws the tap, its contacts and local
+# interconnect on the centre lines given; metal1 over mcon rows carries vss.
+set edge  [expr {$well_over + $tap_space + $tap_w / 2}]
+set sub_x [list [expr {[lindex $ring(left) 0] - $edge}] [expr {[lindex $ring(right) 1] + $edge}]]
+set sub_y [expr {$ring_y + $edge}]
+lassign $sub_x sub_left sub_right
+
+box values [fmt $sub_left]um [fmt -$sub_y]um [fmt $sub_right]um [fmt $sub_y]um
+sky130::subconn_guard_draw
+
+set hw [expr {$tap_w / 2}]
+set hm [expr {$m1_w / 2}]
+foreach y [list -$sub_y $sub_y] {
+    rect mcon [expr {$sub_left + $tap_inset}] [expr {$y - $hw}] [expr {$sub_right - $tap_inset}] [expr {$y + $hw}]
+    rect metal1 [expr {$sub_left - $hm}] [expr {$y - $hm}] [expr {$sub_right + $hm}] [expr {$y + $hm}]
+}
+foreach x $sub_x {
+    rect mcon [expr {$x - $hw}] [expr {$tap_inset - $sub_y}] [expr {$x + $hw}] [expr {$sub_y - $tap_inset}]
+    rect metal1 [expr {$x - $hm}] [expr {-$sub_y - $hm}] [expr {$x + $hm}] [expr {$sub_y + $hm}]
+}
+
+# ------------------------------------------------------------------------------
 # Straps and ports
 # ------------------------------------------------------------------------------
 
@@ -137,8 +173,10 @@ foreach {net width} [list vin $strap_w vout $strap_w isense $sense_w] {
     set strap_end($net) [list $low $y]
 }
 
-foreach {net layer} {vin metal3 gate metal1 vout metal3 isense metal3} {
-    if {$net eq "gate"} {
+foreach {net layer} {vin metal3 vss metal1 gate metal1 vout metal3 isense metal3} {
+    if {$net eq "vss"} {
+        box values [fmt [expr {$sub_left - $hm}]]um -0.25um [fmt [expr {$sub_left + $hm}]]um 0.25um
+    } elseif {$net eq "gate"} {
         box values [fmt $gate_left]um 2.705um [fmt [expr {$gate_left + 0.5}]]um 2.935um
     } else {
         lassign $strap_end($net) low y
