@@ -25,7 +25,7 @@ vaux_meter vin vaux 0
 xenable  vin 0 en on onb gate vout           ldo_enable
 xbias    vin 0 vaux on onb vout gate vbn     ldo_bias
 xota     vin 0 vbn vfb vref gate isense      ldo_ota
-xpass    vin gate vout isense                ldo_pass
+xpass    vin 0 gate vout isense              ldo_pass
 xcc      gate vout                           ldo_cc
 xdivider vout vfb 0                          ldo_divider
 

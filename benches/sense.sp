@@ -25,7 +25,7 @@ ren   en0   en 1k
 xenable  vin 0 en on onb gate vout         ldo_enable
 xbias    vin 0 vin on onb vout gate vbn    ldo_bias
 xota     vin 0 vbn vfb vref gate isense_ota ldo_ota
-xpass    vin gate vout isense_pass          ldo_pass
+xpass    vin 0 gate vout isense_pass        ldo_pass
 xcc      gate vout                         ldo_cc
 xdivider vout vfb 0                        ldo_divider
 

@@ -9,6 +9,6 @@
 xenable vin vss en on onb gate vout      ldo_enable
 xbias   vin vss vin on onb vout gate vbn ldo_bias
 xota    vin vss vbn vfb vref gate isense ldo_ota
-xpass   vin gate vout isense             ldo_pass
+xpass   vin vss gate vout isense         ldo_pass
 xcc     gate vout                        ldo_cc
 .ends ldo_amp

@@ -26,7 +26,7 @@ xbias    vin 0 vin on onb vout gate vbn  ldo_bias
 xota     vin 0 vbn vfb vref ota_out isense ldo_ota
 vota     ota_out gate 0
 vgatepin gate gate_pass 0
-xpass    vin gate_pass pass_out pass_sense ldo_pass
+xpass    vin 0 gate_pass pass_out pass_sense ldo_pass
 vpass    pass_out vout 0
 vsense   pass_sense isense 0
 vdivider vout divider_top 0

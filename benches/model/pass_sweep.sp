@@ -23,7 +23,7 @@ ren   en0   en 1k
 xenable  vin 0 en on onb gate vout     ldo_enable
 xbias    vin 0 vin on onb vout gate vbn ldo_bias
 xota     vin 0 vbn vfb vref gate isense ldo_ota
-xpass    vin gate pass_out pass_sense  ldo_pass
+xpass    vin 0 gate pass_out pass_sense ldo_pass
 vpass    pass_out vout 0
 vsense   pass_sense isense 0
 xdivider vout vfb 0                    ldo_divider

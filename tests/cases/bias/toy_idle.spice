@@ -15,7 +15,7 @@ ronb  onb vss 1meg
 rout  out vss 1meg
 rsns  isense vss 1meg
 .ends
-.subckt ldo_pass vin gate vout isense
+.subckt ldo_pass vin vss gate vout isense
 vhold vout vin {vout_toy - 1.8}
 .ends
 .subckt ldo_cc top bot

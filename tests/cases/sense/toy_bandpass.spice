@@ -14,7 +14,7 @@ g1    out    vss   high vss {gm_toy}
 rout  out    vss   200k
 cout  out    vss   795.7747f
 .ends
-.subckt ldo_pass vin gate vout isense
+.subckt ldo_pass vin vss gate vout isense
 e1    drive  vin   gate vin 1
 rdrv  drive  isense 10k
 vhold vout   vin   {vout_toy - 1.8}
