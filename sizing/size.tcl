@@ -62,6 +62,12 @@ set choice [dict create \
     gate_floor      0.5 \
     mim_side        20 \
     boost_ratio     2 \
+    startup_w       0.42 \
+    startup_unit_l  20 \
+    startup_idle    25e-9 \
+    startup_fire    50e-9 \
+    vbn_spread      0.05 \
+    hold_cap_side   8 \
     tail_w          4 \
     tail_l          8 \
     mirror_finger   2 \
@@ -274,6 +280,7 @@ proc simulate_loop {} {
         ugf_khz  {ugf_khz\s*=\s*(\S+)}
         gain_db  {dc_gain_db\s*=\s*(\S+)}
         vout_op  {vout_op\s*=\s*(\S+)}
+        vbn_op   {vbn_op\s*=\s*(\S+)}
     } {
         if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
             error "size.tcl: the calibration run printed no $key, see [file join $folder loop.log]"
@@ -513,6 +520,64 @@ foreach name $corners {
 }
 
 # ------------------------------------------------------------------------------
+# Start-up and gate hold
+# ------------------------------------------------------------------------------
+
+# The start-up pull-up has its gate on vbn. In regulation it sees vin - vbn
+# and must stay within its share of the idle budget at every corner; with
+# vbn at 0 V it must fire. The tables end at L = 8 um, so a long channel
+# takes the 8 um current scaled by 8/L, and the kit's pfet_01v8 models end
+# at 20 um, so the channel is a stack of 20 um devices. vbn is the
+# calibration run's at tt, less a spread for the other corners. The scaled
+# estimate reads about half the simulated current, so the stack gets a
+# quarter of the 0.1 uA idle row.
+set vbn_tt [dict get $simulated vbn_op]
+set table_l 8.0
+proc startup_current {name vsg vsd units} {
+    global choice table_l
+    set vsg [expr {min($vsg, 1.8)}]
+    set vsd [expr {min($vsd, 1.8)}]
+    set point [gmid::forward $::table(pfet_01v8,$name) $table_l $vsg $vsd 0 -w [dict get $choice startup_w]]
+    return [expr {[dict get $point id] * $table_l / ($units * [dict get $choice startup_unit_l])}]
+}
+set vbn_low [expr {$vbn_tt - [dict get $choice vbn_spread]}]
+set startup_units 1
+while 1 {
+    set worst 0.0
+    foreach name $corners {
+        set idle [startup_current $name [expr {[cget $name vin] - $vbn_low}] [cget $name vin] $startup_units]
+        set worst [expr {max($worst, $idle)}]
+    }
+    if {$worst <= [dict get $choice startup_idle]} break
+    incr startup_units
+    if {$startup_units > 8} {
+        error "size.tcl: no start-up stack of up to 8 devices stays within [dict get $choice startup_idle] A in regulation"
+    }
+}
+foreach name $corners {
+    set vin [cget $name vin]
+    set iref [tail_current $name $itail_tt]
+    set fire [startup_current $name $vin $vin $startup_units]
+    if {$fire < [dict get $choice startup_fire]} {
+        error "size.tcl: at $name the start-up stack fires with [expr {$fire * 1e9}] nA, under [expr {[dict get $choice startup_fire] * 1e9}] nA"
+    }
+    # The hold node carries the MIM and the hold device's gate, and the copy
+    # of the reference current raises it to vin.
+    set hold_c [expr {[mim [dict get $choice hold_cap_side] [dict get $choice hold_cap_side] $name] \
+                      + [dict get [gmid::forward $::table(pfet_01v8,$name) 0.5 [expr {min($vin, 1.8)}] 0.1 0 -w 1] cgg]}]
+    set startup($name) [dict create iref $iref \
+        idle [startup_current $name [expr {$vin - $vbn_low}] $vin $startup_units] fire $fire \
+        hold_c $hold_c release [expr {$hold_c * $vin / $iref}]]
+}
+
+# A reference current band that keeps the unity-gain frequency within its
+# bounds, with gm1 following the tail current in weak inversion
+set unity_ss [expr {[dict get $calibration ugf] * [dict get $point(ss_cold,0) ugf]}]
+set unity_ff [expr {[dict get $calibration ugf] * [dict get $point(ff_hot,0) ugf]}]
+set iref_min [expr {[dict get $startup(ss_cold) iref] * [dict get $spec ugf_ss_min] / $unity_ss}]
+set iref_max [expr {[dict get $startup(ff_hot) iref] * [dict get $spec ugf_ff_max] / $unity_ff}]
+
+# ------------------------------------------------------------------------------
 # Device list
 # ------------------------------------------------------------------------------
 
@@ -542,7 +607,9 @@ foreach {cell instance model w l nf} [list \
     ldo_bias    mp2   pfet_01v8     4         8         1 \
     ldo_bias    pdn   nfet_01v8     1         0.5       1 \
     ldo_bias    pdp   pfet_01v8     1         0.5       1 \
-    ldo_bias    su_pu pfet_01v8     0.42      10        1 \
+    ldo_bias    mhc   pfet_01v8     4         8         1 \
+    ldo_bias    mhd   nfet_01v8     0.42      1         1 \
+    ldo_bias    mh    pfet_01v8     1         0.5       1 \
     ldo_bias    su_pd nfet_01v8     4         8         1 \
     ldo_bias    su_st nfet_01v8     0.42      4         1 \
     ldo_bias    su_en nfet_01v8     0.42      0.5       1 \
@@ -557,6 +624,10 @@ foreach {cell instance model w l nf} [list \
 ] {
     lappend devices [list $cell $instance $model $w $l $nf]
 }
+for {set i 1} {$i <= $startup_units} {incr i} {
+    lappend devices [list ldo_bias su_pu$i pfet_01v8 [dict get $choice startup_w] [dict get $choice startup_unit_l] 1]
+}
+lappend devices [list ldo_bias chb cap_mim_m3_1 [dict get $choice hold_cap_side] [dict get $choice hold_cap_side] -]
 for {set i 1} {$i <= $mim_units} {incr i} {
     lappend devices [list ldo_cc c$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
 }
@@ -777,6 +848,32 @@ line ""
 line "The sense diode is the weakest the tables hold, so the sense node swings"
 line "nearly to vin and the replica leaves saturation at full load, which only"
 line "clips the kick."
+line ""
+line "6 Start-up and gate hold"
+line ""
+row "start-up stack pfet_01v8 (W/L um)" "[fixed [dict get $choice startup_w] 2]/[fixed [dict get $choice startup_unit_l] 0]" "x $startup_units"
+row "vbn in regulation at tt (V)" [fixed $vbn_tt 3]
+row "hold capacitor (MIM side um)" [dict get $choice hold_cap_side]
+line ""
+row "" {*}$corners
+foreach {label key scale digits} {
+    "reference current, one branch (uA)" iref    1e6  3
+    "start-up current, regulating (nA)"  idle    1e9  1
+    "start-up current, firing (nA)"      fire    1e9  1
+    "hold node capacitance (fF)"         hold_c  1e15 0
+    "hold release at the copy (us)"      release 1e6  2
+} {
+    set values {}
+    foreach name $corners { lappend values [fixed [expr {[dict get $startup($name) $key] * $scale}] $digits] }
+    row $label {*}$values
+}
+line ""
+row "reference band for 45 to 85 kHz (uA)" [fixed [expr {$iref_min * 1e6}] 3] [fixed [expr {$iref_max * 1e6}] 3]
+line ""
+line "The regulating current takes vbn [dict get $choice vbn_spread] V below its value at tt, and"
+line "a stack of n devices as one of n times the length. The firing current is"
+line "with vbn at 0 V. The release time charges the hold node to vin with one"
+line "branch's current."
 
 set channel [open [file join $out report.txt] w]
 puts $channel [join $lines "\n"]
