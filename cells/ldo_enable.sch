@@ -14,12 +14,8 @@ twice i1n for a
 mid-supply trip} 340 -240 0 0 0.25 0.25 {layer=8}
 T {minimum length,
 small gate loads} 340 -30 0 0 0.25 0.25 {layer=8}
-T {estimated
-wire load} 500 0 0 0 0.25 0.25 {layer=8}
 T {as i1p} 840 -240 0 0 0.25 0.25 {layer=8}
 T {as i1n} 840 -30 0 0 0.25 0.25 {layer=8}
-T {estimated
-wire load} 920 0 0 0 0.25 0.25 {layer=8}
 T {Pass-gate pull-up} 1100 -400 0 0 0.45 0.45 {layer=4}
 T {holds the pass device
 off while disabled,
@@ -37,11 +33,9 @@ N 820 -300 1200 -300 {lab=vin}
 N 1200 -300 1300 -300 {lab=vin}
 N 40 60 220 60 {lab=vss}
 N 220 60 320 60 {lab=vss}
-N 320 60 480 60 {lab=vss}
-N 480 60 720 60 {lab=vss}
+N 320 60 720 60 {lab=vss}
 N 720 60 820 60 {lab=vss}
-N 820 60 900 60 {lab=vss}
-N 900 60 1560 60 {lab=vss}
+N 820 60 1560 60 {lab=vss}
 N 1560 60 1660 60 {lab=vss}
 N 80 -120 160 -120 {lab=en}
 N 160 -200 180 -200 {lab=en}
@@ -56,11 +50,8 @@ N 220 -120 220 -70 {lab=onb}
 N 220 -10 220 60 {lab=vss}
 N 220 -40 320 -40 {lab=vss}
 N 320 -40 320 60 {lab=vss}
-N 220 -120 480 -120 {lab=onb}
-N 480 -120 540 -120 {lab=onb}
+N 220 -120 540 -120 {lab=onb}
 N 540 -120 660 -120 {lab=onb}
-N 480 -120 480 -70 {lab=onb}
-N 480 -10 480 60 {lab=vss}
 N 540 -120 540 -160 {lab=onb}
 N 660 -200 680 -200 {lab=onb}
 N 660 -200 660 -120 {lab=onb}
@@ -74,10 +65,7 @@ N 720 -120 720 -70 {lab=on}
 N 720 -10 720 60 {lab=vss}
 N 720 -40 820 -40 {lab=vss}
 N 820 -40 820 60 {lab=vss}
-N 720 -120 900 -120 {lab=on}
-N 900 -120 980 -120 {lab=on}
-N 900 -120 900 -70 {lab=on}
-N 900 -10 900 60 {lab=vss}
+N 720 -120 980 -120 {lab=on}
 N 1120 -200 1160 -200 {lab=on}
 N 1200 -230 1200 -300 {lab=vin}
 N 1200 -200 1300 -200 {lab=vin}
@@ -183,11 +171,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 900 -40 0 0 {name=cwire_on
-m=1
-value=2f
-lvs_ignore=open}
-C {capa.sym} 480 -40 0 0 {name=cwire_onb
-m=1
-value=2f
-lvs_ignore=open}
