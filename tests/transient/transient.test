@@ -65,4 +65,38 @@ test startup-final {start-up final value is the toy's 1.4 V} -body {
     near [figure $start vout_final] 1.4 0.001
 } -result 1
 
+# Glitch on en at 60 us: the toy's output follows en with tau = 1 us. A 50 ns
+# low pulse with 1 ns edges acts as 51 ns at 0 V, so it leaves
+# 1.4 (1 - exp(-51 ns / tau)) = 70 mV, and the output is back within 1%
+# (14 mV) tau ln(70 mV / 14 mV) after the pulse ends at 52 ns. A 5 ns pulse
+# leaves 8 mV and never leaves the band.
+set toy [file join $cases toy_enable.spice]
+set dip [expr {1.4 * (1 - exp(-51e-9 / 1e-6))}]
+set expected_back [expr {(52e-9 + 1e-6 * log($dip / (0.01 * 1.4))) * 1e6}]
+
+test glitch-recover {return of a first-order output after a 50 ns pulse} -body {
+    set back [figure [run_bench $root glitch.sp $toy {width 50n}] recover_us]
+    near $back $expected_back 0.01
+} -result 1
+
+test glitch-inside {a pulse that never leaves the band reads 0} -body {
+    expr {[figure [run_bench $root glitch.sp $toy {width 5n}] recover_us] == 0}
+} -result 1
+
+test glitch-longer {a longer pulse takes longer to return} -body {
+    set short [figure [run_bench $root glitch.sp $toy {width 50n}] recover_us]
+    set long  [figure [run_bench $root glitch.sp $toy {width 200n}] recover_us]
+    expr {$long > $short + 0.5}
+} -result 1
+
+test glitch-stuck {an output that never returns prints no figure} -body {
+    set log [run_bench $root glitch.sp [file join $cases toy_stuck.spice]]
+    list [figure $log recover_us] [regexp {Error: the output is not back} $log]
+} -result {{} 1}
+
+# The peak of a first-order start-up is its final value.
+test startup-peak {the peak of a first-order start-up is the toy's 1.4 V} -body {
+    near [figure [run_bench $root startup.sp $toy {en_delay 30u}] vout_peak] 1.4 0.001
+} -result 1
+
 cleanupTests

@@ -24,7 +24,7 @@ vhold vout   vin   {vout_toy - 1.8}
 ron   on  vss 1meg
 ronb  onb vss 1meg
 .ends
-.subckt ldo_bias vin vss on onb vout vbn
+.subckt ldo_bias vin vss vaux on onb vout gate vbn
 vbn   vbn vss 0.6
 .ends
 .subckt ldo_cc top bot
