@@ -15,7 +15,7 @@ TEMP_tt   := 27
 TEMP_ss   := 0
 TEMP_ff   := 85
 
-DRAWN     := ldo_divider ldo_cc ldo_ota ldo_pass
+DRAWN     := ldo_divider ldo_cc ldo_ota ldo_pass ldo_bias
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TABLES    := $(foreach d,$(DEVICES),$(foreach p,$(PROCESSES),$(BUILD)/gmid/$(d)_$(p).tbl))

@@ -1,0 +1,608 @@
+# ==============================================================================
+# ldo_bias.tcl  beta-multiplier bias and start-up from kit devices
+# ==============================================================================
+
+set cell ldo_bias
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+
+# mp is the row of mp1 and mp2 with a dummy at each end. The resistor's nf
+# is its number of units, and the capacitor's w and l are its plate in um.
+#
+# name    generator                          w     l      nf  m
+set devices {
+    mp      sky130_fd_pr__pfet_01v8            4     8      4   1
+    mn      sky130_fd_pr__nfet_01v8            4     8      1   1
+    r       sky130_fd_pr__res_xhigh_po_2p85    2.85  34.86  6   1
+    pdp     sky130_fd_pr__pfet_01v8            1     0.5    1   1
+    pdn     sky130_fd_pr__nfet_01v8            1     0.5    1   1
+    su_pu   sky130_fd_pr__pfet_01v8            0.42  20     1   4
+    su_pd   sky130_fd_pr__nfet_01v8            4     8      1   1
+    su_st   sky130_fd_pr__nfet_01v8            0.42  4      1   1
+    su_en   sky130_fd_pr__nfet_01v8            0.42  0.5    1   1
+    b_sw    sky130_fd_pr__pfet_01v8            0.42  2      1   1
+    b_mir   sky130_fd_pr__pfet_01v8            8     8      1   1
+    mhc     sky130_fd_pr__pfet_01v8            4     8      1   1
+    mhd     sky130_fd_pr__nfet_01v8            0.42  1      1   1
+    mh      sky130_fd_pr__pfet_01v8            1     0.5    1   1
+    chb     sky130_fd_pr__cap_mim_m3_1         8     8      1   1
+}
+foreach {name generator w l nf m} $devices {
+    set size($name) [dict create generator $generator w $w l $l nf $nf m $m]
+}
+
+# mn1 and the four units of mn2 share one row of unit devices, D B B A B B D
+set slots {dummy_left mn2a mn2b mn1 mn2c mn2d dummy_right}
+foreach slot $slots {
+    set size($slot) $size(mn)
+}
+
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
+
+# Risers and spines on metal2 run vertically, buses on metal3 horizontally.
+set pitch   1.0
+set bus_w   0.5
+set riser_w 0.3
+set spine_w 0.4
+set margin  1.2
+set gap     1.5    ;# between the outer edges of neighbouring devices
+
+# MOS generator rules
+set gate_to_diffcont 0.145  ;# gate edge to diffusion contact centre
+set contact_size     0.17   ;# licon
+set diff_surround    0.06   ;# diffusion around licon
+set poly_surround    0.08   ;# poly around licon
+set diff_tap_space   0.28   ;# diffusion to guard ring tap
+set diff_gate_space  0.20   ;# gate poly to guard ring tap
+set poly_spacing     0.21   ;# between the rows of m 4
+set well_surround    0.18   ;# n-well around the n-tap ring
+set implant_surround 0.125  ;# p-implant around the p-tap ring
+set mcon_side        0.03   ;# metal1 beside an mcon row
+set mcon_end         0.06   ;# metal1 past the end of an mcon row
+set via1_pad         0.32   ;# metal1 and metal2 around via1
+set m1_half          [expr {$contact_size / 2 + $mcon_side}]
+array set gate_to_polycont {
+    nfet 0.275
+    pfet 0.32
+}
+
+# Poly resistor generator rules
+set res_spacing      0.48   ;# unit to unit
+set res_tap_space    0.48   ;# unit to guard ring tap, sides and ends
+set res_to_endcont   1.985  ;# body end to its contact row
+set res_contact      0.19   ;# end contact
+set res_delta        -0.08  ;# drawn length less the model's, each end
+
+# MIM generator rules
+set bot_surround 0.2    ;# metal3 bottom plate around the top plate
+set cap_surround 0.2    ;# top plate around its contact
+set top_surround 0.005  ;# metal4 around the top-plate contact
+set end_spacing  1.2    ;# bottom plate to its contact strip
+set end_surround 0.1    ;# metal3 around the strip's via3
+set via_size     0.32   ;# via3
+set via_surround 0.08   ;# metal4 around the strip's via3
+
+proc fmt {value} {
+    return [format %.3f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
+        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y $::via1_pad
+    square metal2 $x $y $::via1_pad
+    square via1   $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.38
+    square metal3 $x $y 0.38
+    square via2   $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.42
+    square metal4 $x $y 0.42
+    square via3   $x $y 0.32
+}
+
+# ------------------------------------------------------------------------------
+# Device geometry
+# ------------------------------------------------------------------------------
+
+proc dim {name key} {
+    return [dict get $::size($name) $key]
+}
+
+proc kind {name} {
+    return [expr {[string match *pfet* [dim $name generator]] ? "pfet" : "nfet"}]
+}
+
+# Offsets from the device's centre, as the generator draws them
+proc finger_pitch {name} {
+    return [expr {[dim $name l] + 2 * $::gate_to_diffcont}]
+}
+
+proc strip_x {name j} {
+    return [expr {($j - [dim $name nf] / 2.0) * [finger_pitch $name]}]
+}
+
+proc gate_x {name k} {
+    return [expr {($k - ([dim $name nf] - 1) / 2.0) * [finger_pitch $name]}]
+}
+
+# Poly contact centre, from the centre of its row
+proc poly_y {name} {
+    return [expr {[dim $name w] / 2.0 + $::gate_to_polycont([kind $name])}]
+}
+
+# Via1 on a poly contact, its inner edge flush with the contact's metal1
+proc pad_y {name} {
+    return [expr {[poly_y $name] + $::via1_pad / 2 - $::m1_half}]
+}
+
+proc row_h {name} {
+    return [expr {2 * ([poly_y $name] + $::contact_size / 2 + $::poly_surround)}]
+}
+
+proc row_y {name row} {
+    return [expr {($row - ([dim $name m] - 1) / 2.0) * ([row_h $name] + $::poly_spacing)}]
+}
+
+# Centre line of the guard ring's side
+proc ring_x {name} {
+    set gap [expr {$::contact_size + 2 * $::diff_surround + $::diff_tap_space}]
+    return [expr {[dim $name nf] * [finger_pitch $name] / 2 + $gap}]
+}
+
+# Outer edge of the guard ring's tap, or of its n-well
+proc ring_h {name} {
+    set m    [dim $name m]
+    set core [expr {$m * [row_h $name] + ($m - 1) * $::poly_spacing}]
+    set edge [expr {$core / 2 + $::diff_gate_space + $::diff_surround + $::contact_size}]
+    if {[kind $name] eq "pfet"} {
+        set edge [expr {$edge + $::well_surround}]
+    }
+    return $edge
+}
+
+# Half width to the n-well or implant edge
+proc half_w {name} {
+    set over [expr {[kind $name] eq "pfet" ? $::well_surround : $::implant_surround}]
+    return [expr {[ring_x $name] + $::contact_size / 2 + $over}]
+}
+
+# Half length of the metal1 on a poly contact
+proc gate_reach {name} {
+    return [expr {[dim $name l] / 2.0 - $::poly_surround + $::mcon_end}]
+}
+
+# Resistor units: pitch, contact row, end pads and guard ring
+set res_w     [dim r w]
+set res_units [dim r nf]
+set res_pitch [expr {$res_w + $res_spacing}]
+set res_end   [expr {([dim r l] + 2 * $res_delta) / 2 + $res_to_endcont}]
+set pad_hi    [expr {$res_end + $contact_size / 2 + $mcon_side}]
+set pad_lo    [expr {$res_end - $res_to_endcont + $contact_size / 2 - $mcon_side}]
+set pad_half  [expr {$res_w / 2 - $poly_surround + $mcon_end}]
+set res_ring_x [expr {(($res_units - 1) * $res_pitch + $res_w + 2 * $res_tap_space + $contact_size) / 2}]
+set res_ring_y [expr {$res_end + $res_contact / 2 + $poly_surround + $res_tap_space + $contact_size / 2}]
+
+proc res_slot_x {slot} {
+    return [expr {($slot - ($::res_units - 1) / 2.0) * $::res_pitch}]
+}
+
+# Hold capacitor: plate centre, top-plate contact, bottom-plate strip and
+# the plate's extent, from the generator's centre
+set cap_side  [dim chb w]
+set cap_cover 5
+set cap_skew  [expr {$end_spacing + $via_size / 2 + $end_surround}]
+set plate_dx  [expr {-$cap_skew / 2}]
+set strip_dx  [expr {$plate_dx + $cap_side / 2.0 + $bot_surround + $end_spacing}]
+set plate_end [expr {$cap_side / 2.0 - $cap_surround + $top_surround}]
+set strip_end [expr {$cap_side / 2.0 + $bot_surround - $end_surround + $via_surround / 2}]
+set contact_w [expr {($cap_side - 2 * $cap_surround) * $cap_cover / 100.0 + 2 * $top_surround}]
+set strip_w   [expr {$via_size + 2 * $via_surround}]
+set cap_half  [expr {$cap_side / 2.0 + $bot_surround + $cap_skew / 2}]
+set cap_h     [expr {$cap_side / 2.0 + $bot_surround}]
+
+# ------------------------------------------------------------------------------
+# Wiring helpers
+# ------------------------------------------------------------------------------
+
+# The generators draw at the origin, so each device gets a cell of its own.
+proc device {name generator x y params} {
+    load ${::cell}_$name
+    set values [sky130::${generator}_defaults]
+    foreach {key value} $params {
+        dict set values $key $value
+    }
+    sky130::${generator}_draw $values
+    load $::cell
+    box values 0 0 0 0
+    getcell ${::cell}_$name child 0 0 parent [fmt $x]um [fmt $y]um
+    set ::origin($name) [list $x $y]
+}
+
+proc mos {name x y} {
+    set params [dict remove $::size($name) generator]
+    device $name [dim $name generator] $x $y [concat $params {viagl 100 viagr 100}]
+}
+
+# Riser from a contact at (dx, dy) of a device to a bus
+proc riser {name dx dy bus} {
+    lassign $::origin($name) x0 y0
+    set x [expr {$x0 + $dx}]
+    set y [expr {$y0 + $dy}]
+    set end $::bus_y($bus)
+    via1 $x $y
+    rect metal2 [expr {$x - $::riser_w / 2}] $y [expr {$x + $::riser_w / 2}] $end
+    via2 $x $end
+    lappend ::bus_x($bus) $x
+}
+
+# Metal2 between two contacts of a device at one x
+proc jumper {name dx dy1 dy2} {
+    lassign $::origin($name) x0 y0
+    set x [expr {$x0 + $dx}]
+    via1 $x [expr {$y0 + $dy1}]
+    via1 $x [expr {$y0 + $dy2}]
+    rect metal2 [expr {$x - $::riser_w / 2}] [expr {$y0 + $dy1}] [expr {$x + $::riser_w / 2}] [expr {$y0 + $dy2}]
+}
+
+proc bridge {name x1 y1 x2 y2} {
+    lassign $::origin($name) x0 y0
+    rect metal1 [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+}
+
+# Metal1 along the poly contacts of gates k1 to k2, centred at height y
+proc gate_line {name y k1 k2} {
+    set reach [gate_reach $name]
+    bridge $name [expr {[gate_x $name $k1] - $reach}] [expr {$y - $::m1_half}] \
+        [expr {[gate_x $name $k2] + $reach}] [expr {$y + $::m1_half}]
+}
+
+# Metal1 from strip j of a row out to the guard ring's side
+proc tie {name j {y 0} {half 0.3}} {
+    set x    [strip_x $name $j]
+    set ring [expr {$x < 0 ? -[ring_x $name] : [ring_x $name]}]
+    bridge $name $x [expr {$y - $half}] $ring [expr {$y + $half}]
+}
+
+# Riser from the guard ring's side nearest strip j
+proc ring_riser {name j bus} {
+    set ring [expr {[strip_x $name $j] < 0 ? -[ring_x $name] : [ring_x $name]}]
+    riser $name $ring 0 $bus
+}
+
+# Buses one pitch apart from y0 upwards; returns the last one's height
+proc channel {y0 buses} {
+    set k 0
+    foreach {bus net} $buses {
+        set ::bus_y($bus) [expr {$y0 + $k * $::pitch}]
+        set ::bus_net($bus) $net
+        incr k
+    }
+    return [expr {$y0 + ($k - 1) * $::pitch}]
+}
+
+# Metal1 across the end pads of resistor units slot1 to slot2, at the top
+# (side 1) or the bottom (side -1)
+proc pads {side slot1 slot2} {
+    set x1 [expr {[res_slot_x $slot1] - $::pad_half}]
+    set x2 [expr {[res_slot_x $slot2] + $::pad_half}]
+    bridge r $x1 [expr {$side * $::pad_lo}] $x2 [expr {$side * $::pad_hi}]
+}
+
+# Metal1 from an end pad to the left (ring -1) or right (ring 1) ring side
+proc pads_to_ring {side slot ring} {
+    set x [expr {[res_slot_x $slot] - $ring * $::pad_half}]
+    bridge r $x [expr {$side * $::pad_lo}] [expr {$ring * $::res_ring_x}] [expr {$side * $::pad_hi}]
+}
+
+# Devices left to right from x0, a gap apart; returns the right edge
+proc place {x0 y names} {
+    set x $x0
+    foreach name $names {
+        set x [expr {$x + [half_w $name]}]
+        mos $name $x $y
+        set x [expr {$x + [half_w $name] + $::gap}]
+    }
+    return [expr {$x - $::gap}]
+}
+
+load $cell
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+# The resistor row stands on the left. Right of it, from the bottom: the
+# nfet row with the matched row, the pfet row with the capacitor, and a
+# channel of buses below, between and above them. Risers from the row above a
+# channel end in its upper buses and risers from the row below in its lower
+# ones, so two risers at one x never overlap. The hold node hb runs between
+# quiet buses, away from x and vout, which swing at start-up.
+set nfet_row [concat pdn $slots su_pd su_st su_en mhd]
+set pfet_row {mp pdp b_mir b_sw mhc mh su_pu}
+
+set nfet_h 0
+foreach name $nfet_row {
+    set nfet_h [expr {max($nfet_h, [ring_h $name])}]
+}
+set pfet_h $cap_h
+foreach name $pfet_row {
+    set pfet_h [expr {max($pfet_h, [ring_h $name])}]
+}
+
+set top [channel 0.0 {
+    low_vss vss  low_ns ns  low_sx sx  low_onb onb
+}]
+set nfet_y [expr {$top + $margin + $nfet_h}]
+set top [channel [expr {$nfet_y + $nfet_h + $margin}] {
+    mid_hb hb  mid_vbp vbp  mid_vbn vbn  mid_x x  mid_on on
+}]
+set top [channel [expr {$top + $pitch}] {
+    up_x x  up_vout vout  up_nb nb  up_vbn vbn  up_vbp vbp
+    up_vin vin  up_vaux vaux  up_hb hb  up_vss vss
+}]
+set pfet_y [expr {$top + $margin + $pfet_h}]
+channel [expr {$pfet_y + $pfet_h + $margin}] {
+    top_on on  top_gate gate
+}
+
+# The resistor's lower pads sit one pitch under the lowest bus.
+set res_x     0.0
+set res_pad_y [expr {($pad_lo + $pad_hi) / 2}]
+set res_y     [expr {$bus_y(low_vss) - $pitch + $res_pad_y}]
+set rows_x    [expr {$res_x + $res_ring_x + $contact_size / 2 + $implant_surround + $gap}]
+
+# One spine per net right of the rows, ports first in port order. The local
+# nets ns, sx and nb stay in their own channel.
+set ports  {vin vss vaux on onb vout gate vbn}
+set spines [concat $ports {vbp x hb}]
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# The matched row's rings abut, so that each unit sees the same tap on both
+# sides.
+set x [place $rows_x $nfet_y pdn]
+set x [expr {$x + $gap + [half_w mn] - 2 * [ring_x mn]}]
+foreach slot $slots {
+    set x [expr {$x + 2 * [ring_x mn]}]
+    mos $slot $x $nfet_y
+}
+place [expr {$x + [half_w mn] + $gap}] $nfet_y {su_pd su_st su_en mhd}
+
+set pfet_end [place $rows_x $pfet_y $pfet_row]
+set cap_x [expr {$pfet_end + $gap + $cap_half}]
+device chb [dim chb generator] $cap_x $pfet_y \
+    [list w $cap_side l $cap_side nx 1 ny 1 ccov $cap_cover]
+
+set params [dict create l [dim r l] nx $res_units viagl 100 viagr 100]
+device r [dim r generator] $res_x $res_y $params
+
+# ------------------------------------------------------------------------------
+# Beta multiplier
+# ------------------------------------------------------------------------------
+
+# Units of mn2 have their drains on vbp and their sources on the resistor,
+# mirrored about mn1. The dummies' strips and gates go to the ring.
+#
+# slot         strips j0 j1  gate
+foreach {slot strips gate} {
+    dummy_left   {vss vss}   vss
+    mn2a         {vbp ns}    vbn
+    mn2b         {vbp ns}    vbn
+    mn1          {vss vbn}   vbn
+    mn2c         {ns vbp}    vbn
+    mn2d         {ns vbp}    vbn
+    dummy_right  {vss vss}   vss
+} {
+    set j 0
+    foreach net $strips {
+        switch $net {
+            vss     { tie $slot $j }
+            ns      { riser $slot [strip_x $slot $j] 0 low_ns }
+            default { riser $slot [strip_x $slot $j] 0 mid_$net }
+        }
+        incr j
+    }
+    if {$gate eq "vss"} {
+        set ring [expr {[ring_x $slot] + $m1_half}]
+        bridge $slot -$ring [expr {[poly_y $slot] - $m1_half}] $ring [expr {[poly_y $slot] + $m1_half}]
+    } else {
+        riser $slot 0 [pad_y $slot] mid_$gate
+    }
+}
+ring_riser dummy_left 0 low_vss
+
+# Mirror row: strips vbn vbn vin vbp vbp, so that each end dummy has all
+# three terminals on the drain beside it and LVS drops it
+set j 0
+foreach net {vbn vbn vin vbp vbp} {
+    riser mp [strip_x mp $j] 0 up_$net
+    incr j
+}
+gate_line mp -[poly_y mp] 1 3
+riser mp [gate_x mp 0] -[pad_y mp] up_vbn
+riser mp [gate_x mp 2] -[pad_y mp] up_vbp
+ring_riser mp 0 up_vin
+
+# Bias resistor: r1 to r4 in slots 1 to 4 as a serpentine from ns at the
+# bottom of slot 1 to vss at the bottom of slot 4. The dummies in slots 0 and
+# 5 have both ends on the ring.
+pads          1 1 2
+pads         -1 2 3
+pads          1 3 4
+pads         -1 4 5
+pads_to_ring  1 0 -1
+pads_to_ring -1 0 -1
+pads_to_ring  1 5 1
+pads_to_ring -1 5 1
+
+riser r [res_slot_x 1] -$res_pad_y low_ns
+riser r $res_ring_x [expr {$bus_y(low_vss) - $res_y}] low_vss
+
+# ------------------------------------------------------------------------------
+# Power-down switches
+# ------------------------------------------------------------------------------
+
+# At L = 0.5 a gate riser beside a strip riser is too close, so the gate
+# leaves from the other side of the row.
+riser pdn [strip_x pdn 0] 0 mid_vbn
+riser pdn 0 -[pad_y pdn] low_onb
+tie pdn 1
+ring_riser pdn 1 low_vss
+
+riser pdp [strip_x pdp 1] 0 up_vbp
+riser pdp 0 [pad_y pdp] top_on
+tie pdp 0
+ring_riser pdp 0 up_vin
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+# Stack rows from the top: r3 from vaux, r2, r1, then r0 down to x. Each row
+# is joined to the next at alternate ends.
+set top_row [expr {[dim su_pu m] - 1}]
+tie su_pu 0 [row_y su_pu $top_row] 0.2
+for {set row $top_row} {$row > 0} {incr row -1} {
+    set j [expr {($top_row - $row + 1) % 2}]
+    jumper su_pu [strip_x su_pu $j] [row_y su_pu $row] [row_y su_pu [expr {$row - 1}]]
+}
+riser su_pu [strip_x su_pu 0] [row_y su_pu 0] up_x
+for {set row 0} {$row <= $top_row} {incr row} {
+    riser su_pu 0 [expr {[row_y su_pu $row] - [pad_y su_pu]}] up_vbn
+}
+ring_riser su_pu 1 up_vaux
+
+riser su_pd [strip_x su_pd 0] 0 mid_x
+riser su_pd 0 [pad_y su_pd] mid_vbn
+tie su_pd 1
+ring_riser su_pd 1 low_vss
+
+riser su_st [strip_x su_st 0] 0 mid_vbp
+riser su_st [strip_x su_st 1] 0 low_sx
+riser su_st 0 [pad_y su_st] mid_x
+ring_riser su_st 1 low_vss
+
+riser su_en [strip_x su_en 0] 0 low_sx
+riser su_en 0 [pad_y su_en] mid_on
+tie su_en 1 0 0.2
+ring_riser su_en 1 low_vss
+
+# ------------------------------------------------------------------------------
+# Slew boost
+# ------------------------------------------------------------------------------
+
+riser b_mir [strip_x b_mir 0] 0 up_vbn
+riser b_mir [strip_x b_mir 1] 0 up_nb
+riser b_mir 0 -[pad_y b_mir] up_vbp
+ring_riser b_mir 0 up_vaux
+
+riser b_sw [strip_x b_sw 0] 0 up_nb
+riser b_sw 0 -[pad_y b_sw] up_vout
+tie b_sw 1 0 0.2
+ring_riser b_sw 1 up_vaux
+
+# ------------------------------------------------------------------------------
+# Gate hold
+# ------------------------------------------------------------------------------
+
+riser mhc [strip_x mhc 0] 0 up_hb
+riser mhc 0 -[pad_y mhc] up_vbp
+tie mhc 1
+ring_riser mhc 1 up_vaux
+
+riser mh [strip_x mh 1] 0 top_gate
+riser mh 0 -[pad_y mh] up_hb
+tie mh 0
+ring_riser mh 0 up_vaux
+
+riser mhd [strip_x mhd 0] 0 mid_hb
+riser mhd 0 [pad_y mhd] mid_x
+tie mhd 1 0 0.2
+ring_riser mhd 1 low_vss
+
+# The top-plate contact and the bottom-plate strip of chb run down on metal4
+# to their buses. Magic's extraction counts every metal4 over a top plate as
+# coupling to the bottom plate, so the contact is drawn at 5% coverage.
+set hc [expr {$contact_w / 2}]
+set hs [expr {$strip_w / 2}]
+foreach {dx end bus} [list $plate_dx $plate_end up_hb $strip_dx $strip_end up_vss] {
+    set x [expr {$cap_x + $dx}]
+    set half [expr {$bus eq "up_hb" ? $hc : $hs}]
+    rect metal4 [expr {$x - $half}] [expr {$pfet_y - $end}] [expr {$x + $half}] $bus_y($bus)
+    via3 $x $bus_y($bus)
+    lappend bus_x($bus) $x
+}
+
+# ------------------------------------------------------------------------------
+# Buses, spines and ports
+# ------------------------------------------------------------------------------
+
+set spine_x0 [expr {$cap_x + $cap_half + $margin + $pitch}]
+set k 0
+foreach net $spines {
+    set spine_x($net) [expr {$spine_x0 + $k * $pitch}]
+    incr k
+}
+
+# A bus of a net with no spine spans only its own risers.
+set half [expr {$bus_w / 2}]
+foreach bus [lsort [array names bus_x]] {
+    set net  $bus_net($bus)
+    set y    $bus_y($bus)
+    set left [expr {[tcl::mathfunc::min {*}$bus_x($bus)] - $half}]
+    if {[info exists spine_x($net)]} {
+        rect metal3 $left [expr {$y - $half}] [expr {$spine_x($net) + $half}] [expr {$y + $half}]
+        via2 $spine_x($net) $y
+        lappend spine_y($net) $y
+    } else {
+        set right [expr {[tcl::mathfunc::max {*}$bus_x($bus)] + $half}]
+        rect metal3 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    }
+}
+
+set half [expr {$spine_w / 2}]
+foreach net $spines {
+    set x $spine_x($net)
+    set low  [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.25}]
+    set high [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.25}]
+    rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    set spine_low($net) $low
+}
+
+set port 1
+foreach net $ports {
+    set x $spine_x($net)
+    box values [fmt [expr {$x - $half}]]um [fmt $spine_low($net)]um \
+        [fmt [expr {$x + $half}]]um [fmt [expr {$spine_low($net) + 0.4}]]um
+    label $net c metal2
+    port make $port
+    incr port
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+gds write $cell
+quit -noprompt
