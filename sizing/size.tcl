@@ -570,13 +570,6 @@ foreach name $corners {
         hold_c $hold_c release [expr {$hold_c * $vin / $iref}]]
 }
 
-# A reference current band that keeps the unity-gain frequency within its
-# bounds, with gm1 following the tail current in weak inversion
-set unity_ss [expr {[dict get $calibration ugf] * [dict get $point(ss_cold,0) ugf]}]
-set unity_ff [expr {[dict get $calibration ugf] * [dict get $point(ff_hot,0) ugf]}]
-set iref_min [expr {[dict get $startup(ss_cold) iref] * [dict get $spec ugf_ss_min] / $unity_ss}]
-set iref_max [expr {[dict get $startup(ff_hot) iref] * [dict get $spec ugf_ff_max] / $unity_ff}]
-
 # ------------------------------------------------------------------------------
 # Device list
 # ------------------------------------------------------------------------------
@@ -867,8 +860,6 @@ foreach {label key scale digits} {
     foreach name $corners { lappend values [fixed [expr {[dict get $startup($name) $key] * $scale}] $digits] }
     row $label {*}$values
 }
-line ""
-row "reference band for 45 to 85 kHz (uA)" [fixed [expr {$iref_min * 1e6}] 3] [fixed [expr {$iref_max * 1e6}] 3]
 line ""
 line "The regulating current takes vbn [dict get $choice vbn_spread] V below its value at tt, and"
 line "a stack of n devices as one of n times the length. The firing current is"
