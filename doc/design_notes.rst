@@ -5,7 +5,9 @@ novrail_ldo design notes
 Each note records a failure met while the regulator was built, with its cause
 and the fix. Notes 1 to 9 are from the first cut, on the schematic. Notes 10
 to 14 are from the prototype of the replica kick, on scratch copies of the
-schematic netlists, and the later notes from the drawn cells.
+schematic netlists, notes 15 to 25 from the drawn core, and notes 26 and
+later from the second revision, which draws every cell and mends the
+start-up.
 
 1 pfet_01v8 threshold near 1 V
 ==============================
@@ -254,3 +256,110 @@ vout lay between 1.3 and 1.5 V, would have taken it. They now also require
 vbn between 0.3 and 1.2 V (0.60 to 0.64 V at ff_hot and ss_cold), and a loop
 test holds a toy with its reference collapsed to no figure. The loads that
 the benches run (0, 10 and 100 uA) were never affected.
+
+26 Reference left off by a short en pulse
+=========================================
+
+A low pulse of 10 to 50 ns on en empties vbn through the power-down switch
+within nanoseconds, while the output pull-down has no time to empty the
+100 pF on vout. The start-up pull-up had its gate on vout, so with vout still
+at 1.1 to 1.35 V it stayed off, and the reference stayed off for 0.27 ms at
+tt and up to 4.8 ms at ss_cold. The pull-up now has its gate on vbn, so it
+fires whenever the reference is off, whatever vout does, and su_pd, a copy of
+the reference diode, overrides it once the reference runs. The glitch bench
+gives 11.3 to 26.6 us back to 1% at the four corners (``signoff run`` of
+signoff/ldo.toml on the drawn cells, 2026-12-25).
+
+27 Pull-up longer than the kit's models
+=======================================
+
+The first cut of the new pull-up was one pfet_01v8 of 0.42/60 um, and every
+run stopped with 'could not find a valid modelname'. The kit's pfet_01v8
+bins end at L = 20.2 um. The pull-up is therefore a stack of four 0.42/20 um
+devices, 80 um of channel in all, which draws 4.5 to 37 nA from vaux in
+regulation at the four corners.
+
+28 Start-up stack estimate reads low
+====================================
+
+The sizing script estimates the stack's current from the 8 um table scaled by
+8/L, and reads 7.5 nA at tt where the simulation gives 14.1 nA. Stacked
+devices share the drop, so each sits further from saturation than the one
+long device of the estimate. The stack is sized against a quarter of the
+0.1 uA idle row instead of half, which gives four devices.
+
+29 Output peak on start-up
+==========================
+
+At no load on the 10 us supply ramp the output rose to 1.547 V at ff_hot,
+because the pass gate sat near 0 V until the reference woke and vout
+followed vin. The pass gate is now held at vaux by mh while the hold node hb
+is low. hb starts at vss on any ramp through its 8 x 8 um MIM, mhd holds it
+there while the start-up fires, and mhc, a copy of the reference branch,
+raises it once the reference runs. With en rising with the supply, the hold
+adds the reference start and the gate's fall from vin to the start-up time:
+at tt the run with en rising with the supply went from 13.5 us to 26.0 us,
+and the worst start-up at ss_cold from 38.0 us (en 30 us late) to 42.9 us
+(en rising with the supply), against 50 us (``signoff sim`` of the startup
+bench before and after the change, and the ``signoff run`` of note 26). With
+en 30 us late nothing changes, because ldo_enable holds the gate while en is
+low.
+
+30 Loop overshoot at the end of the start-up slew
+=================================================
+
+With the gate held, the peak after enable was still 1.4359 to 1.4610 V at the
+four corners, the same with en 30 us late and on a 1 us ramp, against the
+1.442 V of the startup_peak row. This is the loop's own overshoot. vout
+rises at the slew rate I_tail/Cc while the pair is fully unbalanced, so the
+mirror node is cut off, and when vfb reaches vref the loop must lift the gate
+by the drive of the 100 pF charging current before vout stops. The overshoot
+scales with the slew rate over the unity-gain frequency, which is set by the
+pair's gm/ID and not by the tail or Cc. A soft start on vref (1 MOhm and 2 or
+4 pF, discharged while disabled) was tried on a scratch copy and brought
+ff_hot to 1.4025 V but left ss_cold at 1.4427 V, because there the slew is
+slowest and the soft start is over before vout arrives.
+
+31 Integer division in the enable layout
+========================================
+
+The first LVS of ldo_enable found vin, en, on and onb shorted. Tcl's
+``expr {$w / 2}`` divides whole numbers as integers, so a width of 1 um gave
+an offset of 0 and placed the pfet's gate contact on its drain strip. Every
+offset now divides by 2.0.
+
+32 Metal1 area on unused gate pads
+==================================
+
+Magic's full rules flagged met1.6 (minimum area) on the unused gate pads of
+the L = 0.15 um inverters, where the generator draws 0.29 by 0.23 um of
+metal1. Turning the unused contact off re-centres the device and moves every
+offset, so each unused pad is covered by a 0.32 um square of metal1 instead.
+
+33 MIM contact coverage
+=======================
+
+Note 15 kept full contact coverage on the MIM units. The arrays are now drawn
+at ``ccov 5``, so the only metal4 over a top plate is the contact strip and
+the short run to the comb. The Miller array reads 8.17, 9.19 and 7.21 pF at
+tt, ss_cold and ff_hot against 9.51 pF at ss_cold before, its wiring
+capacitance fell from 465 to 149 fF, and the pending row with its 'tool:'
+reason and the schematic stand-in configuration are gone. The series
+resistance of the thinner contact is far below the gate node's impedance at
+the loop's 46 to 80 kHz.
+
+34 Hold node beside switching buses
+===================================
+
+The first layout of ldo_bias ran hb beside the x and vout buses, with about
+5 fF of coupling to each. A step on either would move hb against its 137 fF,
+so hb was moved between quiet buses and now couples mainly to vss, vaux and
+vbp.
+
+35 A matched row with no shared net
+===================================
+
+mn1 and the four units of mn2 share no drain or source net (vbn and vss
+against vbp and the resistor's top), so a dummy could not bridge them in one
+diffusion. Each unit is a device of its own in one row, D B B A B B D, with
+neighbouring guard rings overlapped.
