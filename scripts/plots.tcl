@@ -271,12 +271,12 @@ proc plot_step {} {
     set settling   [format %.1f [figure $folder settle_us]]
 
     set curves [list "'$data' using (\$1*1e6):2 with lines lw 2 lc rgb '[colour blue]'\
-        title 'extracted core, undershoot $undershoot mV, 1% in $settling us'"]
+        title 'extracted cells, undershoot $undershoot mV, 1% in $settling us'"]
     foreach {file title hue style} $::model_traces {
         lappend curves "'$file' using (\$1*1e6):2 with lines $style lc rgb '[colour $hue]' title '$title'"
     }
     gnuplot step "
-        set title 'Load step 1 to 100 uA at 60 us, ff_hot_1v7 ([conditions $folder]), extracted core'
+        set title 'Load step 1 to 100 uA at 60 us, ff_hot_1v7 ([conditions $folder]), extracted cells'
         set xlabel 'Time (us)'
         set ylabel 'vout (V)'
         set xrange \[59:70\]
@@ -312,7 +312,7 @@ proc plot_startup {} {
         set description($corner) [conditions $folder]
     }
     gnuplot startup "
-        set title 'Start-up after enable, ss_cold ($description(ss_cold)) and tt ($description(tt)), extracted core'
+        set title 'Start-up after enable, ss_cold ($description(ss_cold)) and tt ($description(tt)), extracted cells'
         set xlabel 'Time (us)'
         set ylabel 'vout (V)'
         set xrange \[0:140\]
@@ -369,7 +369,7 @@ proc plot_loop {} {
         set rmargin 4
         set size 1,0.55
         set origin 0,0.45
-        set title 'Loop gain, tt ($description(tt)) and ff_hot ($description(ff_hot)), extracted core'
+        set title 'Loop gain, tt ($description(tt)) and ff_hot ($description(ff_hot)), extracted cells'
         set ylabel 'Magnitude (dB)'
         set xlabel ''
         set format x ''
@@ -414,7 +414,7 @@ proc plot_psrr {} {
             title '$corner ([conditions $folder]), $rejection dB at 1 kHz'"
     }
     gnuplot psrr "
-        set title 'Supply rejection at 10 uA load, extracted core'
+        set title 'Supply rejection at 10 uA load, extracted cells'
         set logscale x
         set xrange \[10:1e7\]
         set format x '%.0s%c'
@@ -480,7 +480,7 @@ proc plot_output {} {
             title '$supply V, [format %.2f [expr {([lindex $points 0 1] - [lindex $points end 1])*1e3}]] mV from 0 to 100 uA'"
     }
     gnuplot output "
-        set title 'Output against load, tt at 27 C, extracted core'
+        set title 'Output against load, tt at 27 C, extracted cells'
         set xlabel 'Load (uA)'
         set ylabel 'vout (V)'
         set xrange \[0:100\]
@@ -543,7 +543,7 @@ proc plot_layout {} {
     set tech [file join $env(PDK_ROOT) sky130A libs.tech klayout]
     set layers [lindex [lsort [glob -nocomplain [file join $tech *.lyp] [file join $tech * *.lyp]]] 0]
     set arguments {}
-    foreach cell {ldo_ota ldo_pass ldo_cc ldo_divider} {
+    foreach cell {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider} {
         set gds [file join build layout $cell.gds]
         if {![file isfile $gds]} {
             error "no $gds, run make layout"
@@ -555,7 +555,7 @@ proc plot_layout {} {
         error "KLayout rendered no layout, see $log"
     }
 
-    # Four tiles in one image
+    # Six tiles in one image
     set tiles {}
     foreach line [split [slurp $log] \n] {
         if {![regexp {^(\S+\.gds) (\S+) (\S+) (\S+) (\S+)$} $line -> gds width height span_x span_y]} continue
@@ -569,12 +569,12 @@ proc plot_layout {} {
             plot '$png' binary filetype=png with rgbimage notitle
         "
     }
-    if {[llength $tiles] != 4} {
-        error "KLayout rendered [llength $tiles] of 4 cells, see $log"
+    if {[llength $tiles] != 6} {
+        error "KLayout rendered [llength $tiles] of 6 cells, see $log"
     }
     set source [expr {$layers eq "" ? "default KLayout colours" : "layer colours of [file tail $layers]"}]
     gnuplot layout "
-        set multiplot layout 2,2 title 'Drawn cells at one scale, each tile [format %.0f $span_x] x [format %.0f $span_y] um, $source'\
+        set multiplot layout 2,3 title 'Drawn cells at one scale, each tile [format %.0f $span_x] x [format %.0f $span_y] um, $source'\
             margins 0.01,0.99,0.05,0.92 spacing 0.02,0.09
         unset border
         unset tics
