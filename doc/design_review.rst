@@ -187,11 +187,11 @@ column names the test or run that covers each finding, or the open item in
        ldo_ota and ldo_pass.
    * - R16
      - signoff labels every row whose bench holds an undrawn cell 'on the
-       schematic', and ldo_bias and ldo_enable stay schematic, so extracted
-       figures would be mislabelled.
+       schematic', and ldo_bias and ldo_enable were schematic, so extracted
+       figures would have been mislabelled.
      - low
-     - The README marks such figures 'extracted core, bias and enable from
-       the schematic' and says why.
+     - ldo_bias and ldo_enable are drawn, so every locked row runs on the
+       six extracted cells and signoff prints 'extracted'. The mark is gone.
      - README table of results.
    * - A1
      - A second 1 to 100 uA step 20 us after a step down: the step down
@@ -248,3 +248,118 @@ column names the test or run that covers each finding, or the open item in
        A fit with the loop closed through the divider was not tried.
      - ``model_undershoot`` row (0.97% at tt) and the Miller fault (65.9%),
        both in the ``make check`` run of 2026-12-25 at revision 6bb0cd2.
+   * - R17
+     - A low pulse of 10 to 50 ns on en empties vbn, but not the 100 pF on
+       vout, and the start-up pull-up had its gate on vout. The reference
+       stayed off for 0.27 ms at tt, 2.1 ms at ff_hot_1v7 and up to 4.8 ms
+       at ss_cold, with vout drifting at 1.1 to 1.35 V.
+     - high
+     - The start-up senses the reference. A stack of four pfets with their
+       gates on vbn pulls up whenever vbn is low, and su_pd, a copy of the
+       reference diode, overrides it once the reference runs (design
+       notes 26 to 28).
+     - Own ``enable_glitch`` row (10, 20 and 50 ns at the four corners);
+       ``bias_start_mismatch`` row (30 samples); own ``bias_idle`` row for
+       the stack's static current.
+   * - R18
+     - At no load on the 10 us supply ramp the output peaked at 1.547 V at
+       ff_hot and 1.529 V on a 1 us ramp, because the pass gate sat near
+       0 V until the reference woke and vout followed vin.
+     - medium
+     - The pass gate is held at vaux by mh until the reference runs
+       (design note 29). The peak that remains is the loop's overshoot at
+       the end of the slew (design note 30, finding B1).
+     - Own ``startup_peak`` row (10 us ramp with en rising with the supply
+       and 30 us late, 1 us ramp, four corners) and ``startup`` row.
+   * - R19
+     - Magic's sky130A extraction counts metal4 over a MIM top plate as
+       coupling to metal3, about 36 fF a 20 by 20 um unit that the top
+       plate shields in silicon, so the Miller array read 4% high and the
+       kick capacitors about 72 fF high.
+     - medium
+     - Every MIM unit is drawn with the generator's contact coverage at
+       ``ccov 5`` (design note 33). The pending miller_pf row and the
+       schematic stand-in configuration of ldo_cc are gone.
+     - ``miller_pf`` row of ldo_cc's configuration; ``phase_margin`` row on
+       the extracted cells.
+   * - R20
+     - ldo_pass had no substrate tap, so if vin collapses while the 100 pF
+       holds vout, the p+ drains forward-bias into the n-well and inject
+       into an untied substrate.
+     - medium
+     - A p-tap ring on vss around the pass n-well, with vss a port of
+       ldo_pass.
+     - DRC and LVS of ldo_pass in its configuration.
+   * - R22
+     - layout/ldo_ota.tcl carried about 30 placement offsets copied from the
+       generator's output.
+     - low
+     - The offsets are derived from the generator's parameters (finger
+       width, pitch, tap and contact sizes).
+     - LVS of ldo_ota in its configuration.
+   * - R23
+     - Once ldo_bias is drawn, probes that name its devices fail, because
+       extraction renumbers them, and a gate hold placed elsewhere would not
+       show in ldo_bias's supply.
+     - high
+     - The start-up, the slew boost and the gate hold draw from their own
+       pin vaux, joined to vin in ldo_amp. The idle bench meters vaux and
+       names no device.
+     - Own ``bias_idle`` row at the four corners on the drawn cells.
+   * - R24
+     - The start-up fault patched the schematic and rebuilt only the
+       netlists, so once ldo_bias is drawn bias_start would simulate the
+       unpatched extraction. A vss port on ldo_pass moves the Miller
+       patch's context.
+     - high
+     - The start-up fault disconnects the stack in layout/ldo_bias.tcl and
+       in the schematic together and is built with ``make netlist
+       layout``. The Miller patch was regenerated after the port changes.
+     - The two ``[[fault]]`` entries of the top configuration, which must
+       fail ``spec:bias_start`` and ``spec:model_undershoot``.
+   * - R26
+     - A gate hold whose control node powers up at the released level and
+       is raised only by a sub-0.1 uA pull-up engages too late on a 1 us
+       ramp.
+     - medium
+     - hb starts at vss through its MIM on any ramp, mhd holds it there
+       while the start-up fires, and mhc, a copy of the reference branch,
+       releases it.
+     - Own ``startup_peak`` row on the 1 us ramp at the four corners.
+   * - B1
+     - With the gate held, the output still peaks at 1.4359 to 1.4610 V
+       after enable, against the 1.442 V of the startup_peak row. The
+       mirror node is cut off while vout slews, and the loop overshoots
+       when vfb reaches vref. Removing the slew boost is no cure, because
+       ss_cold then needs 58.4 us to start.
+     - high
+     - Three attempts are recorded in design notes 29 and 30 (hold alone,
+       soft start on vref with 2 pF and with 4 pF).
+     - Own ``startup_peak`` row, listed in ``signoff/pending`` with its best
+       figure while it is missed.
+   * - B2
+     - A 2 us dropout of the whole supply leaves vbn charged, the hold is
+       too weak to take the gate back, and vout peaks at 1.556 V at tt
+       (1.457 V at ff_hot) and recovers in 22 us.
+     - medium
+     - Not built. The specification sets no brown-out case. Discharging vbn
+       when vaux collapses is the proposed fix.
+     - Open item ``brownout_peak`` in ``signoff/pending``.
+   * - B3
+     - The fixed wire loads on the undrawn cells' nets would count twice
+       once the cells are drawn.
+     - low
+     - The wire loads were removed when ldo_bias and ldo_enable were drawn.
+     - Every row on the extracted cells.
+   * - B4
+     - The pending start-up budget still gave the figure from before the
+       hold.
+     - low
+     - Restated from the current run.
+     - ``budget_startup`` in ``signoff/pending``.
+   * - B5
+     - The hold device mh sits in ldo_bias, so the pass gate's route runs
+       to ldo_bias as well as to ldo_ota and ldo_enable.
+     - low
+     - Taken into the macro's floorplan.
+     - Open item ``macro_ldo`` in ``signoff/pending``.

@@ -10,8 +10,11 @@ from vout to the pass gate makes the gate node dominant. A replica of three of
 the pass device's fingers kicks the OTA tail through a capacitor while the
 pass gate falls, so a load step is answered before the Miller capacitor has
 carried vout down by the whole gate swing. A beta-multiplier reference with
-start-up and slew boost biases the OTA, and the enable input powers the
-regulator down and pulls vout to ground.
+start-up and slew boost biases the OTA. The start-up senses the reference
+itself, so it fires whenever en is high and the reference is off, and until
+the reference runs a hold device keeps the pass gate at the supply, so vout
+rises under the loop at power-up. The enable input powers the regulator down
+and pulls vout to ground.
 
 The transistors are sized by a knowledge-based gm/ID flow in Tcl that ships
 with the IP: ngspice sweeps fill lookup tables, and a sizing script calibrates
@@ -28,7 +31,8 @@ en| ldo_     |on  | ldo_bias |  vbn | ldo_ota |  gate   | ldo_pass |
 --+ enable   +--->+ beta mult+----->+ 5T OTA  +----+--->+ pfet     +---+--> vout
   |          |onb | start-up |      | + kick  |    |    | replica  |   |
   +--+----+--+    | boost    |  vref+ inn     |<---|----+ isense   |   |
-     |    |       +----+-----+  --->+         |  +-+------+--------+   |
+     |    |       | hold     |      |         |    |    +----------+   |
+     |    |       +----+-----+  --->+         |  +-+------+            |
      |    |            ^            | inp     |  | ldo_cc |            |
      |    |  vout      |            +----+----+  | Miller +------------+
      |    +------------+-----------------|-------+--------+            |
@@ -43,6 +47,10 @@ ldo_amp holds ldo_enable, ldo_bias, ldo_ota, ldo_pass and ldo_cc. The top
 level ldo joins ldo_amp and ldo_divider on vfb, where the main loop closes,
 so the loop bench breaks it there. The replica kick closes a second loop on
 isense, between ldo_pass and ldo_ota, and the sense bench breaks that one.
+The start-up, the slew boost and the gate hold of ldo_bias draw from its own
+pin vaux, which ldo_amp joins to vin, so the idle bench can meter them apart
+from the reference. The hold acts on the pass gate, a route the diagram leaves
+out.
 
 The pins of ldo are the interface of the IP.
 
@@ -58,14 +66,26 @@ The leaf cells and their ports are listed below.
 
 | Cell | View | Ports | Contents |
 |---|---|---|---|
-| ldo_enable | schematic | vin vss en on onb gate vout | enable buffer, output pull-down and pass-gate pull-up while disabled |
-| ldo_bias | schematic | vin vss on onb vout vbn | beta multiplier (K = 4, res_xhigh_po_2p85) with start-up, power-down switches and a slew boost that senses vout |
+| ldo_enable | drawn | vin vss en on onb gate vout | enable buffer, output pull-down and pass-gate pull-up while disabled |
+| ldo_bias | drawn | vin vss vaux on onb vout gate vbn | beta multiplier (K = 4, res_xhigh_po_2p85), power-down switches, start-up stack sensing vbn, slew boost sensing vout, and the pass-gate hold with its hold node |
 | ldo_ota | drawn | vin vss vbn inp inn out isense | lvt pair in a common centroid, pfet mirror, tail, and the kick: sense diode on isense, two MIM units to the kick node, kick diode, kicked tail device, its bias from the mirror and a clamp |
-| ldo_pass | drawn | vin gate vout isense | 35 fingers of pfet_01v8 and the 3-finger replica in the middle of the array |
+| ldo_pass | drawn | vin vss gate vout isense | 35 fingers of pfet_01v8 and the 3-finger replica in the middle of the array, in a p-tap ring on vss |
 | ldo_cc | drawn | top bot | ten cap_mim_m3_1 units, top plates on the gate and bottom plates on vout |
 | ldo_divider | drawn | vout vfb vss | 14 res_xhigh_po_2p85 units, 5 above vfb and 9 below, interleaved, with a dummy at each end |
 
-### 1.1 Replica kick
+### 1.1 Start-up and gate hold
+
+The beta multiplier has a stable state with no current. A stack of four
+pfets of 0.42 by 20 um, with their gates on vbn, pulls the reference out of
+it whenever vbn is low, and su_pd, a copy of the reference diode, overrides
+the stack once the reference runs. In regulation the stack draws a few
+nanoamperes from vaux. The pass gate is held at vaux by mh while the hold
+node hb is low. hb starts at vss on any supply ramp through its MIM, mhd
+keeps it there while the start-up fires, and mhc, a copy of the reference
+branch, raises it once the reference runs, so vout rises under the loop
+(design notes 26 to 30).
+
+### 1.2 Replica kick
 
 At DC the kick capacitor blocks, so the loop is the plain five-transistor OTA
 at every load and the kicked device carries a tenth of the tail from the kick
@@ -180,7 +200,7 @@ planted pair swap. All three were caught.
 `make` builds everything from source: the gm/ID tables (`make tables`), the
 netlists from xschem (`make netlist`), the sizing report (`make sizing`) and
 the model with its self-checking testbench (`make model`). `make layout`
-draws the four cells into build/layout, where signoff extracts them.
+draws the six cells into build/layout, where signoff extracts them.
 `make check` is the test command. It builds, runs the tcltest suite and the
 model's testbench, runs `signoff run` whole on each configuration in
 `signoff/`, prints the open items of `signoff/pending`, and prints the CPU
@@ -194,7 +214,7 @@ The views of the IP are the following.
 | View | Where |
 |---|---|
 | schematic | cells/*.sch, with spice/ldo_amp.spice and spice/ldo.spice above them |
-| layout | layout/*.tcl for ldo_ota, ldo_pass, ldo_cc and ldo_divider (GDS in build/layout) |
+| layout | layout/*.tcl for the six cells ldo_enable, ldo_bias, ldo_ota, ldo_pass, ldo_cc and ldo_divider (GDS in build/layout) |
 | extracted netlist | made by signoff from the layouts (build/signoff/NAME/cells) |
 | model | model/ldo.sv, with its testbench model/ldo_tb.sv |
 | datasheet | doc/datasheet.rst, with its curves in doc/plots |
@@ -222,17 +242,17 @@ The files are arranged as follows.
 | cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
 | layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
-| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, sense, psrr, and one for each drawn cell; `model/` holds the model bench, its two fit decks and its step testbench |
+| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, and one for each drawn cell; `model/` holds the model bench, its two fit decks and its step testbench |
 | model/ | `ldo.sv`, the timed real-number model, and `ldo_tb.sv`, its self-checking testbench |
 | signoff/ | the configurations, the copy of the locked limits, the shared cell list in `parts/`, and the open items |
 | tests/ | tcltest files, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | scripts/ | `stage.sh`, which times each stage of `make check`, `crossings.tcl` and `plots.tcl` |
 | doc/ | the datasheet and its plots, the design review table, the design notes and the crossing table |
 
-The simulated netlists of ldo_bias and ldo_enable carry estimated wire loads
-as capacitors marked `lvs_ignore=open`. They are the only ideal elements in
-the simulated cells. The four drawn cells carry no wire loads in their
-schematics; signoff extracts them and simulates the extracted netlists.
+The schematics carry no wire loads. signoff extracts the six drawn cells and
+simulates their extracted netlists, which hold the wiring capacitance inside
+each cell. The routes between the cells do not exist until the macro is
+assembled, so they are in no simulation yet.
 Every figure of the benches is computed inside ngspice. The Tian probes of
 the loop and sense benches, the settling arithmetic of the step, restep and
 start-up benches and the current difference of the idle bench are tested on
@@ -245,13 +265,21 @@ interdigitated with dummies, and every device has its own guard ring. The
 replica sits in the middle of the pass array, so both see the same gradient.
 The divider interleaves its 5 upper and 9 lower units so that both centroids
 lie within a tenth of a pitch of the row's centre, with a dummy at each end.
+In ldo_bias the K = 4 device's four units and the unit device sit in one
+row (D B B A B B D) with dummies at both ends, the two pfet mirror devices
+side by side, and the four bias resistor units in one row with dummies. The
+start-up stack and the boost sit apart from the matched devices. Every MIM
+unit is drawn with 5% contact coverage, so no metal4 lies over a top plate
+beyond its contact strip.
 
 Three planted faults are patches applied by signoff to a copy of the
-project. tests/faults/bias_no_startup.patch disconnects the start-up device
-of ldo_bias and must fail the bias_start row,
-tests/faults/miller_to_vfb.patch wires the Miller capacitor's bottom plate to
-vfb and must fail model_undershoot, and tests/faults/ota_pair_swap.patch
-swaps the pair's gates in one quadrant of the drawn OTA and must fail LVS.
+project. tests/faults/bias_no_startup.patch disconnects the start-up stack of
+ldo_bias in its schematic and in layout/ldo_bias.tcl together, so LVS still
+matches and the extracted cell has no start-up, and must fail the bias_start
+row. tests/faults/miller_to_vfb.patch wires the Miller capacitor's bottom
+plate to vfb and must fail model_undershoot, and
+tests/faults/ota_pair_swap.patch swaps the pair's gates in one quadrant of
+the drawn OTA and must fail LVS.
 
 The model bench (benches/model/model.tcl) fits the model at the corner from
 two runs of the leaf cells, in which ldo_bias feeds vbn, ldo_divider gives
