@@ -363,3 +363,18 @@ mn1 and the four units of mn2 share no drain or source net (vbn and vss
 against vbp and the resistor's top), so a dummy could not bridge them in one
 diffusion. Each unit is a device of its own in one row, D B B A B B D, with
 neighbouring guard rings overlapped.
+
+36 Start-up peak left open
+==========================
+
+After the three attempts of notes 29 and 30 the startup_peak row still misses
+at every corner, and it stays in ``signoff/pending`` with its best figure.
+The overshoot is set by the phase of the loop at the end of the slew, so the
+proposed fix is a feed-forward capacitor across the upper divider resistor,
+which adds a zero below the unity-gain frequency. On a scratch copy with
+twelve 20 by 20 um MIM units from vout to vfb beside the extracted divider,
+``signoff sim`` of the loop bench gave 58.8 deg at ff_hot with no load,
+against 51.9 deg without them, at 82 kHz against 79 kHz. The capacitor
+changes the loop, the divider's layout and the model's fit, so it is not
+built until it has had its own design review; the start-up peak with it was
+not measured on the drawn divider.
