@@ -8,7 +8,7 @@ novrail_ldo datasheet
 novrail_ldo is a capless low-dropout regulator in SKY130 for the always-on
 retention domain of an edge-AI processor. It delivers 1.4 V from a 1.7 to
 1.9 V supply at 0 to 100 uA, with the domain's 100 pF of decoupling as its
-only output capacitor, and draws 6.16 uA at no load.
+only output capacitor, and draws 6.18 uA at no load.
 
 A five-transistor OTA with an nfet_01v8_lvt pair compares the divided output
 with an external 0.9 V reference and drives the gate of a pfet_01v8 pass
@@ -18,13 +18,15 @@ margin grows from no load to full load. A replica of three of the pass
 device's fingers senses its current, and while the pass gate falls a
 capacitor kicks the OTA tail with it, so a load step is answered within a few
 hundred nanoseconds. At DC the kick capacitor blocks, and the loop is the
-plain OTA at every load. A beta-multiplier reference with start-up and a slew
-boost biases the OTA, and the enable input powers the regulator down and
-pulls vout to ground.
+plain OTA at every load. A beta-multiplier reference with a slew boost
+biases the OTA. Its start-up senses the reference itself, so it fires
+whenever en is high and the reference is off, and until the reference runs a
+hold device keeps the pass gate at the supply. The enable input powers the
+regulator down and pulls vout to ground.
 
 The transistors are sized by a knowledge-based gm/ID flow in Tcl that ships
-with the IP. ldo_ota, ldo_pass, ldo_cc and ldo_divider are drawn in Magic,
-and ldo_bias and ldo_enable stay schematic.
+with the IP. All six leaf cells are drawn in Magic and signed off one by one;
+they are not yet assembled as one macro.
 
 2 Pins
 ======
@@ -106,15 +108,14 @@ Every figure of this datasheet holds under the conditions below.
 ------------------------
 
 Each figure below comes from one ``make check`` run of 2026-12-25 on a clean
-clone at revision 6bb0cd2 with an empty HOME, in which ``signoff run`` ran
+clone at revision f319a25 with an empty HOME, in which ``signoff run`` ran
 every configuration whole. A figure is marked by what was simulated:
 
-- extracted core: ldo_ota, ldo_pass, ldo_cc and ldo_divider from their
-  extracted layouts (capacitance only), ldo_bias and ldo_enable from their
-  schematics with estimated wire loads. signoff's own table calls these rows
-  'on the schematic', because a bench holds two cells that are never drawn.
-- extracted: one drawn cell alone, from its extracted layout.
-- schematic: the cell's schematic alone.
+- extracted: the six cells from their extracted layouts (capacitance only),
+  joined by the hand-written levels ldo_amp and ldo, or one drawn cell alone.
+  signoff's own table marks these rows 'extracted'. The routes between the
+  cells are in no simulation, because the cells are not yet assembled as one
+  macro (section 10).
 - model: the SystemVerilog model of section 8, fitted at the corner.
 
 Each row holds at the corners of section 5. The figure given is the worst over
@@ -139,73 +140,80 @@ The table gives every binding row of the specification.
      - 1.358 to 1.442 V
      - 1.4021 V
      - tt
-     - extracted core
+     - extracted
    * - Output after start-up, 0 and 100 uA, en with the supply or 30 us late
      - 1.358 to 1.442 V
      - 1.3995 to 1.4026 V
      - 1.4026 V at ff_hot_1v7, no load
-     - extracted core
+     - extracted
    * - Lowest output over 0, 10 and 100 uA, mean - 3 sigma of 30 mismatch
        samples, 1.7 and 1.9 V
      - at least 1.358 V
-     - 1.3928 V
+     - 1.3915 V
      - ss_cold, 1.7 V
-     - extracted core
+     - extracted
    * - Highest output over load, mean + 3 sigma of 30 samples
      - at most 1.442 V
-     - 1.4099 V
+     - 1.4103 V
      - ff_hot, 1.7 V
-     - extracted core
+     - extracted
    * - Quiescent current, no load, 1.8 V, 27 C
      - at most 10 uA
-     - 6.16 uA
+     - 6.18 uA
      - tt
-     - extracted core
+     - extracted
    * - Phase margin at 0, 10 and 100 uA
      - at least 45 deg
-     - 52.9 deg
+     - 51.9 deg
      - ff_hot, no load
-     - extracted core
+     - extracted
    * - Undershoot, 1 to 100 uA in 100 ns
      - at most 200 mV
-     - 175.9 mV
+     - 176.1 mV
      - ff_hot_1v7
-     - extracted core
+     - extracted
    * - Settling to 1% after the step
      - at most 20 us
-     - 4.26 us
+     - 4.15 us
      - ff_hot_1v7
-     - extracted core
+     - extracted
    * - Time to 1% after enable, 10 us supply ramp, 0 and 100 uA, en with the
        supply or 30 us late
      - at most 50 us
-     - 38.0 us
-     - ss_cold, no load, en 30 us late
-     - extracted core
+     - 42.9 us
+     - ss_cold, no load, en with the supply
+     - extracted
    * - Reference current 20 us after enable, supply steady
      - at least 0.05 uA
-     - 3.01 uA
+     - 1.60 uA
      - ss_cold
-     - extracted core
+     - extracted
    * - Supply rejection at 1 kHz, 10 uA
      - at least 30 dB
-     - 34.0 dB
+     - 34.3 dB
      - ss_cold
-     - extracted core
-   * - Model undershoot against the extracted core
+     - extracted
+   * - Model undershoot against the extracted cells
      - at most 20%
-     - 0.97%
-     - tt (155.0 mV against 153.5 mV)
-     - model against extracted core
+     - 0.11%
+     - tt (154.51 mV against 154.34 mV)
+     - model against extracted
 
-The two stretch rows gate nothing and are both missed. The quiescent current
-is 6.16 uA at tt against 6 uA, because the replica draws 0.34 uA at no load,
-and the undershoot is 175.9 mV at ff_hot_1v7 against 150 mV.
+Every specification row passes. The two stretch rows gate nothing and are
+both missed. The quiescent current is 6.18 uA at tt against 6 uA, because
+the replica draws 0.34 uA at no load, and the undershoot is 176.1 mV at
+ff_hot_1v7 against 150 mV. The gate hold of section 7 adds the reference's
+start and the gate's fall from vin to the start-up with en rising with the
+supply: at tt that case went from 13.5 us to 26.0 us, and the worst case
+from 38.0 us (ss_cold, en 30 us late) to 42.9 us (ss_cold, en with the
+supply), against 50 us (design note 29).
 
 4.3 Rows of the project
 -----------------------
 
-The project adds rows of its own, run in the same configuration.
+The project adds rows of its own, run in the same configuration. The output
+peak after enable misses its limit, so signoff's verdict on the regulator is
+SIGNOFF OPEN, not signed off; the row stands in section 10.
 
 .. list-table::
    :header-rows: 1
@@ -218,30 +226,43 @@ The project adds rows of its own, run in the same configuration.
      - Basis
    * - Reference current 20 us after enable, 30 mismatch samples
      - at least 0.05 uA
-     - 2.95 uA
-     - ss_cold, sample 27
-     - extracted core
+     - 1.55 uA
+     - ss_cold, sample 19
+     - extracted
    * - Undershoot for a second step, 20 us after a step down
      - at most 200 mV
-     - 176.3 mV
+     - 176.4 mV
      - ff_hot_1v7
-     - extracted core
+     - extracted
    * - Settling after the second step
      - at most 20 us
-     - 4.26 us
+     - 4.15 us
      - ff_hot_1v7
-     - extracted core
+     - extracted
    * - Gain margin of the replica loop at every frequency, 0, 10 and 100 uA
      - at least 10 dB
-     - 21.6 dB
+     - 21.3 dB
      - ff_hot, 10 uA
-     - extracted core
-   * - Supply current of ldo_bias beyond its reference branches, in
-       regulation
+     - extracted
+   * - Current from vaux (start-up stack, slew boost, gate hold) in
+       regulation, no load
      - -0.01 to 0.1 uA
-     - 0.27 nA
-     - ff_hot
-     - extracted core
+     - 0.0045 to 0.037 uA
+     - 0.037 uA at ff_hot
+     - extracted
+   * - Back within 1% of the final output after a low pulse of 10, 20 or
+       50 ns on en, no load
+     - at most 50 us
+     - 26.6 us
+     - ss_cold, 50 ns
+     - extracted
+   * - Output peak after enable, no load, 10 us supply ramp with en rising
+       with the supply and 30 us late, and 1 us ramp with en rising with
+       the supply
+     - at most 1.442 V
+     - 1.4610 V, missed
+     - ff_hot, 1 us ramp (1.4359 V at best; 12 of 16 cases miss)
+     - extracted
 
 5 Corners and crossings
 =======================
@@ -287,16 +308,21 @@ mismatch rows run 30 fixed-seed samples at each corner and at both supplies.
 The shortest bench of each block also ran once at the 26 crossings that the
 ranges allow outside these corners (ss, tt and ff at 0 C and 85 C, each at
 1.7 V and 1.9 V with the passives high and low, and tt with the passives
-alone moved). Every row held. The largest undershoot among them is 177.6 mV
-at ss, 85 C, 1.7 V with the passives high, from ``make crossings`` on
-2026-12-25 (novrail_ldo corner crossings).
+alone moved), with all six cells from their extracted layouts. All 234
+figures were met, from ``make crossings`` on 2026-12-25 at revision f319a25
+with only the documents changed (novrail_ldo corner crossings). The worst are
+an undershoot of 178.7 mV at ss, 85 C, 1.7 V with the passives high, a phase
+margin of 51.9 deg at ff, 85 C, 1.9 V with the passives low, and a PSRR of
+34.3 dB and a start-up of 36.2 us at ss, 0 C, 1.7 V with the passives high.
+The start-up peak, enable glitch, idle current and mismatch rows are not
+among the crossing benches.
 
 6 Drawn cells
 =============
 
-Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
-one row on the cell alone at tt, ss_cold and ff_hot, from the same
-``make check`` run.
+Each of the six cells has a configuration of its own, with DRC, LVS,
+extraction and one row on the cell alone at tt, ss_cold and ff_hot, from the
+same ``make check`` run. All six were signed off (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +335,20 @@ one row on the cell alone at tt, ss_cold and ff_hot, from the same
      - Row
      - Limit
      - Worst
+   * - ldo_enable
+     - 0 errors
+     - match
+     - 370 um2
+     - Output pull-down's on-resistance
+     - at most 2.1 kOhm
+     - 1.25 kOhm, ff_hot
+   * - ldo_bias
+     - 0 errors
+     - match
+     - 5756 um2
+     - Reference current against the sizing report's figure at the corner
+     - 0.85 to 1.15
+     - 1.065, ff_hot
    * - ldo_ota
      - 0 errors
      - match
@@ -319,7 +359,7 @@ one row on the cell alone at tt, ss_cold and ff_hot, from the same
    * - ldo_pass
      - 0 errors
      - match
-     - 429 um2
+     - 434 um2
      - Pass current at dropout, vout 1.4 V, gate at 0.5 V
      - at least 104 uA
      - 519 uA, ss_cold
@@ -329,7 +369,7 @@ one row on the cell alone at tt, ss_cold and ff_hot, from the same
      - 5351 um2
      - Miller capacitance
      - 6.76 to 9.40 pF
-     - 9.51 pF, ss_cold (open, section 10)
+     - 9.19 pF, ss_cold (7.21 pF at ff_hot)
    * - ldo_divider
      - 0 errors
      - match
@@ -338,45 +378,68 @@ one row on the cell alone at tt, ss_cold and ff_hot, from the same
      - 0.6410 to 0.6447
      - 0.64294
 
+The wiring capacitance that extraction finds inside each cell is 29.6 fF in
+ldo_enable, 325.8 fF in ldo_bias, 494.9 fF in ldo_ota, 94.0 fF in ldo_pass,
+148.6 fF in ldo_cc and 43.7 fF in ldo_divider.
+
 The input pair of ldo_ota is a common centroid (ABBA over BAAB) with
 dummies, the mirror is interdigitated, the replica sits in the middle of the
-pass array, the divider interleaves its 5 upper and 9 lower units with a
-dummy at each end, and the MIM array keeps its bottom plates on vout.
+pass array, and the divider interleaves its 5 upper and 9 lower units with a
+dummy at each end. In ldo_bias the K = 4 device's units and the unit device
+sit in one row (D B B A B B D) with dummies at both ends, the two pfet mirror
+devices side by side and the four bias resistor units in one row with
+dummies; the start-up stack, the boost and the gate hold sit apart from the
+matched devices. ldo_enable holds the buffer, the output pull-down and the
+gate pull-up, none of them matched. Every MIM unit, in ldo_cc and the two
+kick units of ldo_ota, is drawn with 5% contact coverage, so no metal4 lies
+over a top plate beyond its contact strip, and the MIM array of ldo_cc keeps
+its bottom plates on vout. ldo_pass sits in a p-tap ring on vss.
 
 .. figure:: plots/layout.png
 
-   Drawn cells at one scale (``make plots`` on 2026-12-25).
+   The six drawn cells at one scale (``make plots`` on 2026-12-25 at
+   revision f319a25, from the GDS of ``make layout``). They are not yet
+   assembled as one macro.
 
 7 Typical curves
 ================
 
-The curves come from ``make plots`` on 2026-12-25, which ran each bench again
-through ``signoff sim`` on the extracted core and wrote its waveforms.
+The curves come from ``make plots`` on 2026-12-25 at revision f319a25,
+which ran each bench again through ``signoff sim`` on the six extracted cells
+and wrote its waveforms. The routes between the cells are not in them.
 
 .. figure:: plots/step.png
 
    Load step from 1 to 100 uA in 100 ns at ff_hot_1v7, the worst corner, with
-   the model of section 8 over the transistors. The undershoot is 175.9 mV on
-   the extracted core and 174.3 mV in the model.
+   the model of section 8 over the transistors. The undershoot is 176.1 mV on
+   the extracted cells and 173.8 mV in the model, an error of 1.3%. The model
+   recovers faster than the transistors after the undershoot (section 8.3).
 
 .. figure:: plots/startup.png
 
    Start-up after enable at ss_cold and tt, at 0 and 100 uA, with en rising
-   with the supply and 30 us late.
+   with the supply and 30 us late, on the 10 us supply ramp. The pass gate is
+   held at the supply until the reference runs. With en rising with the
+   supply, vout rises to about 0.37 V during the ramp before the hold takes
+   the gate. At no load the output overshoots to 1.4445 to 1.4516 V at the
+   end of the slew, above the 1.442 V of the open startup_peak row
+   (section 10).
 
 .. figure:: plots/loop.png
 
    Loop gain and phase at 0, 10 and 100 uA at tt, and at no load at ff_hot,
-   where the phase margin is lowest (53 deg at 76 kHz).
+   where the phase margin is lowest (52 deg at 79 kHz; 57 deg at 59 kHz at
+   tt, no load).
 
 .. figure:: plots/psrr.png
 
-   Supply rejection at 10 uA at tt, ss_cold and ff_hot.
+   Supply rejection at 10 uA at tt, ss_cold and ff_hot: 36.9, 34.3 and
+   39.8 dB at 1 kHz.
 
 .. figure:: plots/output.png
 
    Output against load at 1.7, 1.8 and 1.9 V, tt. The load regulation is
-   2.3 to 2.4 mV from 0 to 100 uA, and the three supplies lie within 0.1 mV.
+   2.35 to 2.46 mV from 0 to 100 uA, and the three supplies lie within 0.1 mV.
 
 8 SystemVerilog model
 =====================
@@ -461,9 +524,10 @@ and the start-up delay. The bench then runs the step bench on the whole ldo
 as its transistor reference and the model through the same step in Icarus.
 The model's defaults are the tt fit.
 
-The table gives the model's undershoot against the transistor reference. The
-tt row is the make check run; the other two come from ``signoff sim`` runs
-of the model bench on 2026-12-25.
+The table gives the model's undershoot against the transistor reference at
+tt, from the make check run. The ss_cold and ff_hot_1v7 figures of earlier
+releases were made before ldo_bias and ldo_enable were drawn and the gate
+hold was built; they were not made again at this revision.
 
 .. list-table::
    :header-rows: 1
@@ -471,31 +535,24 @@ of the model bench on 2026-12-25.
 
    * - Corner
      - Model
-     - Extracted core
+     - Extracted cells
      - Error
      - Run
    * - tt
-     - 155.0 mV
-     - 153.5 mV
-     - 0.97%
+     - 154.51 mV
+     - 154.34 mV
+     - 0.11%
      - make check
-   * - ss_cold
-     - 154.3 mV
-     - 152.9 mV
-     - 0.90%
-     - signoff sim
-   * - ff_hot_1v7
-     - 174.3 mV
-     - 175.9 mV
-     - 0.90%
-     - signoff sim
 
 After the minimum the model recovers faster than the transistors (section 7,
-the step curve). Settling, start-up time and load regulation of the model
-were not compared with the transistors. With the Miller capacitor wired to
-vfb in place of vout (the planted fault of section 9) the transistor
-reference undershoots 455.1 mV, the model stays at 155.0 mV and the error is
-65.9%.
+the step curve). Settling, start-up time, DC level, line regulation and
+dropout of the model were not compared with the transistors (section 10).
+With the Miller capacitor wired to vfb in place of vout (the planted fault of
+section 9) the transistor loop no longer settles: vout is 1.306 V before the
+step and 1.553 V at the end of the run. Its undershoot is 196.6 mV, the model
+stays at 154.5 mV, and the error is 21.41% against the row's 20%, so the
+fault is caught by a thin margin that depends on where the unsettled loop
+stands when the step comes. At revision 6bb0cd2 the same fault gave 455.1 mV.
 
 The self-checking testbench model/ldo_tb.sv runs in ``make check``. An RC
 step with a 55 ns time constant and no loop matches its closed form within
@@ -515,12 +572,14 @@ project in the same ``make check`` run. All three were caught.
    * - Fault
      - Must fail
      - Seen
-   * - Start-up device of ldo_bias disconnected
+   * - Start-up stack of ldo_bias disconnected in its schematic and in its
+       layout script together, so LVS still matches and the extracted cell
+       has no start-up
      - bias_start
-     - caught
+     - caught, 8.1e-06 uA at ss_cold
    * - Miller capacitor's bottom plate on vfb
      - model_undershoot
-     - caught, 65.9%
+     - caught, 21.41%
    * - Pair gates swapped in one quadrant of the drawn OTA
      - LVS of ldo_ota
      - caught
@@ -535,6 +594,10 @@ no logic fault is planted.
 
 The following were not simulated or not checked.
 
+- The routes between the six cells. Each cell is extracted alone and the
+  cells are joined by the hand-written levels ldo_amp and ldo, so the gate,
+  vfb, isense, vbn and vout routes and their capacitance exist only once the
+  macro is assembled.
 - The temperature coefficient of res_xhigh_po, which its behavioural model
   in ngspice loses. The divider's ratio does not depend on it, but the bias
   current's move with temperature is not seen.
@@ -542,10 +605,16 @@ The following were not simulated or not checked.
   made.
 - Antenna and LEF rules, and wire resistance (the extraction is capacitance
   only).
-- Mismatch on the step, restep and start-up benches.
-- The model's recovery, settling and start-up against the transistors.
+- Mismatch on the step, restep, start-up and glitch benches.
+- The model's recovery, settling, start-up, DC level, line regulation and
+  dropout against the transistors, and the model at ss_cold and ff_hot at
+  this revision. At ff_hot_1v7 it was run only by ``make plots`` (173.8 mV
+  against 176.1 mV, 1.3%).
+- A dropout of the whole supply after start-up (brown-out), beyond the one
+  case in the open items below.
 
-The open items of signoff/pending are listed below with their figures.
+The open items of signoff/pending are listed below with their figures, from
+the same run where the item is a row.
 
 .. list-table::
    :header-rows: 1
@@ -553,22 +622,36 @@ The open items of signoff/pending are listed below with their figures.
 
    * - Item
      - Reason and best figure
-   * - ldo_cc Miller row
-     - Open with a tool reason. Magic's extraction counts the metal4 over
-       every MIM top plate as coupling to the bottom plate, which the top
-       plate shields in silicon, so the drawn array reads 9.51 pF at
-       ss_cold against 9.40 pF. The schematic reads 9.14 pF there, and
-       ldo_cc_schematic.toml holds the row on the schematic in its place.
+   * - Output peak after enable (startup_peak)
+     - 1.4359 to 1.4610 V at the four corners against 1.442 V, worst at
+       ff_hot on the 1 us ramp; 12 of 16 cases miss. Three attempts are
+       recorded (the gate hold alone, a soft start on vref with 2 pF and
+       with 4 pF). The peak is the loop's own overshoot at the end of the
+       slew. A feed-forward capacitor across the upper divider resistor is
+       the proposed fix; on a scratch copy it raised the no-load phase
+       margin at ff_hot from 51.9 to 58.8 deg, and it is not built before
+       its own design review.
+   * - Brown-out
+     - A 2 us dropout of the whole supply leaves vbn charged, and vout peaks
+       at 1.556 V at tt and recovers in 22 us. The specification sets no
+       brown-out case, and no fix is built.
+   * - Macro
+     - The six cells are drawn but not assembled as one macro with its LEF,
+       so the routes between them are in no simulation.
+   * - Model beyond the undershoot
+     - The model matches only the undershoot; its DC level, line regulation,
+       settling and dropout are neither fitted nor held by rows.
    * - Phase margin budget
-     - 52.9 deg at ff_hot, no load, against the plan's 58 deg. The
+     - 51.9 deg at ff_hot, no load, against the plan's 58 deg. The
        specification's 45 deg is met.
    * - Undershoot budget
-     - 175.9 mV at ff_hot_1v7 against the plan's 165 mV. The
+     - 176.1 mV at ff_hot_1v7 against the plan's 165 mV. The
        specification's 200 mV is met.
    * - Start-up budget
-     - 38.0 us at ss_cold with en 30 us late against the plan's 35 us. The
-       specification's 50 us is met.
+     - 42.9 us at ss_cold with en rising with the supply against the plan's
+       35 us, because the gate hold adds the reference's start and the
+       gate's fall from vin. The specification's 50 us is met.
    * - Quiescent budget
-     - 6.16 uA at tt against the plan's 5.7 to 6.1 uA, because the replica
+     - 6.18 uA at tt against the plan's 5.7 to 6.1 uA, because the replica
        draws 0.34 uA at no load. The specification's 10 uA is met and the
        6 uA stretch row is missed.

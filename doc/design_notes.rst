@@ -378,3 +378,14 @@ against 51.9 deg without them, at 82 kHz against 79 kHz. The capacitor
 changes the loop, the divider's layout and the model's fit, so it is not
 built until it has had its own design review; the start-up peak with it was
 not measured on the drawn divider.
+
+37 Plots stopped by an open row
+===============================
+
+``make plots`` at revision f319a25 drew every curve but the start-up, because
+``signoff sim`` exits non-zero when a row misses and the start-up bench
+carries the open startup_peak row. The plot of a bench with an open row now
+accepts that exit only where every row of the log reads met or missed and the
+log ends with signoff's closing line, prints the missed row, and shows the
+peak of each curve in its key. A run that did not finish still stops the
+plot when its folder or figure is read.

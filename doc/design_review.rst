@@ -11,9 +11,21 @@ corners, and the plan for the corners, the layout and the model was reviewed
 again (R9 to R16). The fast path that mends R9 changed the loop, so it was
 reviewed on its own before it was built, by a reviewer who had no part in it
 and who simulated a scratch copy of the prototype (A1 to A5). M1 was found
-by reading the finished model bench against the plan. The last
+by reading the finished model bench against the plan. R17 to R26 come from
+the review of the first release and of the second revision (Design review of
+the architecture, last section); R21 and R25 belong to the macro and are
+covered by the open item ``macro_ldo`` until it is assembled. The
+start-up sensing the reference and the gate hold changed the architecture,
+so their first cut was reviewed by a reviewer who had no part in it, who
+simulated a scratch copy of the schematic before ldo_bias was drawn (B1 to
+B5). One claim of the plan
+was found false while building: a start-up pull-up of 30 to 100 um length
+does not fit the kit's models, whose pfet_01v8 bins end at L = 20.2 um, so
+the pull-up is a stack of four 20 um devices (design note 27). The last
 column names the test or run that covers each finding, or the open item in
-``signoff/pending`` that stands in until the part exists.
+``signoff/pending`` that stands in until the part exists. Figures without a
+revision come from the clean-clone ``make check`` run of 2026-12-25 at
+revision f319a25.
 
 1 Findings
 ==========
@@ -45,9 +57,8 @@ column names the test or run that covers each finding, or the open item in
        or more with a tail of 1 uA or less.
      - ``vout_low`` and ``vout_high`` rows, 30 fixed-seed samples at each
        corner and both supplies; the sizing report prints gm_mirror/gm1 and
-       the predicted 3-sigma offset. Since the core is drawn the rows run
-       on its extracted netlists (1.3928 to 1.4099 V in the clean-clone
-       ``make check`` run of 2026-12-25).
+       the predicted 3-sigma offset. The rows run on the six extracted
+       cells (1.3915 to 1.4103 V).
    * - R3
      - A strong-inversion pair needs about 0.79 V of VGS at ss_cold, which
        leaves under 0.1 V across the tail at the 0.9 V common mode.
@@ -80,14 +91,10 @@ column names the test or run that covers each finding, or the open item in
        while vout is more than about 0.9 V below vin, and is off in
        regulation.
      - ``startup`` row at every corner; the sizing report prints the
-       slew-limited estimate. The boost is shown off by the iq bench at tt
-       and the loop bench at ff_hot, in the ``make check`` run of
-       2026-12-25. The iq of 5.76 uA is the divider, the two reference
-       branches and the tail of the sizing report (5.73 uA) within
-       0.03 uA, where the boost would add at least 1.2 uA. The loop gives
-       79.4 kHz at ff_hot against the 80.8 kHz of the sizing model with the
-       boost off, where the boost would raise the tail, and with it the
-       unity-gain frequency, several times.
+       slew-limited estimate. The boost draws from vaux, and the own
+       ``bias_idle`` row holds the current of vaux in regulation at
+       0.0045 to 0.037 uA at the four corners, where the boost would add
+       at least 1.2 uA.
    * - R7
      - A model bench fitted and compared on the OTA, pass device and Miller
        capacitor alone cannot move under the planted Miller fault.
@@ -98,9 +105,9 @@ column names the test or run that covers each finding, or the open item in
        ldo_enable, ldo_ota, ldo_pass, ldo_cc and ldo_divider, with vout held
        by the bench, and compares with the step bench on the whole ldo);
        the planted fault tests/faults/miller_to_vfb.patch, under which the
-       reference undershoots 455.1 mV against the model's 155.0 mV at tt,
-       an error of 65.9% (the ``make check`` run of 2026-12-25 at revision
-       6bb0cd2).
+       reference no longer settles and undershoots 196.6 mV against the
+       model's 154.5 mV at tt, an error of 21.41% against 20%, a thin
+       margin (455.1 mV and 65.9% at revision 6bb0cd2).
    * - R8
      - The CI time held only on 8 cores.
      - medium
@@ -112,10 +119,10 @@ column names the test or run that covers each finding, or the open item in
        capacitance on the mirror gate, vfb and the pass gate is missing.
      - high
      - The dc and loop benches run on ldo with the extracted netlists of the
-       four drawn cells, mismatch included.
-     - ``vout_low``, ``vout_high`` and ``phase_margin`` rows on the extracted
-       core (1.3928 V, 1.4099 V and 52.9 deg worst in the clean-clone
-       ``make check`` run of 2026-12-25).
+       six drawn cells, mismatch included. The routes between the cells
+       come only with the macro.
+     - ``vout_low``, ``vout_high`` and ``phase_margin`` rows on the
+       extracted cells (1.3915 V, 1.4103 V and 51.9 deg worst).
    * - R9
      - At 85 C with the resistors and capacitors high the divider's minimum
        load falls to 3.5 uA, the pass gate swings 210 mV from 4.5 to
@@ -128,8 +135,9 @@ column names the test or run that covers each finding, or the open item in
        that node kicks a share of the OTA tail while the pass gate falls
        (design notes 10 to 13, section 1.1 of the README). Sized by the
        sizing script (section 5 of its report).
-     - ``undershoot`` row at the four corners on the extracted core; own
-       ``sense_margin`` row for the second loop.
+     - ``undershoot`` row at the four corners on the extracted cells
+       (176.1 mV worst); own ``sense_margin`` row for the second loop
+       (21.3 dB worst).
    * - R10
      - The slew boost and the start-up branch were shown off in regulation
        only by inference from the quiescent current and the unity-gain
@@ -174,7 +182,8 @@ column names the test or run that covers each finding, or the open item in
        while the locked row is pending.
      - Own ``undershoot_held`` row while the fix was built. It was removed
        when the locked ``undershoot`` row passed at all four corners on the
-       extracted core (175.9 mV worst).
+       extracted core (175.9 mV worst at revision 6bb0cd2; 176.1 mV on the
+       six extracted cells).
    * - R15
      - A fast path in ldo_bias or ldo_enable would be judged from the
        schematic, and a second loop that never crosses vfb is not seen by
@@ -235,7 +244,7 @@ column names the test or run that covers each finding, or the open item in
      - low
      - The cells are drawn as described: two cap_mim_m3_1 units, three
        replica fingers, and the extracted layout gives the wiring.
-     - LVS of ldo_ota and ldo_pass; every row on the extracted core.
+     - LVS of ldo_ota and ldo_pass; every row on the extracted cells.
    * - M1
      - The model bench's fit decks hold vout and the pass gate with bench
        sources to read the OTA's output current and the pass law, so the
@@ -246,8 +255,8 @@ column names the test or run that covers each finding, or the open item in
      - Not changed. The fit decks wire the leaf cells directly and never
        include ldo_amp.spice, so the Miller fault moves only the reference.
        A fit with the loop closed through the divider was not tried.
-     - ``model_undershoot`` row (0.97% at tt) and the Miller fault (65.9%),
-       both in the ``make check`` run of 2026-12-25 at revision 6bb0cd2.
+     - ``model_undershoot`` row (0.11% at tt) and the Miller fault
+       (21.41%).
    * - R17
      - A low pulse of 10 to 50 ns on en empties vbn, but not the 100 pF on
        vout, and the start-up pull-up had its gate on vout. The reference
@@ -258,9 +267,10 @@ column names the test or run that covers each finding, or the open item in
        gates on vbn pulls up whenever vbn is low, and su_pd, a copy of the
        reference diode, overrides it once the reference runs (design
        notes 26 to 28).
-     - Own ``enable_glitch`` row (10, 20 and 50 ns at the four corners);
-       ``bias_start_mismatch`` row (30 samples); own ``bias_idle`` row for
-       the stack's static current.
+     - Own ``enable_glitch`` row (10, 20 and 50 ns at the four corners,
+       26.6 us worst against 50 us); ``bias_start_mismatch`` row (30
+       samples, 1.55 uA worst); own ``bias_idle`` row for the stack's
+       static current (0.037 uA worst).
    * - R18
      - At no load on the 10 us supply ramp the output peaked at 1.547 V at
        ff_hot and 1.529 V on a 1 us ramp, because the pass gate sat near
@@ -270,7 +280,9 @@ column names the test or run that covers each finding, or the open item in
        (design note 29). The peak that remains is the loop's overshoot at
        the end of the slew (design note 30, finding B1).
      - Own ``startup_peak`` row (10 us ramp with en rising with the supply
-       and 30 us late, 1 us ramp, four corners) and ``startup`` row.
+       and 30 us late, 1 us ramp, four corners), which still misses at
+       1.4359 to 1.4610 V (finding B1), and ``startup`` row (42.9 us
+       worst).
    * - R19
      - Magic's sky130A extraction counts metal4 over a MIM top plate as
        coupling to metal3, about 36 fF a 20 by 20 um unit that the top
@@ -280,8 +292,9 @@ column names the test or run that covers each finding, or the open item in
      - Every MIM unit is drawn with the generator's contact coverage at
        ``ccov 5`` (design note 33). The pending miller_pf row and the
        schematic stand-in configuration of ldo_cc are gone.
-     - ``miller_pf`` row of ldo_cc's configuration; ``phase_margin`` row on
-       the extracted cells.
+     - ``miller_pf`` row of ldo_cc's configuration (7.21 to 9.19 pF
+       against 6.76 to 9.40 pF); ``phase_margin`` row on the extracted
+       cells (51.9 deg).
    * - R20
      - ldo_pass had no substrate tap, so if vin collapses while the 100 pF
        holds vout, the p+ drains forward-bias into the n-well and inject
@@ -305,7 +318,8 @@ column names the test or run that covers each finding, or the open item in
      - The start-up, the slew boost and the gate hold draw from their own
        pin vaux, joined to vin in ldo_amp. The idle bench meters vaux and
        names no device.
-     - Own ``bias_idle`` row at the four corners on the drawn cells.
+     - Own ``bias_idle`` row at the four corners on the drawn cells
+       (0.0045 to 0.037 uA).
    * - R24
      - The start-up fault patched the schematic and rebuilt only the
        netlists, so once ldo_bias is drawn bias_start would simulate the
@@ -316,7 +330,8 @@ column names the test or run that covers each finding, or the open item in
        in the schematic together and is built with ``make netlist
        layout``. The Miller patch was regenerated after the port changes.
      - The two ``[[fault]]`` entries of the top configuration, which must
-       fail ``spec:bias_start`` and ``spec:model_undershoot``.
+       fail ``spec:bias_start`` and ``spec:model_undershoot``; both were
+       caught (8.1e-06 uA and 21.41%).
    * - R26
      - A gate hold whose control node powers up at the released level and
        is raised only by a sub-0.1 uA pull-up engages too late on a 1 us

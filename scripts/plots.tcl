@@ -63,16 +63,47 @@ proc spit {file text} {
 # ------------------------------------------------------------------------------
 
 # signoff empties its out folder first, so its own output goes beside it.
-proc simulate {name bench corners {at ""}} {
+# signoff sim exits non-zero when a row misses. A plot of a bench whose row
+# is open in signoff/pending passes missed_ok, and then accepts that exit
+# only where every row line of the log reads met or missed and the log ends
+# with signoff's closing line; a run that did not finish still fails when its
+# folder or figure is read.
+proc simulate {name bench corners {at ""} {missed_ok 0}} {
     set out [file join $::work $name]
     set command [list signoff sim $::config $bench --corner [join $corners ,] -j 1 --out $out]
     if {$at ne ""} {
         lappend command --at $at
     }
     if {[catch {exec {*}$command >& $out.log}]} {
-        error "signoff sim $bench at [join $corners ,] failed, see $out.log"
+        if {!$missed_ok || ![only_missed $out.log]} {
+            error "signoff sim $bench at [join $corners ,] failed, see $out.log"
+        }
+        foreach line [split [slurp $out.log] \n] {
+            if {[regexp {^row \S+, missed:} $line]} {
+                puts "plots: $bench: $line"
+            }
+        }
     }
     return $out
+}
+
+# True where the log's rows are all met or missed, at least one missed, and
+# its last line is signoff's closing line
+proc only_missed {log} {
+    set lines [split [string trim [slurp $log]] \n]
+    if {![string match "Not a sign-off.*" [lindex $lines end]]} {
+        return 0
+    }
+    set missed 0
+    foreach line $lines {
+        if {![string match "row *" $line]} continue
+        if {[regexp {^row \S+, missed:} $line]} {
+            incr missed
+        } elseif {![regexp {^row \S+, met:} $line]} {
+            return 0
+        }
+    }
+    return [expr {$missed > 0}]
 }
 
 # The last value that the deck's .param lines give a parameter
@@ -292,7 +323,9 @@ proc plot_step {} {
 # en follows the supply ramp, or steps 30 us after it. The rows of the
 # specification run the bench at 0 and 100 uA with both.
 proc plot_startup {} {
-    set out [simulate startup startup {ss_cold tt}]
+    # The startup_peak row is open (signoff/pending), so its miss is printed
+    # and the curves are drawn.
+    set out [simulate startup startup {ss_cold tt} "" 1]
     set curves {}
     foreach {corner hue} {ss_cold blue tt red} {
         foreach {delay timing} {0 "en with vin" 3e-5 "en 30 us late"} {
@@ -304,9 +337,10 @@ proc plot_startup {} {
                     wrdata startup.dat v(vout)
                 }]
                 set settling  [format %.1f [figure $folder settle_us]]
+                set peak      [format %.4f [figure $folder vout_peak]]
                 set microamps [expr {round($load*1e6)}]
                 lappend curves "'$data' using (\$1*1e6):2 with lines lw 2 dt $dash lc rgb '[colour $hue]'\
-                    title '$corner, $microamps uA, $timing, $settling us'"
+                    title '$corner, $microamps uA, $timing, $settling us, peak $peak V'"
             }
         }
         set description($corner) [conditions $folder]
@@ -317,7 +351,7 @@ proc plot_startup {} {
         set ylabel 'vout (V)'
         set xrange \[0:140\]
         set yrange \[0:1.6\]
-        set key at graph 0.99,0.04 right bottom width -9 title 'Settling to 1% after enable'
+        set key at graph 0.99,0.04 right bottom width -9 title 'Settling to 1% after enable, highest vout'
         plot [join $curves {, }]
     "
 }

@@ -104,96 +104,112 @@ review table, A1 to A5).
 
 The figures below were made by `signoff run` on each configuration inside one
 `make check` run on a clean clone with an empty HOME on 2026-12-25, at
-revision 6bb0cd2. The
-regulator's rows run at the four corners of the specification: tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff,
-1.9 V, 85 C, resistors and capacitors low) and ff_hot_1v7 (ff, 1.7 V, 85 C,
-resistors and capacitors high). Each row gives the worst value over its
-corners and conditions.
+revision f319a25. The regulator's rows run at the four corners of the
+specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and
+capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low) and
+ff_hot_1v7 (ff, 1.7 V, 85 C, resistors and capacitors high). Each row gives
+the worst value over its corners and conditions.
 
-ldo_ota, ldo_pass, ldo_cc and ldo_divider are simulated from their extracted
-layouts (capacitance only), and ldo_bias and ldo_enable, which are never
-drawn, from their schematics with estimated wire loads. signoff labels every
-row whose bench holds an undrawn cell 'on the schematic', so its own table
-reads so for the whole regulator. This README marks such a figure as
-'extracted core', meaning the four drawn cells extracted and bias and enable
-from the schematic. The model row compares the SystemVerilog model, fitted
-at tt from runs of the leaf cells, with the extracted core. The datasheet
-(doc/datasheet.rst) holds the same figures with the operating conditions, the
+All six cells are drawn, and every row of the regulator runs on their
+extracted netlists (capacitance only), which signoff's own table marks
+'extracted'. The routes between the cells are in no simulation: they exist
+only once the macro is assembled, which is not yet done (`macro_ldo` in
+`signoff/pending`). The model row compares the SystemVerilog model, fitted at
+tt from runs of the leaf cells, with the extracted cells. The datasheet
+(novrail_ldo datasheet) holds the same figures with the operating conditions, the
 curves and the model.
 
 | Row | Limit | Worst | Basis | Where |
 |---|---|---|---|---|
-| Regulated output after start-up, typical | 1.358 to 1.442 V | 1.4021 V | extracted core | tt |
-| Regulated output after start-up, every corner | 1.358 to 1.442 V | 1.3995 to 1.4026 V | extracted core | ff_hot_1v7, no load |
-| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3928 V | extracted core | ss_cold, 1.7 V |
-| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4099 V | extracted core | ff_hot, 1.7 V |
-| Quiescent current at no load | at most 10 uA | 6.16 uA | extracted core | tt |
-| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 52.9 deg | extracted core | ff_hot, no load |
-| Undershoot for a 1 to 100 uA step | at most 200 mV | 175.9 mV | extracted core | ff_hot_1v7 |
-| Settling to 1% after the step | at most 20 us | 4.3 us | extracted core | ff_hot_1v7 |
-| Time to 1% after enable | at most 50 us | 38.0 us | extracted core | ss_cold, en 30 us late |
-| Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 3.01 uA | extracted core | ss_cold |
-| Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.0 dB | extracted core | ss_cold |
-| Model undershoot against the extracted core | at most 20% | 0.97% (155.0 against 153.5 mV) | model against extracted core | tt |
+| Regulated output after start-up, typical | 1.358 to 1.442 V | 1.4021 V | extracted | tt |
+| Regulated output after start-up, every corner | 1.358 to 1.442 V | 1.3995 to 1.4026 V | extracted | ff_hot_1v7, no load |
+| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3915 V | extracted | ss_cold, 1.7 V |
+| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4103 V | extracted | ff_hot, 1.7 V |
+| Quiescent current at no load | at most 10 uA | 6.18 uA | extracted | tt |
+| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 51.9 deg | extracted | ff_hot, no load |
+| Undershoot for a 1 to 100 uA step | at most 200 mV | 176.1 mV | extracted | ff_hot_1v7 |
+| Settling to 1% after the step | at most 20 us | 4.15 us | extracted | ff_hot_1v7 |
+| Time to 1% after enable | at most 50 us | 42.9 us | extracted | ss_cold, en with the supply, no load |
+| Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 1.60 uA | extracted | ss_cold |
+| Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.3 dB | extracted | ss_cold |
+| Model undershoot against the extracted cells | at most 20% | 0.11% (154.51 against 154.34 mV) | model against extracted | tt |
 
-The verdict of signoff/ldo.toml is SIGNOFF PASS. The stretch rows gate
-nothing. The quiescent current misses 6 uA (6.16 uA, the replica draws 0.34 uA
-at no load) and the undershoot misses 150 mV.
+The specification's rows all pass. The stretch rows gate nothing: the
+quiescent current misses 6 uA (6.18 uA, the replica draws 0.34 uA at no load)
+and the undershoot misses 150 mV. The verdict of signoff/ldo.toml is
+SIGNOFF OPEN, not signed off, because the project's own row startup_peak
+below fails and stands in `signoff/pending`.
 
 The project holds further rows of its own in the same run.
 
 | Row | Limit | Worst | Basis | Where |
 |---|---|---|---|---|
-| Reference current 20 us after enable, 30 mismatch samples | at least 0.05 uA | 2.95 uA | extracted core | ss_cold |
-| Undershoot for a second step, 20 us after a step down | at most 200 mV | 176.3 mV | extracted core | ff_hot_1v7 |
-| Settling after the second step | at most 20 us | 4.3 us | extracted core | ff_hot_1v7 |
-| Gain margin of the replica loop at every frequency, 0, 10 and 100 uA | at least 10 dB | 21.6 dB | extracted core | ff_hot, 10 uA |
-| Supply current of ldo_bias beyond its reference branches, in regulation | at most 0.1 uA | 0.27 nA | extracted core | ff_hot |
+| Reference current 20 us after enable, 30 mismatch samples | at least 0.05 uA | 1.55 uA | extracted | ss_cold, sample 19 |
+| Undershoot for a second step, 20 us after a step down | at most 200 mV | 176.4 mV | extracted | ff_hot_1v7 |
+| Settling after the second step | at most 20 us | 4.15 us | extracted | ff_hot_1v7 |
+| Gain margin of the replica loop at every frequency, 0, 10 and 100 uA | at least 10 dB | 21.3 dB | extracted | ff_hot, 10 uA |
+| Current from vaux (start-up, slew boost, gate hold) in regulation | -0.01 to 0.1 uA | 0.0045 to 0.037 uA | extracted | ff_hot (0.037 uA), ss_cold (0.0045 uA) |
+| Back within 1% after a 10, 20 or 50 ns low pulse on en, no load | at most 50 us | 26.6 us | extracted | ss_cold, 50 ns |
+| Output peak after enable, no load, 10 us ramp (en with the supply and 30 us late) and 1 us ramp | at most 1.442 V | 1.4610 V, missed | extracted | ff_hot, 1 us ramp |
+
+The start-up peak misses at 12 of its 16 cases, from 1.4359 to 1.4610 V.
+Three attempts are recorded in the design notes (the gate hold alone, then a
+soft start on vref with 2 pF and with 4 pF); the peak is the loop's own
+overshoot at the end of the slew. A feed-forward capacitor across the upper
+divider resistor is the proposed fix; it changes the loop, so it is not built
+before its own design review (design note 36).
 
 Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
-one row on that cell alone at tt, ss_cold and ff_hot.
+one row on that cell alone at tt, ss_cold and ff_hot. All six are signed off
+(SIGNOFF PASS).
 
 | Cell | DRC | LVS | Area | Wiring | Row | Limit | Worst | Basis |
 |---|---|---|---|---|---|---|---|---|
-| ldo_ota | 0 errors | match | 7379 um2 | 559 fF | OTA gain on the pass gate | at least 40 dB | 41.4 dB at ss_cold | extracted |
-| ldo_pass | 0 errors | match | 429 um2 | 87 fF | pass current at dropout, gate at 0.5 V | at least 104 uA | 519 uA at ss_cold | extracted |
-| ldo_cc | 0 errors | match | 5351 um2 | 465 fF | Miller capacitance | 6.76 to 9.40 pF | 9.51 pF at ss_cold (open, see below) | extracted |
-| ldo_divider | 0 errors | match | 2599 um2 | 44 fF | feedback ratio | 0.6410 to 0.6447 | 0.64294 | extracted |
+| ldo_enable | 0 errors | match | 370 um2 | 29.6 fF | output pull-down on-resistance | at most 2.1 kOhm | 1.25 kOhm at ff_hot | extracted |
+| ldo_bias | 0 errors | match | 5756 um2 | 325.8 fF | reference current against the sizing report's figure at the corner | 0.85 to 1.15 | 1.065 at ff_hot | extracted |
+| ldo_ota | 0 errors | match | 7379 um2 | 494.9 fF | OTA gain on the pass gate | at least 40 dB | 41.4 dB at ss_cold | extracted |
+| ldo_pass | 0 errors | match | 434 um2 | 94.0 fF | pass current at dropout, gate at 0.5 V | at least 104 uA | 519 uA at ss_cold | extracted |
+| ldo_cc | 0 errors | match | 5351 um2 | 148.6 fF | Miller capacitance | 6.76 to 9.40 pF | 9.19 pF at ss_cold (7.21 pF at ff_hot) | extracted |
+| ldo_divider | 0 errors | match | 2599 um2 | 43.7 fF | feedback ratio | 0.6410 to 0.6447 | 0.64294 | extracted |
 
-The Miller row of ldo_cc stands open with a reason that starts with 'tool:'.
-Magic's extraction counts the metal4 over each MIM top plate as coupling to
-the bottom plate, which the kit's device model already holds, so the drawn
-array reads 4% high. `signoff/ldo_cc_schematic.toml` holds the same bench and
-band on the schematic (9.14 pF at ss_cold) in its place.
-
-The benches' shortest runs were also made once at the 26 crossings of the
-ranges outside CI (`make crossings`, doc/crossings.rst). Every row held; the
-largest undershoot there is 177.6 mV at ss, 85 C, 1.7 V with the passives
-high.
+The shortest bench of each block also ran at the 26 crossings of process,
+temperature, supply and passive corner that lie outside the five corners
+(`make crossings` on 2026-12-25 at revision f319a25, with only these
+documents changed; its table is novrail_ldo corner crossings). All 234 figures were met
+and its verdict was SIGNOFF PASS, with all six cells from their extracted
+layouts. Worst among them: undershoot 178.7 mV (ss, 85 C, 1.7 V, passives
+high), phase margin 51.9 deg (ff, 85 C, 1.9 V, passives low), PSRR 34.3 dB
+and start-up 36.2 us (both ss, 0 C, 1.7 V, passives high). The start-up peak
+and the glitch, idle and mismatch rows are not among the crossing benches.
 
 The same `make check` run took the following CPU seconds (user plus system,
 so the figures hold on a machine with fewer cores).
 
 | Stage | CPU seconds |
 |---|---|
-| tables | 263.1 |
+| tables | 250.0 |
 | netlist | 1.0 |
-| layout | 2.8 |
+| layout | 4.0 |
 | sizing | 25.2 |
-| tests | 36.5 |
-| model | 18.5 |
-| signoff ldo | 805.2 |
-| signoff ldo_cc | 8.7 |
-| signoff ldo_cc_schematic | 2.2 |
-| signoff ldo_divider | 7.5 |
-| signoff ldo_ota | 12.2 |
-| signoff ldo_pass | 7.3 |
-| total | 1190.2 |
+| tests | 33.1 |
+| model | 18.0 |
+| signoff ldo | 1298.9 |
+| signoff ldo_bias | 13.5 |
+| signoff ldo_cc | 10.5 |
+| signoff ldo_divider | 9.7 |
+| signoff ldo_enable | 10.3 |
+| signoff ldo_ota | 15.8 |
+| signoff ldo_pass | 9.5 |
+| total | 1699.5 |
 
-The signoff run of ldo includes the model bench and two planted faults, the
-start-up fault and the Miller capacitor on vfb, and that of ldo_ota the
-planted pair swap. All three were caught.
+The signoff run of ldo includes the model bench and two planted faults, and
+that of ldo_ota the planted pair swap; all three were caught. The start-up
+fault, which disconnects the start-up stack in the schematic and the layout
+of ldo_bias together, leaves 8.1e-06 uA in the reference at ss_cold against
+the bias_start row's 0.05 uA. The Miller fault is caught by a thin margin:
+with the capacitor on vfb the transistor loop does not settle (1.306 V before
+the step, 1.553 V at the end of the run), its undershoot is 196.6 mV against
+the model's 154.5 mV, and the error is 21.41% against 20%.
 
 ## 3 Use
 
