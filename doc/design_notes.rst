@@ -389,3 +389,28 @@ accepts that exit only where every row of the log reads met or missed and the
 log ends with signoff's closing line, prints the missed row, and shows the
 peak of each curve in its key. A run that did not finish still stops the
 plot when its folder or figure is read.
+
+38 Metal3 pads under the minimum area
+=====================================
+
+The first macro failed m3.6 in KLayout's deck at four places and met3.6 in
+Magic's full rules at twelve, wherever a via2 sat on a via3 with no metal3
+track through it. The two vias' pads leave 0.42 by 0.42 um of metal3, under
+the 0.24 um2 minimum. Each such stack now carries a 0.5 um square of metal3.
+
+39 LEF size doubled
+===================
+
+The first LEF of the macro gave a SIZE of 369.54 by 326.54 um, twice the
+layout. The FIXED_BBOX property was read back at another scale than it was
+written in, because ``gds read`` of the leaves had rescaled Magic's internal
+grid. The property is no longer set, so the SIZE is the layout's own box
+(184.77 by 162.27 um).
+
+40 Whole nets as LEF pins
+=========================
+
+A plain ``lef write`` made each pin the whole flattened net, with the n-well,
+p-well and local interconnect of every leaf, about 2,400 lines. ``lef write
+-hide`` gives each pin as its piece at the macro's edge and covers the rest
+with obstructions, which the LEF check accepts.

@@ -13,8 +13,8 @@ reviewed on its own before it was built, by a reviewer who had no part in it
 and who simulated a scratch copy of the prototype (A1 to A5). M1 was found
 by reading the finished model bench against the plan. R17 to R26 come from
 the review of the first release and of the second revision (Design review of
-the architecture, last section); R21 and R25 belong to the macro and are
-covered by the open item ``macro_ldo`` until it is assembled. The
+the architecture, last section); R21 and R25 are covered by the macro and
+its own configuration. The
 start-up sensing the reference and the gate hold changed the architecture,
 so their first cut was reviewed by a reviewer who had no part in it, who
 simulated a scratch copy of the schematic before ldo_bias was drawn (B1 to
@@ -25,7 +25,9 @@ the pull-up is a stack of four 20 um devices (design note 27). The last
 column names the test or run that covers each finding, or the open item in
 ``signoff/pending`` that stands in until the part exists. Figures without a
 revision come from the clean-clone ``make check`` run of 2026-12-25 at
-revision f319a25.
+revision f319a25, and those of the macro (R21, R25, B5) from ``signoff run``
+of signoff/ldo_macro.toml on 2026-12-25 on the macro's first cut, before its
+commit.
 
 1 Findings
 ==========
@@ -303,6 +305,22 @@ revision f319a25.
      - A p-tap ring on vss around the pass n-well, with vss a port of
        ldo_pass.
      - DRC and LVS of ldo_pass in its configuration.
+   * - R21
+     - Nothing was assembled: the routes between the cells (gate, vfb,
+       isense, vbn and vout) existed nowhere, their capacitance was in no
+       simulation, and there was no DRC, LVS or LEF of the whole.
+     - high
+     - layout/ldo.tcl places the six leaves and joins them by hand-drawn
+       routes, with a p-tap strip between the output stage and the
+       reference row. Its configuration runs DRC in both decks, LVS of the
+       flattened macro against the hierarchical netlist, pex, the LEF check
+       and one row on the fully extracted macro.
+     - ``signoff run`` of signoff/ldo_macro.toml: DRC, LVS and LEF pass,
+       1252.6 fF of wiring (1136.6 fF in the six leaves alone), undershoot
+       154.98, 155.42 and 176.74 mV at tt, ss_cold and ff_hot_1v7 against
+       154.34, 154.81 and 176.08 mV with the leaves joined by the SPICE
+       levels. The planted via from vfb to vref
+       (tests/faults/macro_vfb_to_vref.patch) fails LVS.
    * - R22
      - layout/ldo_ota.tcl carried about 30 placement offsets copied from the
        generator's output.
@@ -332,6 +350,23 @@ revision f319a25.
      - The two ``[[fault]]`` entries of the top configuration, which must
        fail ``spec:bias_start`` and ``spec:model_undershoot``; both were
        caught (8.1e-06 uA and 21.41%).
+   * - R25
+     - A phase margin cannot be measured on the macro, because signoff
+       extracts it flat and no deck can cut vfb inside it.
+     - medium
+     - The macro's row is the undershoot, on a plain deck that instantiates
+       ldo. The loop rows stay on the leaves, with the vfb pole placed by
+       hand below.
+     - pex of the macro gives 52.3 fF of wiring on vfb, of which the route
+       adds 3.1 fF to the 49.2 fF inside ldo_ota and ldo_divider. The
+       divider's Thevenin resistance is 125 kOhm in parallel with 225 kOhm,
+       80.4 kOhm at tt and 92.4 kOhm with the resistors high (15% up, as the
+       divider current of the sizing report falls from 4.00 to 3.48 uA). The
+       wiring alone puts the pole at 32.9 MHz, 400 times the highest
+       unity-gain frequency (79 kHz, ff_hot), a phase lag of 0.14 deg. The
+       route's share moves it by under 0.01 deg. The pair's gate
+       capacitance, which lowers the pole further, is already in the
+       leaf-level loop rows.
    * - R26
      - A gate hold whose control node powers up at the released level and
        is raised only by a sub-0.1 uA pull-up engages too late on a 1 us
@@ -376,5 +411,8 @@ revision f319a25.
      - The hold device mh sits in ldo_bias, so the pass gate's route runs
        to ldo_bias as well as to ldo_ota and ldo_enable.
      - low
-     - Taken into the macro's floorplan.
-     - Open item ``macro_ldo`` in ``signoff/pending``.
+     - Taken into the macro's floorplan. The gate route branches from the
+       pass's gate line down the east side to ldo_bias and ldo_enable, about
+       180 um, and adds 32 fF to the gate node (206.5 fF of wiring in all,
+       beside about 8 pF of Miller capacitance).
+     - LVS of the macro; its ``undershoot`` row (176.74 mV worst).

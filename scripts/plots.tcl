@@ -11,7 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set output doc/plots
-set plots  {model step startup loop psrr output layout}
+set plots  {model step startup loop psrr output layout macro}
 set only   $plots
 foreach {key value} $argv {
     switch -- $key {
@@ -616,6 +616,97 @@ proc plot_layout {} {
         set size ratio -1
         [join $tiles \n]
         unset multiplot
+    "
+}
+
+# ------------------------------------------------------------------------------
+# Macro floorplan
+# ------------------------------------------------------------------------------
+
+# Renders the assembled macro and prints each leaf instance's centre in the
+# image's pixels, y from the bottom, for gnuplot's labels.
+set render_macro {
+import sys
+import klayout.db as db
+import klayout.lay as lay
+
+layers, width, height, gds, png = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), sys.argv[4], sys.argv[5]
+
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+box = top.dbbox()
+span_x = 1.04 * max(box.width(), box.height() * width / height)
+span_y = span_x * height / width
+left = box.center().x - span_x / 2
+bottom = box.center().y - span_y / 2
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+if layers:
+    view.load_layout(gds, layers, True)
+else:
+    view.load_layout(gds, True)
+view.max_hier()
+view.zoom_box(db.DBox(left, bottom, left + span_x, bottom + span_y))
+view.save_image(png, width, height)
+print(f"macro {box.width():.1f} {box.height():.1f}")
+for instance in top.each_inst():
+    centre = instance.dbbox().center()
+    print(f"leaf {instance.cell.name} {(centre.x - left) / span_x * width:.1f} "
+          f"{(centre.y - bottom) / span_y * height:.1f}")
+}
+
+proc plot_macro {} {
+    global env
+    if {![info exists env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set, so KLayout's Python module cannot be found"
+    }
+    set gds [file join build layout ldo.gds]
+    if {![file isfile $gds]} {
+        error "no $gds, run make layout"
+    }
+    set folder [file join $::work macro]
+    file delete -force $folder
+    file mkdir $folder
+    spit [file join $folder render.py] [string trim $::render_macro]
+
+    set tech [file join $env(PDK_ROOT) sky130A libs.tech klayout]
+    set layers [lindex [lsort [glob -nocomplain [file join $tech *.lyp] [file join $tech * *.lyp]]] 0]
+    set png [file join $folder ldo.png]
+    set log [file join $folder render.log]
+    if {[catch {exec $env(PYTHON_EXE) [file join $folder render.py] $layers 600 330 $gds $png >& $log}]
+        || ![file isfile $png]} {
+        error "KLayout rendered no macro, see $log"
+    }
+
+    # Leaf names over the image
+    set labels {}
+    set size ""
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^macro (\S+) (\S+)$} $line -> width height]} {
+            set size "[format %.1f $width] x [format %.1f $height] um"
+        } elseif {[regexp {^leaf (\S+) (\S+) (\S+)$} $line -> cell x y]} {
+            lappend labels "set label '$cell' at $x,$y center front boxed textcolor rgb 'black' font 'sans,10'"
+        }
+    }
+    if {$size eq "" || [llength $labels] != 6} {
+        error "the macro render gave [llength $labels] of 6 leaves, see $log"
+    }
+    gnuplot macro "
+        set title 'Macro ldo, $size, leaf cells placed and routed by hand'
+        unset border
+        unset tics
+        unset key
+        unset grid
+        set style textbox opaque fillcolor rgb 'white' noborder
+        set size ratio -1
+        set xrange \[0:600\]
+        set yrange \[0:330\]
+        [join $labels \n]
+        plot '$png' binary filetype=png with rgbimage notitle
     "
 }
 

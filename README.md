@@ -73,6 +73,18 @@ The leaf cells and their ports are listed below.
 | ldo_cc | drawn | top bot | ten cap_mim_m3_1 units, top plates on the gate and bottom plates on vout |
 | ldo_divider | drawn | vout vfb vss | 14 res_xhigh_po_2p85 units, 5 above vfb and 9 below, interleaved, with a dummy at each end |
 
+The six leaves are assembled as one macro, ldo, by layout/ldo.tcl. ldo_cc and
+ldo_pass sit side by side at the top, with vin and vout as 2 um metal3 straps
+from the pass to pins on the east edge. ldo_ota lies under ldo_cc, with
+ldo_divider beside it, so vfb runs about 23 um under the OTA to the divider
+and the gate runs about 52 um from the OTA's output past ldo_cc to the pass.
+ldo_bias and ldo_enable form the bottom row, on the far side from the output,
+below a p-tap strip on vss. A channel of metal3 tracks joins them to the OTA,
+and metal4 trunks down the east side bring vin, vss, gate and vout to it. The
+macro measures 184.77 by 162.27 um.
+
+![Floorplan of the macro ldo](doc/plots/macro.png)
+
 ### 1.1 Start-up and gate hold
 
 The beta multiplier has a stable state with no current. A stack of four
@@ -112,9 +124,10 @@ the worst value over its corners and conditions.
 
 All six cells are drawn, and every row of the regulator runs on their
 extracted netlists (capacitance only), which signoff's own table marks
-'extracted'. The routes between the cells are in no simulation: they exist
-only once the macro is assembled, which is not yet done (`macro_ldo` in
-`signoff/pending`). The model row compares the SystemVerilog model, fitted at
+'extracted'. These locked rows hold every leaf extracted alone and joined by
+the SPICE levels, so the routes between the leaves are not in them. The
+routes are only in the row of the assembled macro below, which is extracted
+whole. The model row compares the SystemVerilog model, fitted at
 tt from runs of the leaf cells, with the extracted cells. The datasheet
 (novrail_ldo datasheet) holds the same figures with the operating conditions, the
 curves and the model.
@@ -172,6 +185,39 @@ one row on that cell alone at tt, ss_cold and ff_hot. All six are signed off
 | ldo_cc | 0 errors | match | 5351 um2 | 148.6 fF | Miller capacitance | 6.76 to 9.40 pF | 9.19 pF at ss_cold (7.21 pF at ff_hot) | extracted |
 | ldo_divider | 0 errors | match | 2599 um2 | 43.7 fF | feedback ratio | 0.6410 to 0.6447 | 0.64294 | extracted |
 
+The assembled macro has its own configuration, signoff/ldo_macro.toml, with
+DRC in the kit's KLayout deck and in Magic's full rules, LVS of the flattened
+macro against ldo, ldo_amp and the six leaves, extraction, the LEF check and
+one row on the macro extracted whole: the undershoot of the step bench, whose
+deck instantiates ldo directly, at tt, ss_cold and ff_hot_1v7. Its verdict in
+the same `make check` run was MACRO_VERDICT. The macro's area is MACRO_AREA
+um2 and its wiring MACRO_WIRING fF, against 1136.6 fF inside the six leaves
+alone.
+
+| Corner | Undershoot, macro extracted whole | Undershoot, leaves joined by the SPICE levels |
+|---|---|---|
+| tt | MACRO_TT mV | 154.34 mV |
+| ss_cold | MACRO_SS mV | 154.81 mV |
+| ff_hot_1v7 | MACRO_FF mV | 176.08 mV |
+
+The leaf-level figures are those of the step bench at revision b8c91d1 (tt,
+`signoff sim`) and of `make crossings` at f319a25 (ss_cold and ff_hot_1v7, whose
+crossings are the same corners). The routes add the following wiring
+capacitance to the nets between the leaves, summed over every capacitor of
+the pex netlist on the net.
+
+| Net | Macro | Inside the leaves | Routes |
+|---|---|---|---|
+| gate | NET_GATE | 174.5 fF | NETR_GATE |
+| vfb | NET_VFB | 49.2 fF | NETR_VFB |
+| vout | NET_VOUT | 186.2 fF | NETR_VOUT |
+| isense | NET_ISENSE | 47.5 fF | NETR_ISENSE |
+
+A phase margin cannot be measured on the macro, because no deck can cut vfb
+inside a flat extraction. The 3 fF of the vfb route moves the vfb pole, near
+33 MHz with the resistors high, by under 0.01 deg at the loop's unity-gain
+frequency, so the leaf-level loop rows stand (design review table, R25).
+
 The shortest bench of each block also ran at the 26 crossings of process,
 temperature, supply and passive corner that lie outside the five corners
 (`make crossings` on 2026-12-25 at revision f319a25, with only these
@@ -202,8 +248,9 @@ so the figures hold on a machine with fewer cores).
 | signoff ldo_pass | 9.5 |
 | total | 1699.5 |
 
-The signoff run of ldo includes the model bench and two planted faults, and
-that of ldo_ota the planted pair swap; all three were caught. The start-up
+The signoff run of ldo includes the model bench and two planted faults, that
+of ldo_ota the planted pair swap and that of ldo_macro the via from vfb to
+vref; all four were caught. The start-up
 fault, which disconnects the start-up stack in the schematic and the layout
 of ldo_bias together, leaves 8.1e-06 uA in the reference at ss_cold against
 the bias_start row's 0.05 uA. The Miller fault is caught by a thin margin:
@@ -216,7 +263,8 @@ the model's 154.5 mV, and the error is 21.41% against 20%.
 `make` builds everything from source: the gm/ID tables (`make tables`), the
 netlists from xschem (`make netlist`), the sizing report (`make sizing`) and
 the model with its self-checking testbench (`make model`). `make layout`
-draws the six cells into build/layout, where signoff extracts them.
+draws the six cells and the macro into build/layout, with the macro's LEF
+abstract (build/layout/ldo.lef), where signoff extracts and checks them.
 `make check` is the test command. It builds, runs the tcltest suite and the
 model's testbench, runs `signoff run` whole on each configuration in
 `signoff/`, prints the open items of `signoff/pending`, and prints the CPU
@@ -230,7 +278,8 @@ The views of the IP are the following.
 | View | Where |
 |---|---|
 | schematic | cells/*.sch, with spice/ldo_amp.spice and spice/ldo.spice above them |
-| layout | layout/*.tcl for the six cells ldo_enable, ldo_bias, ldo_ota, ldo_pass, ldo_cc and ldo_divider (GDS in build/layout) |
+| layout | layout/ldo_*.tcl for the six cells ldo_enable, ldo_bias, ldo_ota, ldo_pass, ldo_cc and ldo_divider, and layout/ldo.tcl for the macro ldo (GDS in build/layout) |
+| LEF abstract | build/layout/ldo.lef, written by layout/ldo.tcl |
 | extracted netlist | made by signoff from the layouts (build/signoff/NAME/cells) |
 | model | model/ldo.sv, with its testbench model/ldo_tb.sv |
 | datasheet | doc/datasheet.rst, with its curves in doc/plots |
@@ -256,7 +305,7 @@ The files are arranged as follows.
 | gmid/ | `sweep.tcl` drives ngspice sweeps of nfet_01v8_lvt and pfet_01v8 at tt 27 C, ss 0 C and ff 85 C; `lookup.tcl` is the `gmid` package that interpolates them |
 | sizing/ | `size.tcl` calibrates the loop model and sizes the cells, the replica kick included; `report.txt` and `sizes.txt` are its committed output; `check_sizes.tcl` holds the schematics to it |
 | cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
-| layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators |
+| layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators, and `ldo.tcl`, which assembles the macro |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
 | benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, and one for each drawn cell; `model/` holds the model bench, its two fit decks and its step testbench |
 | model/ | `ldo.sv`, the timed real-number model, and `ldo_tb.sv`, its self-checking testbench |
@@ -267,8 +316,8 @@ The files are arranged as follows.
 
 The schematics carry no wire loads. signoff extracts the six drawn cells and
 simulates their extracted netlists, which hold the wiring capacitance inside
-each cell. The routes between the cells do not exist until the macro is
-assembled, so they are in no simulation yet.
+each cell. The routes between the cells are in the macro's own row alone,
+where the macro is extracted whole.
 Every figure of the benches is computed inside ngspice. The Tian probes of
 the loop and sense benches, the settling arithmetic of the step, restep and
 start-up benches and the current difference of the idle bench are tested on
@@ -288,14 +337,16 @@ start-up stack and the boost sit apart from the matched devices. Every MIM
 unit is drawn with 5% contact coverage, so no metal4 lies over a top plate
 beyond its contact strip.
 
-Three planted faults are patches applied by signoff to a copy of the
+Four planted faults are patches applied by signoff to a copy of the
 project. tests/faults/bias_no_startup.patch disconnects the start-up stack of
 ldo_bias in its schematic and in layout/ldo_bias.tcl together, so LVS still
 matches and the extracted cell has no start-up, and must fail the bias_start
 row. tests/faults/miller_to_vfb.patch wires the Miller capacitor's bottom
 plate to vfb and must fail model_undershoot, and
 tests/faults/ota_pair_swap.patch swaps the pair's gates in one quadrant of
-the drawn OTA and must fail LVS.
+the drawn OTA and must fail LVS. tests/faults/macro_vfb_to_vref.patch adds
+one via2 in layout/ldo.tcl where the vfb track crosses the vref drop, and
+must fail LVS of the macro.
 
 The model bench (benches/model/model.tcl) fits the model at the corner from
 two runs of the leaf cells, in which ldo_bias feeds vbn, ldo_divider gives
