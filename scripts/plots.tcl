@@ -529,10 +529,28 @@ proc plot_output {} {
 # ------------------------------------------------------------------------------
 
 # Every tile spans the same area, so the cells keep their relative sizes.
-set render {
+# One picture of a GDS through a window, in the kit's layer colours where
+# the caller found them. Both render scripts below start with it.
+set snapshot {
 import sys
 import klayout.db as db
 import klayout.lay as lay
+
+def snapshot(gds, png, window):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    if layers:
+        view.load_layout(gds, layers, True)
+    else:
+        view.load_layout(gds, True)
+    view.max_hier()
+    view.zoom_box(window)
+    view.save_image(png, width, height)
+}
+
+set render {
 
 layers, width, height = sys.argv[1], int(sys.argv[2]), int(sys.argv[3])
 cells = sys.argv[4:]
@@ -547,19 +565,9 @@ span_x = 1.08 * max(max(box.width() for box in boxes.values()),
 span_y = span_x * height / width
 
 for gds, png in zip(cells[0::2], cells[1::2]):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    if layers:
-        view.load_layout(gds, layers, True)
-    else:
-        view.load_layout(gds, True)
-    view.max_hier()
     center = boxes[gds].center()
-    view.zoom_box(db.DBox(center.x - span_x / 2, center.y - span_y / 2,
-                          center.x + span_x / 2, center.y + span_y / 2))
-    view.save_image(png, width, height)
+    snapshot(gds, png, db.DBox(center.x - span_x / 2, center.y - span_y / 2,
+                               center.x + span_x / 2, center.y + span_y / 2))
     print(f"{gds} {boxes[gds].width():.1f} {boxes[gds].height():.1f} {span_x:.1f} {span_y:.1f}")
 }
 
@@ -571,7 +579,7 @@ proc plot_layout {} {
     set folder [file join $::work layout]
     file delete -force $folder
     file mkdir $folder
-    spit [file join $folder render.py] [string trim $::render]
+    spit [file join $folder render.py] "[string trim $::snapshot]\n\n[string trim $::render]"
 
     # Tiles from KLayout
     set tech [file join $env(PDK_ROOT) sky130A libs.tech klayout]
@@ -626,9 +634,6 @@ proc plot_layout {} {
 # Renders the assembled macro and prints each leaf instance's centre in the
 # image's pixels, y from the bottom, for gnuplot's labels.
 set render_macro {
-import sys
-import klayout.db as db
-import klayout.lay as lay
 
 layers, width, height, gds, png = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), sys.argv[4], sys.argv[5]
 
@@ -641,17 +646,7 @@ span_y = span_x * height / width
 left = box.center().x - span_x / 2
 bottom = box.center().y - span_y / 2
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-if layers:
-    view.load_layout(gds, layers, True)
-else:
-    view.load_layout(gds, True)
-view.max_hier()
-view.zoom_box(db.DBox(left, bottom, left + span_x, bottom + span_y))
-view.save_image(png, width, height)
+snapshot(gds, png, db.DBox(left, bottom, left + span_x, bottom + span_y))
 print(f"macro {box.width():.1f} {box.height():.1f}")
 for instance in top.each_inst():
     centre = instance.dbbox().center()
@@ -671,7 +666,7 @@ proc plot_macro {} {
     set folder [file join $::work macro]
     file delete -force $folder
     file mkdir $folder
-    spit [file join $folder render.py] [string trim $::render_macro]
+    spit [file join $folder render.py] "[string trim $::snapshot]\n\n[string trim $::render_macro]"
 
     set tech [file join $env(PDK_ROOT) sky130A libs.tech klayout]
     set layers [lindex [lsort [glob -nocomplain [file join $tech *.lyp] [file join $tech * *.lyp]]] 0]
