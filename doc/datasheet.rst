@@ -469,8 +469,9 @@ reference. The macro's substrate must be the chip's vss.
 The macro has a configuration of its own, with DRC in the kit's KLayout deck
 and in Magic's full rules, LVS of the flattened macro against ldo, ldo_amp
 and the six cells, extraction, the LEF check and the undershoot row on the
-macro extracted whole, marked 'extracted macro' below. Its verdict in the
-same ``make check`` run was MACRO_VERDICT.
+macro extracted whole, marked 'extracted macro' below. Its figures come from
+the clean-clone ``make check`` run of 2026-12-25 at revision be724df, whose
+verdict for the macro was SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -483,9 +484,9 @@ same ``make check`` run was MACRO_VERDICT.
      - ff_hot_1v7
    * - Undershoot, 1 to 100 uA step, extracted macro
      - at most 200 mV
-     - MACRO_TT mV
-     - MACRO_SS mV
-     - MACRO_FF mV
+     - 154.98 mV
+     - 155.42 mV
+     - 176.74 mV
    * - Undershoot, the cells joined by the SPICE levels, extracted
      - at most 200 mV
      - 154.34 mV
@@ -493,9 +494,9 @@ same ``make check`` run was MACRO_VERDICT.
      - 176.08 mV
 
 The routes raise the undershoot by less than 1 mV. The macro's wiring
-capacitance is MACRO_WIRING fF, of which 1136.6 fF lies inside the six cells.
-On the nets between the cells the routes add NETR_GATE on the gate,
-NETR_VFB on vfb, NETR_VOUT on vout and NETR_ISENSE on isense. No phase margin is
+capacitance is 1252.6 fF, of which 1136.6 fF lies inside the six cells.
+On the nets between the cells the routes add 32.0 fF on the gate,
+3.1 fF on vfb, 29.0 fF on vout and 8.1 fF on isense. No phase margin is
 measured on the macro, because no bench can cut vfb inside its flat
 extraction. The vfb pole, set by the divider's 80 to 92 kOhm and some 52 fF of
 wiring, lies near 33 MHz, over 400 times the highest unity-gain frequency,

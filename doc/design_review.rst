@@ -25,9 +25,8 @@ the pull-up is a stack of four 20 um devices (design note 27). The last
 column names the test or run that covers each finding, or the open item in
 ``signoff/pending`` that stands in until the part exists. Figures without a
 revision come from the clean-clone ``make check`` run of 2026-12-25 at
-revision f319a25, and those of the macro (R21, R25, B5) from ``signoff run``
-of signoff/ldo_macro.toml on 2026-12-25 on the macro's first cut, before its
-commit.
+revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
+``make check`` run of 2026-12-25 at revision be724df.
 
 1 Findings
 ==========
@@ -318,8 +317,8 @@ commit.
      - ``signoff run`` of signoff/ldo_macro.toml: DRC, LVS and LEF pass,
        1252.6 fF of wiring (1136.6 fF in the six leaves alone), undershoot
        154.98, 155.42 and 176.74 mV at tt, ss_cold and ff_hot_1v7 against
-       154.34, 154.81 and 176.08 mV with the leaves joined by the SPICE
-       levels. The planted via from vfb to vref
+       154.34, 154.81 and 176.08 mV of the locked row, with the leaves
+       joined by the SPICE levels. The planted via from vfb to vref
        (tests/faults/macro_vfb_to_vref.patch) fails LVS.
    * - R22
      - layout/ldo_ota.tcl carried about 30 placement offsets copied from the

@@ -189,29 +189,30 @@ The assembled macro has its own configuration, signoff/ldo_macro.toml, with
 DRC in the kit's KLayout deck and in Magic's full rules, LVS of the flattened
 macro against ldo, ldo_amp and the six leaves, extraction, the LEF check and
 one row on the macro extracted whole: the undershoot of the step bench, whose
-deck instantiates ldo directly, at tt, ss_cold and ff_hot_1v7. Its verdict in
-the same `make check` run was MACRO_VERDICT. The macro's area is MACRO_AREA
-um2 and its wiring MACRO_WIRING fF, against 1136.6 fF inside the six leaves
+deck instantiates ldo directly, at tt, ss_cold and ff_hot_1v7. Its figures
+come from the clean-clone `make check` run of 2026-12-25 at revision
+be724df, which left the regulator's circuits as they were at f319a25, and
+its verdict there was SIGNOFF PASS. The macro's area is 29,983
+um2 and its wiring 1252.6 fF, against 1136.6 fF inside the six leaves
 alone.
 
 | Corner | Undershoot, macro extracted whole | Undershoot, leaves joined by the SPICE levels |
 |---|---|---|
-| tt | MACRO_TT mV | 154.34 mV |
-| ss_cold | MACRO_SS mV | 154.81 mV |
-| ff_hot_1v7 | MACRO_FF mV | 176.08 mV |
+| tt | 154.98 mV | 154.34 mV |
+| ss_cold | 155.42 mV | 154.81 mV |
+| ff_hot_1v7 | 176.74 mV | 176.08 mV |
 
-The leaf-level figures are those of the step bench at revision b8c91d1 (tt,
-`signoff sim`) and of `make crossings` at f319a25 (ss_cold and ff_hot_1v7, whose
-crossings are the same corners). The routes add the following wiring
+The leaf-level figures are those of the locked undershoot row in the same
+run. The routes add the following wiring
 capacitance to the nets between the leaves, summed over every capacitor of
 the pex netlist on the net.
 
 | Net | Macro | Inside the leaves | Routes |
 |---|---|---|---|
-| gate | NET_GATE | 174.5 fF | NETR_GATE |
-| vfb | NET_VFB | 49.2 fF | NETR_VFB |
-| vout | NET_VOUT | 186.2 fF | NETR_VOUT |
-| isense | NET_ISENSE | 47.5 fF | NETR_ISENSE |
+| gate | 206.5 fF | 174.5 fF | 32.0 fF |
+| vfb | 52.3 fF | 49.2 fF | 3.1 fF |
+| vout | 215.2 fF | 186.2 fF | 29.0 fF |
+| isense | 55.6 fF | 47.5 fF | 8.1 fF |
 
 A phase margin cannot be measured on the macro, because no deck can cut vfb
 inside a flat extraction. The 3 fF of the vfb route moves the vfb pole, near
@@ -228,25 +229,29 @@ high), phase margin 51.9 deg (ff, 85 C, 1.9 V, passives low), PSRR 34.3 dB
 and start-up 36.2 us (both ss, 0 C, 1.7 V, passives high). The start-up peak
 and the glitch, idle and mismatch rows are not among the crossing benches.
 
-The same `make check` run took the following CPU seconds (user plus system,
-so the figures hold on a machine with fewer cores).
+The `make check` run at be724df took the following CPU seconds (user plus
+system, so the figures hold on a machine with fewer cores). The run at
+f319a25, without the macro, took 1699.5 s on another machine of the same
+kind; the stages that did not change took 1.5 to 2 times longer here, so
+the figures depend on the host as well as on the work.
 
 | Stage | CPU seconds |
 |---|---|
-| tables | 250.0 |
+| tables | 428.5 |
 | netlist | 1.0 |
-| layout | 4.0 |
-| sizing | 25.2 |
-| tests | 33.1 |
-| model | 18.0 |
-| signoff ldo | 1298.9 |
-| signoff ldo_bias | 13.5 |
-| signoff ldo_cc | 10.5 |
-| signoff ldo_divider | 9.7 |
-| signoff ldo_enable | 10.3 |
-| signoff ldo_ota | 15.8 |
-| signoff ldo_pass | 9.5 |
-| total | 1699.5 |
+| layout | 7.4 |
+| sizing | 39.0 |
+| tests | 39.8 |
+| model | 33.2 |
+| signoff ldo | 2571.2 |
+| signoff ldo_bias | 15.0 |
+| signoff ldo_cc | 9.7 |
+| signoff ldo_divider | 11.3 |
+| signoff ldo_enable | 10.4 |
+| signoff ldo_macro | 59.5 |
+| signoff ldo_ota | 16.0 |
+| signoff ldo_pass | 10.1 |
+| total | 3252.1 |
 
 The signoff run of ldo includes the model bench and two planted faults, that
 of ldo_ota the planted pair swap and that of ldo_macro the via from vfb to
