@@ -65,8 +65,9 @@ $(BUILD)/netlist/lvs/ldo_macro.spice: spice/ldo.spice spice/ldo_amp.spice $(LVS)
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/ldo.gds $(BUILD)/layout/ldo.lef
 
 # Each script draws one cell from the kit's device generators and writes
-# build/layout/CELL.gds; Magic runs in that folder so its scratch files stay there.
-$(BUILD)/layout/%.gds: layout/%.tcl
+# build/layout/CELL.gds, with the shared procedures of layout/draw.tcl. Magic
+# runs in that folder so its scratch files stay there.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 \
 		|| { cat $*.log; exit 1; }

@@ -325,7 +325,8 @@ revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
        generator's output.
      - low
      - The offsets are derived from the generator's parameters (finger
-       width, pitch, tap and contact sizes).
+       width, pitch, tap and contact sizes), in layout/draw.tcl, which
+       ldo_bias and ldo_ota share.
      - LVS of ldo_ota in its configuration.
    * - R23
      - Once ldo_bias is drawn, probes that name its devices fail, because

@@ -2,6 +2,8 @@
 # ldo.tcl  regulator macro from the six drawn leaves
 # ==============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set cell   ldo
 set leaves {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider}
 
@@ -24,39 +26,6 @@ set tap_inset  0.3
 # where the risers fall and metal2 above the line is free.
 set gate_west -13.905
 set gate_east  12.525
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
-        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
-    square via1   $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.38
-    square via2   $x $y 0.28
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.42
-    square metal4 $x $y 0.42
-    square via3   $x $y 0.32
-}
 
 # Metal2 to metal4 where no track passes. The metal3 of the two pads alone
 # would be under its minimum area of 0.24 um2.

@@ -2,36 +2,19 @@
 # ldo_cc.tcl  Miller capacitor, 5 x 2 MIM units
 # ==============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set cell     ldo_cc
 set columns  5
 set rows     2
 set side     20
 set coverage 5
 
-# MIM generator rules
-set bot_surround 0.2    ;# metal3 bottom plate around the top plate
-set cap_spacing  1.2    ;# between rows of plates
-set cap_surround 0.2    ;# top plate around its contact
-set top_surround 0.005  ;# metal4 around the top-plate contact
-set end_spacing  1.2    ;# bottom plate to its contact strip
-set end_surround 0.1    ;# metal3 around the strip's via3
-set via_size     0.32   ;# via3
-set via_surround 0.08   ;# metal4 around the strip's via3
-
 set bar_gap 0.8
 set bar_w   1.0
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
 proc frame {x1 y1 x2 y2} {
     box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    frame $x1 $y1 $x2 $y2
-    paint $layer
 }
 
 # ------------------------------------------------------------------------------

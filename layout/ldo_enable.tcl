@@ -2,6 +2,8 @@
 # ldo_enable.tcl  enable buffer and switches from kit devices
 # ==============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set cell ldo_enable
 
 # Risers and spines on metal2 run vertically, buses on metal3 horizontally.
@@ -11,33 +13,6 @@ set riser_w 0.3
 set spine_w 0.4
 set margin  1.2
 set gap     1.4
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
-        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
-    square via1   $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.38
-    square via2   $x $y 0.28
-}
 
 # ------------------------------------------------------------------------------
 # Generator geometry
@@ -57,30 +32,9 @@ proc half_height {type w} {
     return [expr {$w / 2.0 + ($type eq "pfet" ? 1.095 : 0.995)}]
 }
 
-# The generators draw at the origin, so each device gets a cell of its own.
-proc device {name type x y w l} {
-    load ${::cell}_$name
-    set values [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    foreach {key value} [list w $w l $l viagl 100 viagr 100] {
-        dict set values $key $value
-    }
-    sky130::sky130_fd_pr__${type}_01v8_draw $values
-    load $::cell
-    box values 0 0 0 0
-    getcell ${::cell}_$name child 0 0 parent [fmt $x]um [fmt $y]um
-    set ::origin($name) [list $x $y]
-}
-
-# Riser from a contact at (dx, dy) of a device to a bus
-proc riser {name dx dy bus} {
-    lassign $::origin($name) x0 y0
-    set x [expr {$x0 + $dx}]
-    set y [expr {$y0 + $dy}]
-    set end $::bus_y($bus)
-    via1 $x $y
-    rect metal2 [expr {$x - $::riser_w / 2}] $y [expr {$x + $::riser_w / 2}] $end
-    via2 $x $end
-    lappend ::bus_x($bus) $x
+# Single-finger fets with both gate contacts
+proc fet {name type x y w l} {
+    device $name sky130_fd_pr__${type}_01v8 $x $y [list w $w l $l viagl 100 viagr 100]
 }
 
 # The generators put a gate pad at both ends, and at L = 0.15 the unused one
@@ -88,22 +42,6 @@ proc riser {name dx dy bus} {
 proc pad {name dx dy} {
     lassign $::origin($name) x0 y0
     square metal1 [expr {$x0 + $dx}] [expr {$y0 + $dy}] 0.32
-}
-
-proc bridge {name x1 y1 x2 y2} {
-    lassign $::origin($name) x0 y0
-    rect metal1 [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
-}
-
-# Buses one pitch apart from y0 upwards; returns the last one's height
-proc channel {y0 buses} {
-    set k 0
-    foreach {bus net} $buses {
-        set ::bus_y($bus) [expr {$y0 + $k * $::pitch}]
-        set ::bus_net($bus) $net
-        incr k
-    }
-    return [expr {$y0 + ($k - 1) * $::pitch}]
 }
 
 load $cell
@@ -175,8 +113,8 @@ set gates {
 
 foreach {column pfet pw pl nfet nw nl drains} $columns {
     set x $column_x($column)
-    device $pfet pfet $x $p_y $pw $pl
-    device $nfet nfet $x $n_y $nw $nl
+    fet $pfet pfet $x $p_y $pw $pl
+    fet $nfet nfet $x $n_y $nw $nl
     set size($pfet) [list pfet $pw $pl top_vin]
     set size($nfet) [list nfet $nw $nl low_vss]
     set drain($pfet) [lindex $drains 0]
@@ -205,40 +143,7 @@ foreach {name net} $gates {
 # Buses, spines and ports
 # ------------------------------------------------------------------------------
 
-set k 0
-foreach net $ports {
-    set spine_x($net) [expr {$spine_x0 + $k * $pitch}]
-    incr k
-}
-
-set half [expr {$bus_w / 2}]
-foreach bus [lsort [array names bus_x]] {
-    set net $bus_net($bus)
-    set y   $bus_y($bus)
-    set left [expr {[tcl::mathfunc::min {*}$bus_x($bus)] - $half}]
-    rect metal3 $left [expr {$y - $half}] [expr {$spine_x($net) + $half}] [expr {$y + $half}]
-    via2 $spine_x($net) $y
-    lappend spine_y($net) $y
-}
-
-set half [expr {$spine_w / 2}]
-foreach net $ports {
-    set x $spine_x($net)
-    set low  [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.25}]
-    set high [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.25}]
-    rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
-    set spine_low($net) $low
-}
-
-set port 1
-foreach net $ports {
-    set x $spine_x($net)
-    box values [fmt [expr {$x - $half}]]um [fmt $spine_low($net)]um \
-        [fmt [expr {$x + $half}]]um [fmt [expr {$spine_low($net) + 0.4}]]um
-    label $net c metal2
-    port make $port
-    incr port
-}
+spines $spine_x0 $ports $ports
 
 # ------------------------------------------------------------------------------
 # Output

@@ -2,6 +2,8 @@
 # ldo_pass.tcl  pass device array with its replica inside
 # ==============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set cell ldo_pass
 
 # Finger pitch and ring offset as the kit's generator draws 5 um by 0.4 um
@@ -30,35 +32,8 @@ set sense_y -7.5
 set strap_w  2.0
 set sense_w  1.0
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
-        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
-    square via1   $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.38
-    square via2   $x $y 0.28
-}
-
 # Riser from a strip at height y to a strap
-proc riser {x y strap} {
+proc strap_riser {x y strap} {
     set top $::strap_y($strap)
     via1 $x $y
     rect metal2 [expr {$x - $::riser_w / 2}] $y [expr {$x + $::riser_w / 2}] $top
@@ -114,9 +89,9 @@ foreach {name nf left right nets} $blocks {
         set strip [expr {$x + ($j - $nf / 2.0) * $pitch}]
         set net [lindex $nets [expr {$j % 2}]]
         if {$net eq "vin"} {
-            riser $strip 1.5 vin
+            strap_riser $strip 1.5 vin
         } else {
-            riser $strip -1.5 $net
+            strap_riser $strip -1.5 $net
         }
     }
     set ring($name) [list [expr {$x - [half_width $nf]}] [expr {$x + [half_width $nf]}]]
@@ -132,8 +107,8 @@ foreach {low high} {2.705 2.935 -2.935 -2.705} {
     rect metal1 $gate_left $low $gate_right $high
 }
 
-riser [lindex $ring(left) 0]  2.8 vin
-riser [lindex $ring(right) 1] 2.8 vin
+strap_riser [lindex $ring(left) 0]  2.8 vin
+strap_riser [lindex $ring(right) 1] 2.8 vin
 
 # ------------------------------------------------------------------------------
 # Substrate tie

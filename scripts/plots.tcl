@@ -571,31 +571,47 @@ for gds, png in zip(cells[0::2], cells[1::2]):
     print(f"{gds} {boxes[gds].width():.1f} {boxes[gds].height():.1f} {span_x:.1f} {span_y:.1f}")
 }
 
-proc plot_layout {} {
+# The kit's KLayout layer colours, or "" for KLayout's own
+proc layer_file {} {
+    set tech [file join $::env(PDK_ROOT) sky130A libs.tech klayout]
+    return [lindex [lsort [glob -nocomplain [file join $tech *.lyp] [file join $tech * *.lyp]]] 0]
+}
+
+# Runs a render script in the empty folder work/NAME, with the image size and
+# the GDS files and pictures in arguments, and returns its log
+proc render {name script width height gds_files arguments} {
     global env
     if {![info exists env(PYTHON_EXE)]} {
         error "PYTHON_EXE is not set, so KLayout's Python module cannot be found"
     }
-    set folder [file join $::work layout]
-    file delete -force $folder
-    file mkdir $folder
-    spit [file join $folder render.py] "[string trim $::snapshot]\n\n[string trim $::render]"
-
-    # Tiles from KLayout
-    set tech [file join $env(PDK_ROOT) sky130A libs.tech klayout]
-    set layers [lindex [lsort [glob -nocomplain [file join $tech *.lyp] [file join $tech * *.lyp]]] 0]
-    set arguments {}
-    foreach cell {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider} {
-        set gds [file join build layout $cell.gds]
+    foreach gds $gds_files {
         if {![file isfile $gds]} {
             error "no $gds, run make layout"
         }
+    }
+    set folder [file join $::work $name]
+    file delete -force $folder
+    file mkdir $folder
+    spit [file join $folder render.py] "[string trim $::snapshot]\n\n[string trim $script]"
+
+    set log [file join $folder render.log]
+    if {[catch {exec $env(PYTHON_EXE) [file join $folder render.py] [layer_file] $width $height {*}$arguments >& $log}]} {
+        error "KLayout rendered no $name, see $log"
+    }
+    return $log
+}
+
+proc plot_layout {} {
+    # Tiles from KLayout
+    set folder [file join $::work layout]
+    set files {}
+    set arguments {}
+    foreach cell {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider} {
+        set gds [file join build layout $cell.gds]
+        lappend files $gds
         lappend arguments $gds [file join $folder $cell.png]
     }
-    set log [file join $folder render.log]
-    if {[catch {exec $env(PYTHON_EXE) [file join $folder render.py] $layers 320 190 {*}$arguments >& $log}]} {
-        error "KLayout rendered no layout, see $log"
-    }
+    set log [render layout $::render 320 190 $files $arguments]
 
     # Six tiles in one image
     set tiles {}
@@ -614,6 +630,7 @@ proc plot_layout {} {
     if {[llength $tiles] != 6} {
         error "KLayout rendered [llength $tiles] of 6 cells, see $log"
     }
+    set layers [layer_file]
     set source [expr {$layers eq "" ? "default KLayout colours" : "layer colours of [file tail $layers]"}]
     gnuplot layout "
         set multiplot layout 2,3 title 'Drawn cells at one scale, each tile [format %.0f $span_x] x [format %.0f $span_y] um, $source'\
@@ -655,25 +672,10 @@ for instance in top.each_inst():
 }
 
 proc plot_macro {} {
-    global env
-    if {![info exists env(PYTHON_EXE)]} {
-        error "PYTHON_EXE is not set, so KLayout's Python module cannot be found"
-    }
     set gds [file join build layout ldo.gds]
-    if {![file isfile $gds]} {
-        error "no $gds, run make layout"
-    }
-    set folder [file join $::work macro]
-    file delete -force $folder
-    file mkdir $folder
-    spit [file join $folder render.py] "[string trim $::snapshot]\n\n[string trim $::render_macro]"
-
-    set tech [file join $env(PDK_ROOT) sky130A libs.tech klayout]
-    set layers [lindex [lsort [glob -nocomplain [file join $tech *.lyp] [file join $tech * *.lyp]]] 0]
-    set png [file join $folder ldo.png]
-    set log [file join $folder render.log]
-    if {[catch {exec $env(PYTHON_EXE) [file join $folder render.py] $layers 600 330 $gds $png >& $log}]
-        || ![file isfile $png]} {
+    set png [file join $::work macro ldo.png]
+    set log [render macro $::render_macro 600 330 [list $gds] [list $gds $png]]
+    if {![file isfile $png]} {
         error "KLayout rendered no macro, see $log"
     }
 

@@ -310,7 +310,7 @@ The files are arranged as follows.
 | gmid/ | `sweep.tcl` drives ngspice sweeps of nfet_01v8_lvt and pfet_01v8 at tt 27 C, ss 0 C and ff 85 C; `lookup.tcl` is the `gmid` package that interpolates them |
 | sizing/ | `size.tcl` calibrates the loop model and sizes the cells, the replica kick included; `report.txt` and `sizes.txt` are its committed output; `check_sizes.tcl` holds the schematics to it |
 | cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
-| layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators, and `ldo.tcl`, which assembles the macro |
+| layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators, `ldo.tcl`, which assembles the macro, and `draw.tcl`, the shapes, vias, generator offsets and wiring procedures that every script sources |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
 | benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, and one for each drawn cell; `model/` holds the model bench, its two fit decks and its step testbench |
 | model/ | `ldo.sv`, the timed real-number model, and `ldo_tb.sv`, its self-checking testbench |
