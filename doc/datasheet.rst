@@ -470,7 +470,7 @@ The macro has a configuration of its own, with DRC in the kit's KLayout deck
 and in Magic's full rules, LVS of the flattened macro against ldo, ldo_amp
 and the six cells, extraction, the LEF check and the undershoot row on the
 macro extracted whole, marked 'extracted macro' below. Its figures come from
-the clean-clone ``make check`` run of 2026-12-25 at revision be724df, whose
+the clean-clone ``make check`` run of 2026-12-25 at revision 5cb5722, whose
 verdict for the macro was SIGNOFF PASS.
 
 .. list-table::

@@ -26,7 +26,7 @@ column names the test or run that covers each finding, or the open item in
 ``signoff/pending`` that stands in until the part exists. Figures without a
 revision come from the clean-clone ``make check`` run of 2026-12-25 at
 revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
-``make check`` run of 2026-12-25 at revision be724df.
+``make check`` run of 2026-12-25 at revision 5cb5722.
 
 1 Findings
 ==========

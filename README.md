@@ -191,8 +191,8 @@ macro against ldo, ldo_amp and the six leaves, extraction, the LEF check and
 one row on the macro extracted whole: the undershoot of the step bench, whose
 deck instantiates ldo directly, at tt, ss_cold and ff_hot_1v7. Its figures
 come from the clean-clone `make check` run of 2026-12-25 at revision
-be724df, which left the regulator's circuits as they were at f319a25, and
-its verdict there was SIGNOFF PASS. The macro's area is 29,983
+5cb5722, which left the regulator's circuits as they were at f319a25 and drew
+the same GDS as be724df, and its verdict there was SIGNOFF PASS. The macro's area is 29,983
 um2 and its wiring 1252.6 fF, against 1136.6 fF inside the six leaves
 alone.
 
@@ -229,7 +229,7 @@ high), phase margin 51.9 deg (ff, 85 C, 1.9 V, passives low), PSRR 34.3 dB
 and start-up 36.2 us (both ss, 0 C, 1.7 V, passives high). The start-up peak
 and the glitch, idle and mismatch rows are not among the crossing benches.
 
-The `make check` run at be724df took the following CPU seconds (user plus
+The `make check` run at 5cb5722 took the following CPU seconds (user plus
 system, so the figures hold on a machine with fewer cores). The run at
 f319a25, without the macro, took 1699.5 s on another machine of the same
 kind; the stages that did not change took 1.5 to 2 times longer here, so
@@ -237,21 +237,21 @@ the figures depend on the host as well as on the work.
 
 | Stage | CPU seconds |
 |---|---|
-| tables | 428.5 |
-| netlist | 1.0 |
-| layout | 7.4 |
-| sizing | 39.0 |
-| tests | 39.8 |
-| model | 33.2 |
-| signoff ldo | 2571.2 |
-| signoff ldo_bias | 15.0 |
-| signoff ldo_cc | 9.7 |
-| signoff ldo_divider | 11.3 |
-| signoff ldo_enable | 10.4 |
-| signoff ldo_macro | 59.5 |
-| signoff ldo_ota | 16.0 |
-| signoff ldo_pass | 10.1 |
-| total | 3252.1 |
+| tables | 498.2 |
+| netlist | 1.2 |
+| layout | 7.7 |
+| sizing | 40.7 |
+| tests | 49.3 |
+| model | 35.4 |
+| signoff ldo | 2466.8 |
+| signoff ldo_bias | 15.6 |
+| signoff ldo_cc | 10.4 |
+| signoff ldo_divider | 10.6 |
+| signoff ldo_enable | 10.1 |
+| signoff ldo_macro | 58.9 |
+| signoff ldo_ota | 17.7 |
+| signoff ldo_pass | 10.9 |
+| total | 3233.5 |
 
 The signoff run of ldo includes the model bench and two planted faults, that
 of ldo_ota the planted pair swap and that of ldo_macro the via from vfb to
