@@ -11,7 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set output doc/plots
-set plots  {model step startup loop psrr output layout macro}
+set plots  {model step startup loop psrr noise output layout macro}
 set only   $plots
 foreach {key value} $argv {
     switch -- $key {
@@ -455,6 +455,43 @@ proc plot_psrr {} {
         set xlabel 'Frequency (Hz)'
         set ylabel 'PSRR (dB)'
         set key top right
+        plot [join $curves {, }]
+    "
+}
+
+# ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+# The noise bench writes noise.dat in its run folder, frequency and two
+# densities in V/sqrt(Hz): as the kit models it, and with the poly resistor
+# bodies put back from the operating point.
+proc plot_noise {} {
+    set out [simulate noise noise {tt ff_hot_1v7}]
+    set curves {}
+    foreach {corner hue} {tt blue ff_hot_1v7 red} {
+        set folder [run_folder $out noise $corner]
+        set data [file join $folder noise.dat]
+        if {![file isfile $data] || [file size $data] == 0} {
+            error "the noise bench wrote no noise.dat in $folder"
+        }
+        set kit      [format %.1f [figure $folder kit_uv]]
+        set restored [format %.1f [figure $folder restored_uv]]
+        lappend curves "'$data' using 1:(\$3*1e9) with lines lw 2 lc rgb '[colour $hue]'\
+            title '$corner ([conditions $folder]), bodies restored, $restored uV rms'"
+        lappend curves "'$data' using 1:(\$2*1e9) with lines lw 2 dt 2 lc rgb '[colour $hue]'\
+            title '$corner, as the kit models it, $kit uV rms'"
+    }
+    gnuplot noise "
+        set title 'Output noise density at 10 uA load, extracted cells, estimate'
+        set logscale xy
+        set xrange \[10:1e5\]
+        set format x '%.0s%c'
+        set xlabel 'Frequency (Hz)'
+        set ylabel 'Noise density (nV/sqrt(Hz))'
+        set yrange \[30:3000\]
+        set ytics (30, 100, 300, 1000, 3000)
+        set key bottom left title 'rms from 10 Hz to 100 kHz'
         plot [join $curves {, }]
     "
 }
