@@ -22,7 +22,7 @@ TABLES    := $(foreach d,$(DEVICES),$(foreach p,$(PROCESSES),$(BUILD)/gmid/$(d)_
 SIM       := $(CELLS:%=$(BUILD)/netlist/sim/%.spice)
 LVS       := $(CELLS:%=$(BUILD)/netlist/lvs/%.spice)
 
-.PHONY: all tables netlist layout sizing model report test signoff pending check crossings plots clean
+.PHONY: all tables netlist layout sizing model model-corners report test signoff pending check crossings plots clean
 
 all: tables netlist sizing model
 
@@ -105,6 +105,10 @@ $(BUILD)/model/ldo_tb.log: model/ldo.sv model/ldo_tb.sv
 	@grep -q '^ldo_tb: all checks passed' $@.run || { cat $@.run; exit 1; }
 	@mv $@.run $@
 	@cat $@
+
+# Outside CI: the model bench at the four corners, into model/corners/
+model-corners: tables netlist layout
+	$(TCLSH) scripts/model_corners.tcl -jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -8,6 +8,10 @@ module ldo_tb;
 
     localparam real TAU_NS = 55.0;
 
+    // Operating point of benches/model/dropout.sp on the extracted cells at
+    // tt (model bench, signoff sim signoff/ldo.toml model --corner tt)
+    localparam real DROPOUT_V = 1.14337;
+
     integer failures = 0;
 
     task automatic check(input logic ok, input string what);
@@ -23,12 +27,21 @@ module ldo_tb;
         bad = (v != v) || (v > 100.0) || (v < -100.0);
     endfunction
 
+    function automatic real ramp(input real t, input real t0, input real t1, input real v0, input real v1);
+        if (t <= t0)
+            ramp = v0;
+        else if (t >= t1)
+            ramp = v1;
+        else
+            ramp = v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+    endfunction
+
     // ---------------------------------------------------------------------
     // Known answer with no loop
     // ---------------------------------------------------------------------
     // en stays low, so the gate is held at vin and the pass device is off.
-    // A current of 1.4 V / 550 Ohm into vout charges 100 pF through the
-    // 550 Ohm pull-down: vout = 1.4 V (1 - exp(-t / 55 ns)).
+    // A current of 1.4 V / 550 Ohm into vout from 99.5 ns charges 100 pF
+    // through the 550 Ohm pull-down: vout = 1.4 V (1 - exp(-t / 55 ns)).
     real rc_vin, rc_vref, rc_load, rc_out;
     logic rc_en;
 
@@ -46,12 +59,12 @@ module ldo_tb;
     );
 
     // ---------------------------------------------------------------------
-    // Closed loop at two time steps
+    // Closed loop at two tolerances
     // ---------------------------------------------------------------------
     real vin, vref, iload, coarse_out, fine_out;
     logic en;
 
-    ldo #(.STEP_NS(1.0)) coarse (
+    ldo coarse (
         .vin   (vin),
         .vref  (vref),
         .iload (iload),
@@ -59,7 +72,7 @@ module ldo_tb;
         .vout  (coarse_out)
     );
 
-    ldo #(.STEP_NS(0.5)) fine (
+    ldo #(.TOLERANCE(2e-6)) fine (
         .vin   (vin),
         .vref  (vref),
         .iload (iload),
@@ -68,11 +81,55 @@ module ldo_tb;
     );
 
     // ---------------------------------------------------------------------
+    // Dropout, inputs with NaN, en unknown and a sourcing load
+    // ---------------------------------------------------------------------
+    real drop_vin, drop_load, drop_out;
+    logic drop_en;
+    real nan_vin, nan_load, nan_out;
+    real source_load, source_out;
+    real unknown_out;
+    logic unknown_en;
+
+    ldo dropout (
+        .vin   (drop_vin),
+        .vref  (vref),
+        .iload (drop_load),
+        .en    (drop_en),
+        .vout  (drop_out)
+    );
+
+    ldo nan (
+        .vin   (nan_vin),
+        .vref  (vref),
+        .iload (nan_load),
+        .en    (en),
+        .vout  (nan_out)
+    );
+
+    ldo source (
+        .vin   (vin),
+        .vref  (vref),
+        .iload (source_load),
+        .en    (en),
+        .vout  (source_out)
+    );
+
+    ldo unknown (
+        .vin   (vin),
+        .vref  (vref),
+        .iload (iload),
+        .en    (unknown_en),
+        .vout  (unknown_out)
+    );
+
+    // ---------------------------------------------------------------------
     // Stimulus
     // ---------------------------------------------------------------------
-    // Supply and reference ramp in 10 us, en rises at 12 us and falls at
-    // 100 us, and the load steps from 1 to 100 uA in 100 ns at 60 us. Inputs
-    // change half a step ahead of the model's updates.
+    // Supply and reference ramp in 10 us and en rises at 12 us. The load
+    // steps from 1 to 100 uA in 100 ns at 60 us and en falls at 100 us. The
+    // dropout instance stays enabled, and its supply falls to 1.2 V over
+    // 110-115 us with 50 uA. Ramps are written every nanosecond and steps
+    // once.
     initial begin
         rc_vin  = 1.8;
         rc_vref = 0.9;
@@ -81,22 +138,49 @@ module ldo_tb;
         #99.5 rc_load = -1.4 / 550.0;
     end
 
-    initial begin
-        vin   = 0.0;
-        vref  = 0.0;
-        iload = 1e-6;
-        en    = 1'b0;
-        forever begin
-            #0.25;
-            vin  = ($realtime < 10000.0) ? 1.8 * $realtime / 10000.0 : 1.8;
-            vref = ($realtime < 10000.0) ? 0.9 * $realtime / 10000.0 : 0.9;
-            en   = ($realtime >= 12000.0) && ($realtime < 100000.0);
-            if ($realtime < 60000.0)
-                iload = 1e-6;
-            else if ($realtime < 60100.0)
-                iload = 1e-6 + 99e-6 * ($realtime - 60000.0) / 100.0;
-            else
-                iload = 100e-6;
+    real nan_value;
+
+    initial begin : stimulus
+        integer step;
+
+        nan_value = 0.0;
+        nan_value = nan_value / nan_value;
+        en          = 1'b0;
+        drop_en     = 1'b0;
+        unknown_en  = 1'b0;
+        iload       = 1e-6;
+        drop_load   = 1e-6;
+        nan_load    = 10e-6;
+        source_load = 10e-6;
+        for (step = 0; step <= 10000; step = step + 1) begin
+            vin      = 1.8 * step / 10000.0;
+            vref     = 0.9 * step / 10000.0;
+            drop_vin = vin;
+            nan_vin  = vin;
+            #1;
+        end
+
+        #(12000.0 - $realtime);
+        en         = 1'b1;
+        drop_en    = 1'b1;
+        unknown_en = 1'b1;
+        #(50000.0 - $realtime) unknown_en = 1'bx;
+        #(60000.0 - $realtime);
+        for (step = 1; step <= 100; step = step + 1) begin
+            #1 iload = 1e-6 + 99e-6 * step / 100.0;
+        end
+        #(70000.0 - $realtime) source_load = -100e-6;
+        #(80000.0 - $realtime) nan_vin = nan_value;
+        #(81000.0 - $realtime) nan_vin = 1.8;
+        #(85000.0 - $realtime) nan_load = nan_value;
+        #(86000.0 - $realtime) nan_load = 10e-6;
+        #(100000.0 - $realtime) en = 1'b0;
+        #(110000.0 - $realtime);
+        for (step = 1; step <= 5000; step = step + 1) begin
+            #1;
+            drop_vin = 1.8 - 0.6 * step / 5000.0;
+            if (step <= 100)
+                drop_load = 1e-6 + 49e-6 * step / 100.0;
         end
     end
 
@@ -105,26 +189,42 @@ module ldo_tb;
     // ---------------------------------------------------------------------
     integer bad_samples = 0;
 
-    always #1 begin
-        if (bad(rc_out) || bad(coarse_out) || bad(fine_out))
+    always #5 begin
+        if (bad(rc_out) || bad(coarse_out) || bad(fine_out) || bad(drop_out) || bad(nan_out)
+            || bad(source_out) || bad(unknown_out))
             bad_samples = bad_samples + 1;
     end
 
     // ---------------------------------------------------------------------
     // Checks
     // ---------------------------------------------------------------------
-    real rc_samples[4] = '{28.0, 55.0, 110.0, 275.0};
+    real rc_samples[4] = '{55.0, 110.0, 165.0, 275.0};
     real answer, pre_step, settled, coarse_low, fine_low, coarse_dip, fine_dip, step_change;
+    real drop_low, drop_high;
+    integer quiet_steps;
+
+    // A NaN on vin over 80-81 us and on iload over 85-86 us is held out
+    real nan_before, nan_worst;
 
     initial begin
-        // RC step, read half a step after the model's updates. The model holds
-        // each input over the step that ends at its update, so the load
-        // applied at 99.5 ns acts from 99 ns.
+        #79900;
+        nan_before = nan_out;
+        nan_worst  = 0.0;
+        repeat (1600) begin
+            #5;
+            if ($abs(nan_out - nan_before) > nan_worst)
+                nan_worst = $abs(nan_out - nan_before);
+        end
+        check(nan_worst < 1e-3, $sformatf("NaN on vin and iload held out: within %.3f mV of %.4f V", 1e3 * nan_worst, nan_before));
+    end
+
+    initial begin
+        // RC step, read against the time of the model's last update
         foreach (rc_samples[index]) begin
-            #(99.0 + rc_samples[index] + 0.5 - $realtime);
-            answer = 1.4 * (1.0 - $exp(-rc_samples[index] / TAU_NS));
-            check($abs(rc_out - answer) < 1e-3,
-                  $sformatf("RC %0.0f ns after the step: %.5f V, expected %.5f V", rc_samples[index], rc_out, answer));
+            #(99.5 + rc_samples[index] - $realtime);
+            answer = 1.4 * (1.0 - $exp(-(rc.updated_at - 99.5) / TAU_NS));
+            check(rc.updated_at > 100.0 && $abs(rc_out - answer) < 1e-3,
+                  $sformatf("RC %0.1f ns after the step: %.5f V, expected %.5f V", rc.updated_at - 99.5, rc_out, answer));
         end
 
         // Pulled down while en is low
@@ -134,12 +234,13 @@ module ldo_tb;
         // Start-up: in the window and within 1% of the level 5 us later
         #(55000.0 - $realtime);
         settled = coarse_out;
+        check(unknown_out < 0.1, $sformatf("held off 5 us after en goes unknown: %.4f V", unknown_out));
         #(59900.0 - $realtime);
         pre_step = coarse_out;
         check($abs(pre_step - 1.4) < 0.042, $sformatf("output 47.9 us after enable: %.4f V", pre_step));
         check($abs(pre_step - settled) < 0.014, $sformatf("settled to 1%%: %.4f V at 55 us, %.4f V at 59.9 us", settled, pre_step));
 
-        // Undershoot at both steps
+        // Undershoot at both tolerances
         coarse_low = coarse_out;
         fine_low   = fine_out;
         repeat (10000) begin
@@ -147,15 +248,41 @@ module ldo_tb;
             if (coarse_out < coarse_low) coarse_low = coarse_out;
             if (fine_out < fine_low) fine_low = fine_out;
         end
-        coarse_dip = pre_step - coarse_low;
-        fine_dip   = pre_step - fine_low;
-        step_change     = $abs(coarse_dip - fine_dip) / fine_dip;
-        check(coarse_dip > 0.05 && coarse_dip < 0.4, $sformatf("undershoot at 1 ns: %.2f mV", 1e3 * coarse_dip));
-        check(step_change < 0.01, $sformatf("undershoot at 0.5 ns: %.2f mV, %.3f%% from 1 ns", 1e3 * fine_dip, 100.0 * step_change));
+        coarse_dip  = pre_step - coarse_low;
+        fine_dip    = pre_step - fine_low;
+        step_change = $abs(coarse_dip - fine_dip) / fine_dip;
+        check(coarse_dip > 0.05 && coarse_dip < 0.4, $sformatf("undershoot at 20 uV a step: %.2f mV", 1e3 * coarse_dip));
+        check(step_change < 0.01, $sformatf("undershoot at 2 uV a step: %.2f mV, %.3f%% apart", 1e3 * fine_dip, 100.0 * step_change));
+
+        // The step grows while nothing moves: 30 us of steady load in
+        // fewer than 1500 steps, 20 ns on average
+        #(70000.0 - $realtime);
+        quiet_steps = coarse.steps;
+        #30000;
+        quiet_steps = coarse.steps - quiet_steps;
+        check(quiet_steps < 1500, $sformatf("steps over 30 us of steady load: %0d", quiet_steps));
+
+        // A sourcing load of 100 uA from 70 us lifts vout onto the pass
+        // device's body diode, above vin
+        check(source_out > 1.9 && source_out < 2.7,
+              $sformatf("sourcing load clamped by the body diode: %.4f V", source_out));
 
         // Pulled down again after en falls at 100 us
         #(105000.0 - $realtime);
         check(coarse_out < 0.1, $sformatf("pulled down 5 us after en falls: %.4f V", coarse_out));
+
+        // Dropout: steady and within 10 mV of the transistors
+        #(230000.0 - $realtime);
+        drop_low   = drop_out;
+        drop_high  = drop_out;
+        repeat (2000) begin
+            #5;
+            if (drop_out < drop_low)  drop_low  = drop_out;
+            if (drop_out > drop_high) drop_high = drop_out;
+        end
+        check(drop_high - drop_low < 1e-3, $sformatf("dropout steady: %.3f mV peak to peak over 10 us", 1e3 * (drop_high - drop_low)));
+        check($abs(drop_out - DROPOUT_V) < 0.010,
+              $sformatf("dropout at 1.2 V and 50 uA: %.4f V, transistors %.4f V", drop_out, DROPOUT_V));
 
         check(bad_samples == 0, $sformatf("no NaN or infinite output (%0d bad samples)", bad_samples));
 

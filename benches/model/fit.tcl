@@ -159,6 +159,9 @@ proc fit::ekv_fit {voltages currents ut} {
         set n_high  [expr {$n + 2 * $n_step}]
     }
     lassign $best error is vt n
+    if {$n <= 0.5 + 1e-9 || $vt <= $vlow - 0.3 || $vt >= $vhigh + 0.3} {
+        error "EKV fit ends at its search limit (VT $vt V, n $n)"
+    }
     dict create is $is vt $vt n $n rms_log [expr {sqrt($error / ([llength $points] / 2))}]
 }
 
@@ -308,6 +311,68 @@ proc fit::rise_time {times values from fraction} {
     error "never reached"
 }
 
+# Mean of one column over [from, to]
+proc fit::plateau {rows index from to} {
+    mean [column [window $rows $from $to] $index]
+}
+
+# Time constant of an exponential approach to final, from the slope of
+# log|y - final| over the points given
+proc fit::time_constant {times values final} {
+    set ts {}
+    set logs {}
+    foreach t $times y $values {
+        set distance [expr {abs($y - $final)}]
+        if {$distance <= 0} {
+            continue
+        }
+        lappend ts $t
+        lappend logs [expr {log($distance)}]
+    }
+    if {[llength $ts] < 3} {
+        error "too few points for a time constant"
+    }
+    set slope [slope $ts $logs [mean $ts] 1e9]
+    if {$slope >= 0} {
+        error "no decay toward $final"
+    }
+    expr {-1.0 / $slope}
+}
+
+# Minimum of a function of one variable on [low, high] by golden section.
+# A minimum at either end is an error, because the bound then decided it.
+proc fit::golden {cost low high} {
+    set a $low
+    set b $high
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set k 0} {$k < 80} {incr k} {
+        set x1 [expr {$b - $ratio * ($b - $a)}]
+        set x2 [expr {$a + $ratio * ($b - $a)}]
+        if {[{*}$cost $x1] < [{*}$cost $x2]} {
+            set b $x2
+        } else {
+            set a $x1
+        }
+    }
+    set x [expr {($a + $b) / 2.0}]
+    set margin [expr {1e-4 * ($high - $low)}]
+    if {$x - $low < $margin || $high - $x < $margin} {
+        error "minimum at the search limit $x of \[$low, $high\]"
+    }
+    return $x
+}
+
+# A fitted value outside its plausible range stops the bench.
+proc fit::bound {name value low high} {
+    if {![string is double -strict $value]} {
+        error "$name is '$value', not a number"
+    }
+    if {!($value >= $low && $value <= $high)} {
+        error "$name = $value lies outside \[$low, $high\]"
+    }
+    return $value
+}
+
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
@@ -324,6 +389,29 @@ proc fit::undershoot {rows before from to} {
         }
     }
     expr {$level - $lowest}
+}
+
+# Settling time: the last time after from at which the output lies outside
+# fraction of the level at the end of the data, less from. The output must be
+# inside the band over the last tenth of the data.
+proc fit::settling {rows from fraction} {
+    set final [lindex [lindex $rows end] 1]
+    set band [expr {abs($fraction * $final)}]
+    set last {}
+    foreach row $rows {
+        lassign $row time value
+        if {$time >= $from && abs($value - $final) > $band} {
+            set last $time
+        }
+    }
+    if {$last eq ""} {
+        error "the output never leaves the band after $from"
+    }
+    set end [lindex [lindex $rows end] 0]
+    if {$last > $from + 0.9 * ($end - $from)} {
+        error "the output is still outside the band in the last tenth of the data"
+    }
+    expr {$last - $from}
 }
 
 proc fit::error_pct {model reference} {

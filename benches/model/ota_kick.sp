@@ -14,7 +14,7 @@ novrail_ldo model fit, OTA, kick, capacitors and enable
 vin   vin   0 pwl(0 0 10u {vdd})
 vref0 vref0 0 pwl(0 0 10u 0.9)
 rref  vref0 vref 10k
-ven   en0   0 pwl(0 0 10u {vdd} 106u {vdd} 106.001u 0 108u 0 108.001u {vdd})
+ven   en0   0 pwl(0 0 10u {vdd} 122u {vdd} 122.001u 0 124u 0 124.001u {vdd})
 ren   en0   en 1k
 
 * ------------------------------------------------------------------------------
@@ -38,22 +38,32 @@ xcc      cc_top cc_bottom                ldo_cc
 * Gate and vout held, phase by phase
 * ------------------------------------------------------------------------------
 
-* 25-60 us   vout 0.6 to 1.15 V, then 1.15 to 1.5 V at vg_low: boost, then
-*            the OTA's transfer
-* 61-76 us   vout 1.25 V, gate vg_low to vg_high in 300 ns at 70 us: kick
-* 77-97 us   vout 1.3 to 1.5 V at vg_high: OTA gain, pass output conductance
-* 100 us     gate back to vg_low in 100 ns: kick clamp
-* 105 us     40 mV triangles on the gate and on ldo_cc: capacitances
-* 106-108 us en low: pull-down, then start-up with vout at 0 V
-vgate gate 0 pwl(0 0 10u {vdd} 20u {vdd} 22u {vg_low} 70u {vg_low} 70.3u {vg_high} 100u {vg_high}
-+ 100.1u {vg_low} 105u {vg_low} 105.1u {vg_low+0.04} 105.2u {vg_low} 105.3u {vg_low+0.04} 105.4u {vg_low})
-vcc   cc_top 0 pwl(0 0 10u {vdd} 20u 1.0 105u 1.0 105.1u 1.04 105.2u 1.0 105.3u 1.04 105.4u 1.0)
-vhold vout 0 pwl(0 0 14u 0 18u 1.4 25u 1.4 26u 0.6 34u 1.15 36u 1.15 60u 1.5 61u 1.25 76u 1.25 77u 1.3 97u 1.5
-+ 98u 1.25 104u 1.25 104.5u 1.4 106.5u 1.4 106.6u 0)
+* 25-36 us    vout 0.6 to 1.15 V at vg_low: slew boost
+* 36-75 us    13 plateaus of 3 us at vg_low, vfb - vref from -150 to +40 mV:
+*             transfer, offset, mirror law; the 0 to +3 mV step at 60 us
+*             gives the mirror node's capacitance
+* 76-91 us    vout 1.25 V, gate vg_low to vg_high in 300 ns at 84 us: kick
+* 91-106 us   5 plateaus at vg_high, vfb - vref from -2 to +6 mV: OTA gain
+* 106-114 us  vout 1.3 to 1.5 V at vg_high: pass output conductance
+* 116 us      gate back to vg_low in 100 ns at vout 1.25 V: kick clamp
+* 121 us      40 mV triangles on the gate and on ldo_cc: capacitances
+* 122-124 us  en low: pull-down, then start-up with vout at 0 V
+vgate gate 0 pwl(0 0 10u {vdd} 20u {vdd} 22u {vg_low} 84u {vg_low} 84.3u {vg_high} 116u {vg_high}
++ 116.1u {vg_low} 121u {vg_low} 121.1u {vg_low+0.04} 121.2u {vg_low} 121.3u {vg_low+0.04} 121.4u {vg_low}
++ 141u {vg_low})
+vcc   cc_top 0 pwl(0 0 10u {vdd} 20u 1.0 121u 1.0 121.1u 1.04 121.2u 1.0 121.3u 1.04 121.4u 1.0)
+vhold vout 0 pwl(0u 0 14u 0 18u 1.4 25u 1.4 26u 0.6 34u 1.15 36u 1.15 36.02u 1.16667
++ 39u 1.16667 39.02u 1.27556 42u 1.27556 42.02u 1.33778 45u 1.33778 45.02u 1.36889
++ 48u 1.36889 48.02u 1.38444 51u 1.38444 51.02u 1.39067 54u 1.39067 54.02u 1.39533
++ 57u 1.39533 57.02u 1.4 60u 1.4 60.02u 1.40467 63u 1.40467 63.02u 1.40933 66u 1.40933
++ 66.02u 1.41556 69u 1.41556 69.02u 1.43111 72u 1.43111 72.02u 1.46222 75u 1.46222
++ 76u 1.25 91u 1.25 91.02u 1.39689 94u 1.39689 94.02u 1.4 97u 1.4 97.02u 1.40311
++ 100u 1.40311 100.02u 1.40622 103u 1.40622 103.02u 1.40933 106u 1.40933 106.5u 1.3
++ 114u 1.5 114.5u 1.25 120u 1.25 120.5u 1.4 122.5u 1.4 122.6u 0 141u 0)
 
 .control
-tran 10n 125u
-wrdata ota_kick.txt v(gate) v(vout) v(vfb) i(vota) i(vpass) i(vsense) v(isense) v(xota.kick) i(vgatepin) i(vccpin) i(vdivider) i(vhold)
+tran 10n 141u
+wrdata ota_kick.txt v(gate) v(vout) v(vfb) i(vota) i(vpass) i(vsense) v(isense) v(xota.kick) i(vgatepin) i(vccpin) i(vdivider) i(vhold) v(xota.nd)
 .endc
 
 .end

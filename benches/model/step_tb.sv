@@ -26,32 +26,33 @@ module step_tb;
     // Stimulus of benches/step.sp
     // ---------------------------------------------------------------------
     // Supply and reference ramp in 10 us, the load goes from 1 to 100 uA in
-    // 100 ns at 60 us. en is taken as asserted once the supply is up. Inputs
-    // change half a step ahead of the model's updates.
-    always begin
-        #0.5;
-        vin   = ($realtime < 10000.0) ? VDD * $realtime / 10000.0 : VDD;
-        vref  = ($realtime < 10000.0) ? 0.9 * $realtime / 10000.0 : 0.9;
-        if ($realtime < 10000.0)
-            iload = 1e-6 * $realtime / 10000.0;
-        else if ($realtime < 60000.0)
-            iload = 1e-6;
-        else if ($realtime < 60100.0)
-            iload = 1e-6 + 99e-6 * ($realtime - 60000.0) / 100.0;
-        else
-            iload = 100e-6;
-        en = ($realtime >= 10000.0);
-        #0.5;
-    end
+    // 100 ns at 60 us. en is taken as asserted once the supply is up. The
+    // ramps are written every nanosecond and the flat parts once.
+    initial begin : stimulus
+        integer step;
 
-    initial begin
         vin   = 0.0;
         vref  = 0.0;
         iload = 0.0;
         en    = 1'b0;
+        for (step = 1; step <= 10000; step = step + 1) begin
+            #1;
+            vin   = VDD * step / 10000.0;
+            vref  = 0.9 * step / 10000.0;
+            iload = 1e-6 * step / 10000.0;
+        end
+        en = 1'b1;
+        #50000;
+        for (step = 1; step <= 100; step = step + 1) begin
+            #1;
+            iload = 1e-6 + 99e-6 * step / 100.0;
+        end
+    end
+
+    initial begin
         trace = $fopen("model.txt", "w");
         #54999.5;
-        repeat (2000) begin
+        repeat (4500) begin
             #10;
             if (vout != vout)
                 $fatal(1, "step_tb: vout is NaN at %0t", $realtime);

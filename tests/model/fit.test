@@ -75,6 +75,16 @@ test ekv-negative {a current of zero or less fails} -body {
     fit::ekv_fit {0.1 0.2 0.3 0.4} {1e-9 0 1e-8 1e-7} $ut
 } -returnCodes error -match glob -result {EKV fit needs positive currents*}
 
+test ekv-limit {a law steeper than n = 0.5 allows ends at the search limit and fails} -body {
+    set voltages {}
+    set currents {}
+    for {set k 0} {$k <= 10} {incr k} {
+        lappend voltages [expr {0.3 + 0.01 * $k}]
+        lappend currents [expr {1e-9 * exp(0.01 * $k / (0.3 * $ut))}]
+    }
+    fit::ekv_fit $voltages $currents $ut
+} -returnCodes error -match glob -result {EKV fit ends at its search limit*}
+
 test ekv-weak {deep in weak inversion the law is exponential in v / (n UT)} -body {
     set ratio [expr {[fit::ekv 0.1 1e-6 0.5 1.5 $ut] / [fit::ekv 0.0 1e-6 0.5 1.5 $ut]}]
     near $ratio [expr {exp(0.1 / (1.5 * $ut))}] 0.01
@@ -195,5 +205,80 @@ test error-garbled {a garbled undershoot fails} -body {
 test error-zero {a reference of zero fails} -body {
     fit::error_pct 150.0 0
 } -returnCodes error -match glob -result {reference undershoot * is not positive}
+
+# ------------------------------------------------------------------------------
+# Plateaus, time constants, searches and bounds
+# ------------------------------------------------------------------------------
+
+# y = 1 + 0.2 exp(-t / 0.3 us) sampled every 10 ns
+set decay {}
+for {set k 0} {$k <= 300} {incr k} {
+    set t [expr {1e-8 * $k}]
+    lappend decay [list $t [expr {1.0 + 0.2 * exp(-$t / 0.3e-6)}]]
+}
+
+test plateau-mean {the mean of a column over a window} -body {
+    set rows [list {0 1.0} {1 2.0} {2 3.0} {3 10.0}]
+    fit::plateau $rows 1 0 2
+} -result 2.0
+
+test time-constant {an exponential approach gives its time constant} -body {
+    set rows [fit::window $decay 0.1e-6 0.8e-6]
+    near [fit::time_constant [fit::column $rows 0] [fit::column $rows 1] 1.0] 0.3e-6 0.001
+} -result 1
+
+test time-constant-growth {a curve that moves away from its final value fails} -body {
+    fit::time_constant {0 1 2 3} {1.1 1.2 1.4 1.8} 1.0
+} -returnCodes error -match glob -result {no decay toward*}
+
+test golden-minimum {the minimum of (x - 0.3)^2 on [0, 1]} -body {
+    expr {abs([fit::golden {apply {{x} {expr {($x - 0.3) ** 2}}}} 0.0 1.0] - 0.3) < 1e-6}
+} -result 1
+
+test golden-limit {a minimum outside the range fails at the search limit} -body {
+    fit::golden {apply {{x} {expr {($x - 2.0) ** 2}}}} 0.0 1.0
+} -returnCodes error -match glob -result {minimum at the search limit*}
+
+test bound-inside {a value inside its range comes back} -body {
+    fit::bound C_MIRROR 2e-12 0.1e-12 50e-12
+} -result 2e-12
+
+test bound-sign {a value of the wrong sign fails} -body {
+    fit::bound C_MIRROR -2e-12 0.1e-12 50e-12
+} -returnCodes error -match glob -result {C_MIRROR = -2e-12 lies outside*}
+
+test bound-garbled {a value that is no number fails} -body {
+    fit::bound GAIN abc 10 5000
+} -returnCodes error -result {GAIN is 'abc', not a number}
+
+test bound-nan {a NaN fails} -body {
+    fit::bound GAIN NaN 10 5000
+} -returnCodes error -match glob -result {GAIN = NaN lies outside*}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# 1.4 V final, 20% below it at 60 us and recovering with 1 us: the 1% band
+# is entered ln(20) us after the step.
+set recovery {}
+for {set k 0} {$k <= 4000} {incr k} {
+    set t [expr {55e-6 + 1e-8 * $k}]
+    set v [expr {$t < 60e-6 ? 1.4 : 1.4 - 0.28 * exp(-($t - 60e-6) / 1e-6)}]
+    lappend recovery [list $t $v]
+}
+
+test settling-known {an exponential recovery settles to 1% in ln(20) time constants} -body {
+    near [fit::settling $recovery 60e-6 0.01] [expr {log(20.0) * 1e-6}] 0.005
+} -result 1
+
+test settling-late {an output still outside the band at the end of the data fails} -body {
+    set rows [list {59e-6 1.4} {60e-6 1.2} {61e-6 1.3} {69.5e-6 1.3} {70e-6 1.4}]
+    fit::settling $rows 60e-6 0.01
+} -returnCodes error -match glob -result {*still outside the band*}
+
+test settling-never {an output that never leaves the band fails} -body {
+    fit::settling [list {59e-6 1.4} {60e-6 1.401} {61e-6 1.4}] 60e-6 0.01
+} -returnCodes error -match glob -result {*never leaves the band*}
 
 cleanupTests
