@@ -40,15 +40,15 @@ module ldo #(
     // ---------------------------------------------------------------------
     // Kick of the OTA tail
     // ---------------------------------------------------------------------
-    parameter real IS_KICK      = 3.54e-08,       // A, kick diode
-    parameter real VT_KICK      = 0.3929,         // V
-    parameter real N_KICK       = 1.2,
+    parameter real IS_KICK      = 1.656e-08,      // A, kick diode
+    parameter real VT_KICK      = 0.3729,         // V
+    parameter real N_KICK       = 0.9,
     parameter real KICK_RATIO   = 4.0,            // kicked tail device over kick diode
-    parameter real I_KICK       = 9.398e-09,      // A, kick diode at rest, pair balanced
-    parameter real KICK_EXP     = 1.694,          // pull-up against mirror current, log-log
-    parameter real C_SENSE      = 5.436e-13,      // F
-    parameter real C_COUPLE     = 6.766e-13,      // F
-    parameter real C_KICK       = 2.329e-13,      // F
+    parameter real I_KICK       = 6.914e-09,      // A, kick diode at rest, pair balanced
+    parameter real KICK_EXP     = 2.156,          // pull-up against mirror current, log-log
+    parameter real C_SENSE      = 5.655e-13,      // F
+    parameter real C_COUPLE     = 6.372e-13,      // F
+    parameter real C_KICK       = 2.198e-13,      // F
     parameter real V_CLAMP      = -0.09046,       // V, floor of the kick node
 
     // ---------------------------------------------------------------------
@@ -60,9 +60,10 @@ module ldo #(
     parameter real V_OFFSET     = 0.001418,       // V, vfb - vref at V_DRIVE0
     parameter real V_DRIVE0     = 0.8211,         // V, vin - gate at the fit
     parameter real V_MIRROR     = 1.003,          // V, mirror diode's vsg at balance
-    parameter real N_MIRROR     = 2.463,
-    parameter real C_MIRROR     = 1.984e-12,      // F, mirror node
-    parameter real V_FLOOR      = 0.213,          // V, gate where the OTA stops sinking
+    parameter real N_MIRROR     = 2.487,
+    parameter real C_MIRROR     = 1.965e-12,      // F, mirror node
+    parameter real V_FLOOR      = 0.2904,         // V, gate where the OTA stops sinking, vfb at vref
+    parameter real FLOOR_SLOPE  = 0.4632,         // floor against vfb
     parameter real V_FLOOR_KNEE = 0.07833,        // V
     parameter real I_BOOST      = 7.482e-07,      // A, slew boost at V_BOOST
     parameter real V_BOOST      = 0.6347,         // V
@@ -76,7 +77,7 @@ module ldo #(
     parameter real C_OUT        = 100e-12,        // F, domain decoupling
     parameter real BETA         = 0.6429,
     parameter real R_DIVIDER    = 3.499e+05,      // Ohm
-    parameter real R_PULLDOWN   = 3149,           // Ohm
+    parameter real R_PULLDOWN   = 3149.0,         // Ohm
     parameter real T_START_NS   = 239.1           // ns, enable to biased OTA
 ) (
     input  real  vin,
@@ -191,10 +192,11 @@ module ldo #(
         kick_pull = (im <= 0.0) ? 0.0 : I_KICK * $pow(im / (0.5 * I_TAIL), KICK_EXP);
     endfunction
 
-    // The output device leaves saturation as the gate nears the tail node.
-    function automatic real floor_factor(input real vg);
+    // The output device leaves saturation as the gate nears the tail node,
+    // which follows vfb down.
+    function automatic real floor_factor(input real vg, input real vo);
         real x;
-        x = (V_FLOOR - vg) / V_FLOOR_KNEE;
+        x = (V_FLOOR + FLOOR_SLOPE * (BETA * vo - reference) - vg) / V_FLOOR_KNEE;
         floor_factor = 1.0 - $exp(x < 5.0 ? x : 5.0);
     endfunction
 
@@ -212,7 +214,7 @@ module ldo #(
         diode = mirror_current(vm);
         if (biased) begin
             dmirror = (diode - 0.5 * tail * (1.0 + share)) / C_MIRROR;
-            ig = diode - 0.5 * tail * (1.0 - share) * floor_factor(vg)
+            ig = diode - 0.5 * tail * (1.0 - share) * floor_factor(vg, vo)
                  + tail * G_PAIR / GAIN * ((supply - vg) - V_DRIVE0);
         end else begin
             dmirror = 0.0;

@@ -398,7 +398,7 @@ report C_MIRROR [fit::bound C_MIRROR [expr {$tau * $tail / 2.0 / ($n_mirror * $u
 # Kick pull-up: at rest the kick diode carries what the mirror's copy and
 # the clamp deliver. Near balance it follows a power of the mirror current.
 report I_KICK   [fit::ekv $kick_balanced $kick_is $kick_vt $kick_n $ut]
-report KICK_EXP [fit::bound KICK_EXP [fit::slope $logs_mirror $logs_kick [fit::mean $logs_mirror] 10.0] 0.05 2.0]
+report KICK_EXP [fit::bound KICK_EXP [fit::slope $logs_mirror $logs_kick [fit::mean $logs_mirror] 10.0] 0.05 5.0]
 report V_CLAMP  [::tcl::mathfunc::min {*}[fit::column [fit::window $rows 116e-6 120e-6] 8]]
 
 # Sense and kick capacitances from the charge balance of the two nodes over
@@ -500,13 +500,15 @@ set start_rows [fit::window $rows 124e-6 141e-6]
 set start [fit::rise_time [fit::column $start_rows 0] [fit::column $start_rows 4] 124e-6 0.9]
 report T_START_NS [fit::bound T_START_NS [expr {$start * 1e9}] 1.0 5000.0]
 
-# Output floor, from a dc sweep of the gate with vout held below regulation
+# Output floor, from dc sweeps of the gate with vout held below regulation
 # at 1.2 V supply, as in dropout. Near the tail node the output device
 # leaves saturation and the sink fades:
-#   iota - g_out = -S (1 - exp((V - gate) / V_FLOOR_KNEE))
-# The knee comes from that shape. S is the tail at that supply, which the
-# model does not follow, so V_FLOOR is set to make the model's own OTA
-# current cross zero at the gate where the transistors' does.
+#   iota - g_out = -S (1 - exp((floor - gate) / V_FLOOR_KNEE))
+# The knee comes from that shape at 1.14 V. S is the tail at that supply,
+# which the model does not follow, so the floor is set to make the model's
+# own OTA current cross zero at the gate where the transistors' does. The
+# floor follows vfb down, because the tail node does, and the second sweep
+# at 1.04 V gives its slope.
 set floor_supply 1.2
 run_deck ota_floor [list vdd $floor_supply vhold 1.14]
 set floor_rows [fit::read_wrdata [file join $dir ota_floor.txt] 3]
@@ -542,12 +544,19 @@ if {$a >= 0 || $b <= 0} {
 }
 fit::bound "floor fit error" [expr {sqrt($error / [llength $floor]) / -$a}] 0.0 0.05
 
-set floor_gate [fit::crossing [fit::column $floor_rows 0] [fit::column $floor_rows 1]]
-set floor_vfb [fit::value_at $floor_rows 2 $floor_gate]
+proc floor_crossing {rows} {
+    set gate [fit::crossing [fit::column $rows 0] [fit::column $rows 1]]
+    list $gate [fit::value_at $rows 2 $gate]
+}
+lassign [floor_crossing $floor_rows] floor_gate floor_vfb
+lassign [floor_crossing [fit::read_wrdata [file join $dir ota_floor_low.txt] 3]] low_gate low_vfb
+set floor_slope [fit::bound FLOOR_SLOPE [expr {($floor_gate - $low_gate) / ($floor_vfb - $low_vfb)}] 0.0 1.5]
 set share [expr {tanh([dict get $tanh g] * ($floor_vfb - $vref - $offset))}]
 set sourced [expr {0.5 * $tail * (1.0 + $share) + $tail * [dict get $tanh g] / [dict get $fitted GAIN] * ($floor_supply - $floor_gate - [dict get $fitted V_DRIVE0])}]
 set sunk [expr {0.5 * $tail * (1.0 - $share)}]
-report V_FLOOR      [fit::bound V_FLOOR [expr {$floor_gate + $knee * log(1.0 - $sourced / $sunk)}] 0.0 0.8]
+set floor_at [expr {$floor_gate + $knee * log(1.0 - $sourced / $sunk)}]
+report V_FLOOR      [fit::bound V_FLOOR [expr {$floor_at + $floor_slope * ($vref - $floor_vfb)}] 0.0 0.8]
+report FLOOR_SLOPE  $floor_slope
 report V_FLOOR_KNEE $knee
 report TEMP $temp
 

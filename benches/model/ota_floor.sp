@@ -4,7 +4,8 @@ novrail_ldo model fit, OTA output floor
 * ==============================================================================
 
 * The model bench includes the kit's header and the cells ahead of this text.
-* vout is held below regulation, so the pair steers the tail to the output.
+* vout is held below regulation at two levels, so the pair steers the tail
+* to the output.
 .param vdd=1.2 vhold=1.14
 
 vin   vin   0 {vdd}
@@ -26,6 +27,9 @@ vhold vout 0 {vhold}
 .control
 dc vgate 0.1 0.4 0.002
 wrdata ota_floor.txt i(vota) v(vfb) v(xota.kick)
+alter vhold dc = 1.04
+dc vgate 0.05 0.4 0.002
+wrdata ota_floor_low.txt i(vota) v(vfb) v(xota.kick)
 .endc
 
 .end
