@@ -62,9 +62,9 @@ module ldo #(
     parameter real V_MIRROR     = 1.003,          // V, mirror diode's vsg at balance
     parameter real N_MIRROR     = 2.487,
     parameter real C_MIRROR     = 1.965e-12,      // F, mirror node
-    parameter real V_FLOOR      = 0.2904,         // V, gate where the OTA stops sinking, vfb at vref
-    parameter real FLOOR_SLOPE  = 0.4632,         // floor against vfb
-    parameter real V_FLOOR_KNEE = 0.07833,        // V
+    parameter real V_FLOOR      = 0.2919,         // V, gate where the OTA stops sinking, vfb at vref
+    parameter real FLOOR_SLOPE  = 0.4637,         // floor against vfb
+    parameter real V_FLOOR_KNEE = 0.05081,        // V
     parameter real I_BOOST      = 7.482e-07,      // A, slew boost at V_BOOST
     parameter real V_BOOST      = 0.6347,         // V
     parameter real V_BOOST_FALL = 0.1418,         // V per e-fold of the boost

@@ -504,17 +504,23 @@ report T_START_NS [fit::bound T_START_NS [expr {$start * 1e9}] 1.0 5000.0]
 # at 1.2 V supply, as in dropout. Near the tail node the output device
 # leaves saturation and the sink fades:
 #   iota - g_out = -S (1 - exp((floor - gate) / V_FLOOR_KNEE))
-# The knee comes from that shape at 1.14 V. S is the tail at that supply,
-# which the model does not follow, so the floor is set to make the model's
-# own OTA current cross zero at the gate where the transistors' does. The
-# floor follows vfb down, because the tail node does, and the second sweep
-# at 1.04 V gives its slope.
+# The knee comes from that shape at 1.14 V, from 20 mV below the gate where
+# the current crosses zero up to 0.8 V, so that the floor ends where the
+# sink does and leaves the loop in regulation alone. S is the tail at that
+# supply, which the model does not follow, so the floor is set to make the
+# model's own OTA current cross zero at the gate where the transistors' does.
+# The floor follows vfb down, because the tail node does, and the second
+# sweep at 1.04 V gives its slope.
 set floor_supply 1.2
 run_deck ota_floor [list vdd $floor_supply vhold 1.14]
 set floor_rows [fit::read_wrdata [file join $dir ota_floor.txt] 3]
+set floor_start [expr {[fit::crossing [fit::column $floor_rows 0] [fit::column $floor_rows 1]] - 0.02}]
 set floor {}
 foreach row $floor_rows {
     lassign $row gate iota vfb
+    if {$gate < $floor_start} {
+        continue
+    }
     set conductance [expr {$tail * [dict get $tanh g] / [dict get $fitted GAIN] * ($floor_supply - $gate - [dict get $fitted V_DRIVE0])}]
     lappend floor [list $gate [expr {$iota - $conductance}]]
 }

@@ -25,7 +25,7 @@ vgate gate 0 0.3
 vhold vout 0 {vhold}
 
 .control
-dc vgate 0.1 0.4 0.002
+dc vgate 0.1 0.8 0.005
 wrdata ota_floor.txt i(vota) v(vfb) v(xota.kick)
 alter vhold dc = 1.04
 dc vgate 0.05 0.4 0.002
