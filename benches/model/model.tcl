@@ -570,18 +570,18 @@ report TEMP $temp
 # Transistor references: the step bench and the line and load plateaus
 # ------------------------------------------------------------------------------
 
-proc reference {name path} {
+proc reference {name path {extra ""}} {
     global root dir vdd
     set body [read_text $path]
     regsub -line {^\.include\s+\S*spice/ldo\.spice} $body ".include [file join $root spice ldo.spice]" body
-    compose $name $body [list vdd $vdd] ""
+    compose $name $body [list vdd $vdd] $extra
     cd $dir
     set log [simulate $name]
     cd $root
     return $log
 }
 
-set log [reference reference [file join $root benches step.sp]]
+set log [reference reference [file join $root benches step.sp] "wrdata reference.txt v(vout)"]
 foreach name {undershoot_mv settle_us} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
         error "the step bench printed no $name"
