@@ -197,8 +197,8 @@ The table gives every binding row of the specification.
      - extracted
    * - Model undershoot against the extracted cells
      - at most 20%
-     - 0.11%
-     - tt (154.51 mV against 154.34 mV)
+     - 1.38%
+     - tt (156.47 mV against 154.34 mV)
      - model against extracted
 
 Every specification row passes. The two stretch rows gate nothing and are
@@ -265,6 +265,23 @@ SIGNOFF OPEN, not signed off; the row stands in section 10.
      - 1.4610 V, missed
      - ff_hot, 1 us ramp (1.4359 V at best; 12 of 16 cases miss)
      - extracted
+   * - Model output level against the transistors, 0 and 100 uA at 1.7 and
+       1.9 V
+     - at most 1 mV
+     - 0.055 mV
+     - tt
+     - model against extracted
+   * - Model 1% settling time after the load step against the transistors
+     - at most 25%
+     - 15.71%
+     - tt (2.70 against 3.20 us)
+     - model against extracted
+   * - Model output level in dropout, 1.2 V and 50 uA, against the
+       transistors
+     - at most 10 mV
+     - 3.33 mV
+     - tt (1.1400 against 1.1434 V)
+     - model against extracted
 
 5 Corners and crossings
 =======================
@@ -512,14 +529,18 @@ and the route moves it by under 0.01 deg of phase.
 
 The curves come from ``make plots`` on 2026-12-25 at revision f319a25,
 which ran each bench again through ``signoff sim`` on the six extracted cells
-and wrote its waveforms. The routes between the cells are not in them.
+and wrote its waveforms. The step and noise curves were drawn again by the
+same script (``tclsh scripts/plots.tcl -only model,step,noise``) on
+2026-12-25 at revision 40f2e72. The routes between the cells are not in
+them.
 
 .. figure:: plots/step.png
 
    Load step from 1 to 100 uA in 100 ns at ff_hot_1v7, the worst corner, with
    the model of section 8 over the transistors. The undershoot is 176.1 mV on
-   the extracted cells and 173.8 mV in the model, an error of 1.3%. The model
-   recovers faster than the transistors after the undershoot (section 8.3).
+   the extracted cells and 176.75 mV in the model, an error of 0.38%, and the
+   model follows the recovery (1% settling 4.29 against 4.15 us,
+   section 8.3).
 
 .. figure:: plots/startup.png
 
@@ -546,6 +567,109 @@ and wrote its waveforms. The routes between the cells are not in them.
 
    Output against load at 1.7, 1.8 and 1.9 V, tt. The load regulation is
    2.35 to 2.46 mV from 0 to 100 uA, and the three supplies lie within 0.1 mV.
+
+.. figure:: plots/noise.png
+
+   Output noise density at 10 uA at tt and ff_hot_1v7, as the kit models it
+   and with the poly resistor bodies' thermal noise put back (section 7.1).
+
+7.1 Output noise
+----------------
+
+The output noise at 10 uA load, 1.8 V and 27 C is 52.4 uV rms from 10 Hz to
+100 kHz, and 217 nV/sqrt(Hz) at 1 kHz. These figures are estimates. The
+kit's res_xhigh_po body is a behavioural resistor and makes no noise in
+ngspice, so the noise bench (benches/noise.sp) puts each body's thermal
+noise back from the operating point: 4kT/R of each body, with R its voltage
+over its current, reaches vout through the transfer of an ac run with a unit
+current across that body. The bodies add 15.8 uV rms from the divider and
+1.9 uV from the bias string to the 49.9 uV that the kit models. The bench
+checks that both contact heads of every restored resistor appear in the
+kit's noise summary. The figures include the 10 kOhm source resistance on
+vref of every bench (5.6 uV rms at tt) and no noise of the reference
+itself.
+
+The table gives the four corners, each from ``signoff sim signoff/ldo.toml
+noise --corner CORNER`` on 2026-12-25 with the extracted cells, at revision
+bd3ae93, whose noise bench and cells are those of 4b41e71.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - As the kit models it
+     - Bodies restored
+     - At 1 kHz, kit
+     - At 1 kHz, restored
+   * - tt
+     - 49.9 uV
+     - 52.4 uV
+     - 209 nV/sqrt(Hz)
+     - 217 nV/sqrt(Hz)
+   * - ss_cold
+     - 46.3 uV
+     - 48.6 uV
+     - 209 nV/sqrt(Hz)
+     - 217 nV/sqrt(Hz)
+   * - ff_hot
+     - 55.3 uV
+     - 57.9 uV
+     - 219 nV/sqrt(Hz)
+     - 227 nV/sqrt(Hz)
+   * - ff_hot_1v7
+     - 54.6 uV
+     - 57.3 uV
+     - 234 nV/sqrt(Hz)
+     - 244 nV/sqrt(Hz)
+
+ngspice also loses the body's temperature coefficient, so at 85 C the
+bodies' resistance is taken as the model gives it. In silicon it would be
+about 8% lower there, and the bodies' share about 4% lower than shown.
+
+7.2 Load release and supply step
+--------------------------------
+
+The specification binds neither of the following behaviours. The pass
+device can only source, so an excursion above regulation decays through the
+load and the divider alone. The load release steps the load from 100 to
+1 uA in 100 ns (benches/release.sp) and gives the overshoot above the level
+before the release and the time back within 1% of the final level. The
+supply step raises vin from 1.7 to 1.9 V in 1 us at 10 uA and lowers it
+again 40 us later (benches/line_step.sp), and gives the rise of vout on the
+step up and its fall on the step down. Each figure comes from
+``signoff sim signoff/ldo.toml BENCH --corner CORNER`` on 2026-12-25 at
+revision c84d705 with the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Release overshoot
+     - Release, back within 1%
+     - Supply step up, rise
+     - Supply step down, fall
+   * - tt
+     - 145.1 mV
+     - 10.5 us
+     - 149.4 mV
+     - 157.6 mV
+   * - ss_cold
+     - 143.6 mV
+     - 8.4 us
+     - 158.6 mV
+     - 166.5 mV
+   * - ff_hot
+     - 149.3 mV
+     - 9.1 us
+     - 139.5 mV
+     - 145.5 mV
+   * - ff_hot_1v7
+     - 166.8 mV
+     - 12.4 us
+     - 152.3 mV
+     - 159.9 mV
 
 8 SystemVerilog model
 =====================
@@ -576,40 +700,67 @@ with the load current as an input.
    * - iload
      - input
      - real, A
-     - Load current drawn from vout. A sink fades out below 50 mV of vout.
+     - Load current drawn from vout. A sink fades out below 50 mV of vout. A
+       negative value sources current into vout.
    * - en
      - input
      - logic
-     - Enable. Anything but 1 counts as low.
+     - Enable. 0 powers the regulator down. x or z is reported as an error
+       and also holds it off.
    * - vout
      - output
      - real, V
-     - Regulated output.
+     - Regulated output, updated at each step of the model.
 
-The model integrates its four nodes (pass gate, vout, isense and the kick
-node) with Heun's method at a fixed step of 1 ns, which holds the output pole
-of about 3 MHz at full load. Each update moves the state over the step that
-ends at it. The model does no file I/O.
+The model's defaults are the fit at tt. The fits at the four corners of
+section 5 are in model/corners, for use as
+``ldo #(`include "ss_cold.svh") u_ldo (...)``. They are generated by
+``make model-corners``, which runs the model bench of section 8.3 at each
+corner, and each file names the run that made it.
+
+The model integrates five nodes (pass gate, vout, isense, the kick node and
+the OTA's mirror node) with Heun's method and an Euler error estimate. A step
+whose error exceeds 20 uV is taken again in halves, down to 0.05 ns, and the
+step grows to at most 50 ns while nothing moves. A change of any input ends
+the step, so no edge is stepped over, and the state moves up to the change
+with the inputs as they were. A NaN on an input is reported once and the
+last number stands in its place. A sourcing load is taken by the pass
+device's body diode, so vout rises to about 0.69 V above vin. The model does
+no file I/O.
 
 8.2 Equations
 -------------
 
-The model holds the blocks' equations.
+The model holds the blocks' equations, one node equation for each state.
 
-- OTA: i = I_tail (tanh(g vd) - g (v_gate - V_gate0) / A), with vd the
-  divided output less vref and the offset. Its small-signal gm is g I_tail,
-  its output resistance follows from the gain A, and it slews at plus or
-  minus its tail current.
+- Pair: the pair shares the tail as tanh(g vd), with vd the divided output
+  less vref and the offset. The mirror's diode side takes
+  I_tail (1 + tanh(g vd)) / 2 and charges the mirror node, whose
+  capacitance C_MIRROR sets the lag of the mirror's copy.
+- Mirror diode: weak inversion,
+  I = I_tail / 2 exp((v_SG - V_MIRROR) / (n U_T)), so it carries half the
+  tail at V_MIRROR.
+- OTA output: the mirror's copy less the output side's share of the tail,
+  plus the output conductance g I_tail / A (v_SG - V_DRIVE0) referred to
+  vin. Near its floor the output side's sink fades as
+  1 - exp((V_FLOOR + FLOOR_SLOPE (beta vout - vref) - v_gate) / V_FLOOR_KNEE),
+  because the output device leaves saturation as the gate reaches the tail
+  node, and the tail node follows vfb down.
 - Tail: the rest current, plus the kicked device at KICK_RATIO times the kick
-  diode's current, plus the slew boost, which grows exponentially as vout
-  falls.
-- Pass device: an EKV law, I_S ln^2(1 + exp((v_SG - V_T) / (2 n U_T))), from
-  weak to strong inversion, with its output conductance about the fitted
-  drain voltage. The replica carries K_REPLICA of it, less where isense comes
-  close to vin.
-- Sense and kick: the sense diode and the kick diode follow the same law,
-  with the coupling capacitor between the two nodes and the clamp as a floor
-  on the kick node.
+  diode's current above its rest, plus the slew boost, which grows
+  exponentially as vout falls.
+- Kick node: the kick diode against a pull-up that follows the mirror
+  current as I_KICK (I_mirror / (I_tail / 2))^KICK_EXP. The mirror's copy
+  and the clamp share that pull-up, so its exponent is fitted, not taken
+  from the geometry. The clamp is a floor on the node.
+- Pass device: an EKV law, I_S (F(v_SG) - F(v_SG - N_DRAIN v_SD)), with
+  F(v) = ln^2(1 + exp((v - V_T) / (2 n U_T))), from weak to strong inversion
+  and through triode, with its output conductance about the fitted drain
+  voltage. The body diode conducts when vout is above vin. The replica
+  carries K_REPLICA of the saturated current, less where isense comes close
+  to vin.
+- Sense node: the sense diode with the same law, and the coupling capacitor
+  to the kick node.
 - Gate and vout: the gate capacitance to ground, the Miller capacitance
   (ldo_cc with the pass device's gate-drain capacitance) between gate and
   vout, 100 pF and the load on vout, and the divider's ratio and resistance.
@@ -620,50 +771,180 @@ The model holds the blocks' equations.
 ---------------------
 
 The model bench, a command bench of signoff/ldo.toml, fits every parameter
-at the corner that signoff gives it from two runs of the leaf cells. ldo_bias
-and ldo_enable feed vbn, ldo_divider gives vfb from vout and the OTA drives
-ldo_pass, while the bench holds vout and the pass gate. The first run sweeps
-the pass gate for the pass law, the replica and the sense diode. The second
-takes the OTA's transfer at two gate voltages, the slew boost, the kick after
-a gate step, the capacitances on 40 mV triangles, the divider, the pull-down
-and the start-up delay. The bench then runs the step bench on the whole ldo
-as its transistor reference and the model through the same step in Icarus.
-The model's defaults are the tt fit.
+at the corner that signoff gives it from four runs of the leaf cells, in
+which ldo_bias and ldo_enable feed vbn, ldo_divider gives vfb from vout and
+the OTA drives ldo_pass while the bench holds vout and the pass gate.
 
-The table gives the model's undershoot against the transistor reference at
-tt, from the make check run. The ss_cold and ff_hot_1v7 figures of earlier
-releases were made before ldo_bias and ldo_enable were drawn and the gate
-hold was built; they were not made again at this revision.
+- The pass gate is swept for the pass law, the replica and the sense diode.
+- ldo_pass at 1.2 V gives the triode factor with the gate at 0.15 to 0.3 V,
+  where it sits in dropout, and the body diode with vout above vin.
+- The OTA's current is read on 13 DC plateaus of vfb - vref from -150 to
+  +40 mV at the gate of 5 uA, and on 5 plateaus at the gate of 104 uA. The
+  first give the offset, the tail and g where the pair balances, the mirror
+  law and the kick's rest; the move of the balance point between the two
+  gates gives the gain. A 3 mV step of vfb gives the mirror node's time
+  constant. The same run gives the slew boost, the kick after a gate step,
+  the capacitances on 40 mV triangles, the divider, the pull-down and the
+  start-up delay.
+- A DC sweep of the gate with vout held at 1.14 V and 1.04 V and the supply
+  at 1.2 V gives the OTA's floor and its move with vfb.
+
+Each fit fails the bench when its error is over its bound, when a parameter
+has the wrong sign or lies outside its plausible range, when a search ends
+at its limit, or when a figure or a data line is missing. The bench then
+runs three transistor references on the whole ldo: the step bench, a
+sequence of output plateaus (1.7 V at no load and at 100 uA, then 1.9 V at
+100 uA and at no load, each read after 20 to 50 us), and the operating
+point at 1.2 V and 50 uA in dropout. The model runs through the same step
+and plateaus in Icarus, and the dropout level is read 245 us after the
+supply falls.
+
+The table gives the model's errors against the transistor references at the
+four corners, from ``make model-corners`` on 2026-12-25 at revision 33c1034.
+The figures at tt are those of the model rows of section 4.3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 21 21 21 21
 
    * - Corner
-     - Model
-     - Extracted cells
-     - Error
-     - Run
+     - Undershoot
+     - 1% settling
+     - Output level
+     - Dropout level
    * - tt
-     - 154.51 mV
-     - 154.34 mV
-     - 0.11%
-     - make check
+     - 156.47 against 154.34 mV, 1.38%
+     - 2.70 against 3.20 us, 15.7%
+     - 0.055 mV
+     - 1.1400 against 1.1434 V, 3.3 mV
+   * - ss_cold
+     - 159.61 against 154.81 mV, 3.10%
+     - 3.80 against 3.88 us, 2.0%
+     - 2.977 mV
+     - 1.0383 against 1.0382 V, 0.1 mV
+   * - ff_hot
+     - 159.71 against 160.33 mV, 0.38%
+     - 2.25 against 2.74 us, 17.7%
+     - 0.074 mV
+     - 1.1742 against 1.1756 V, 1.4 mV
+   * - ff_hot_1v7
+     - 176.75 against 176.08 mV, 0.38%
+     - 4.29 against 4.15 us, 3.4%
+     - 0.270 mV
+     - 1.1720 against 1.1740 V, 2.0 mV
 
-After the minimum the model recovers faster than the transistors (section 7,
-the step curve). Settling, start-up time, DC level, line regulation and
-dropout of the model were not compared with the transistors (section 10).
-With the Miller capacitor wired to vfb in place of vout (the planted fault of
-section 9) the transistor loop no longer settles: vout is 1.306 V before the
-step and 1.553 V at the end of the run. Its undershoot is 196.6 mV, the model
-stays at 154.5 mV, and the error is 21.41% against the row's 20%, so the
-fault is caught by a thin margin that depends on where the unsettled loop
-stands when the step comes. At revision 6bb0cd2 the same fault gave 455.1 mV.
+The output level is the largest error of the four plateaus. At ss_cold it
+comes from the first plateau at 1.7 V and no load, read 50 us after enable,
+where the model's start-up still rings (1.486 V at 52 us against the
+transistors' 1.445 V at 43 us). The other three plateaus at ss_cold agree
+within 0.1 mV. The model's start-up is not fitted beyond its delay and is
+not compared with the transistors.
 
-The self-checking testbench model/ldo_tb.sv runs in ``make check``. An RC
-step with a 55 ns time constant and no loop matches its closed form within
-0.03 mV at four times, halving the step moves the undershoot by 0.001%, the
-enable sequence settles and pulls down, and no output is NaN or infinite.
+The main parameters of the four sets are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_1v7
+   * - Tail current I_TAIL
+     - 567 nA
+     - 443 nA
+     - 846 nA
+     - 579 nA
+   * - Pair g G_PAIR
+     - 9.81 /V
+     - 10.52 /V
+     - 8.24 /V
+     - 8.82 /V
+   * - OTA gain GAIN
+     - 128.9
+     - 116.6
+     - 145.6
+     - 130.6
+   * - Offset V_OFFSET
+     - 1.42 mV
+     - 1.23 mV
+     - 1.71 mV
+     - 1.62 mV
+   * - Pass V_T and n
+     - 1.043 V, 2.04
+     - 1.143 V, 2.17
+     - 0.849 V, 1.75
+     - 0.852 V, 1.75
+   * - Triode factor N_DRAIN
+     - 1.49
+     - 1.80
+     - 1.33
+     - 1.33
+   * - Miller C_MILLER
+     - 8.24 pF
+     - 9.26 pF
+     - 7.27 pF
+     - 9.25 pF
+   * - Mirror node C_MIRROR
+     - 1.97 pF
+     - 1.76 pF
+     - 2.01 pF
+     - 1.73 pF
+   * - Floor at vfb = vref, and its slope
+     - 0.292 V, 0.46
+     - 0.246 V, 0.36
+     - 0.380 V, 0.71
+     - 0.394 V, 0.74
+   * - Divider R_DIVIDER
+     - 350 kOhm
+     - 402 kOhm
+     - 297 kOhm
+     - 402 kOhm
+   * - Start-up delay T_START_NS
+     - 239 ns
+     - 313 ns
+     - 206 ns
+     - 272 ns
+
+The kick diode's slope factor comes out at 0.9 at tt and 1.1 to 1.2 at the
+other corners, and the pull-up's exponent at 1.3 to 2.2. These are
+effective values: the kick node settles over several microseconds, so its
+plateau readings are not fully at rest, and the clamp's current is folded
+into the pull-up.
+
+With the Miller capacitor wired to vfb in place of vout (the planted fault
+of section 9) the transistor loop no longer settles: vout is 1.306 V before
+the step and 1.553 V at the end of the run. Its undershoot is 196.6 mV, the
+model's 156.5 mV, and the error is 20.40% against the row's 20%
+(``signoff sim`` of the model bench at tt on a patched copy). The fault is
+caught by a thin margin that depends on where the unsettled loop stands when
+the step comes. The same fault moves the level error to 177 mV and the
+settling error to 93%, far outside the model rows of section 4.3, but the
+fault entry names the undershoot row only.
+
+The self-checking testbench model/ldo_tb.sv runs in ``make check``. It
+checks the following.
+
+- An RC step with a 55 ns time constant and no loop matches its closed form
+  within 1 mV at the time of each update.
+- Tightening the step's error bound tenfold moves the undershoot by less
+  than 1% (0.001%).
+- Over 30 us of steady load the model takes fewer than 1500 steps (1429).
+- The enable sequence settles and pulls down, and en = x holds the regulator
+  off.
+- A NaN on vin for 1 us and on iload for 1 us leaves vout unmoved.
+- A sourcing load of 100 uA lifts vout onto the body diode (2.486 V at
+  1.8 V).
+- In dropout at 1.2 V and 50 uA vout is steady and within 10 mV of the
+  transistors' operating point (1.1397 against 1.1434 V).
+- No output is NaN or infinite.
+
+The model bench's 100 us step run takes about 1 s of CPU in Icarus against
+4.6 s before this revision (``make model-corners`` at tt, 1.03 s
+user time for the step testbench at revision 33c1034). The bench's arithmetic
+(benches/model/fit.tcl) is tested on known answers in tests/model, among
+them the fits' failures at a search limit, out of bounds and on a NaN.
 
 9 Verification
 ==============
@@ -685,7 +966,7 @@ project in the same ``make check`` run. All three were caught.
      - caught, 8.1e-06 uA at ss_cold
    * - Miller capacitor's bottom plate on vfb
      - model_undershoot
-     - caught, 21.41%
+     - caught, 20.41%
    * - Pair gates swapped in one quadrant of the drawn OTA
      - LVS of ldo_ota
      - caught
@@ -707,15 +988,18 @@ The following were not simulated or not checked.
 - The temperature coefficient of res_xhigh_po, which its behavioural model
   in ngspice loses. The divider's ratio does not depend on it, but the bias
   current's move with temperature is not seen.
-- Noise. ngspice's devices are silent in transient and no .noise run was
-  made.
+- Noise in transient, where ngspice's devices are silent. The output noise
+  of section 7.1 is a .noise estimate with the poly resistor bodies put
+  back.
 - Antenna rules, and wire resistance (the extraction is capacitance
   only).
 - Mismatch on the step, restep, start-up and glitch benches.
-- The model's recovery, settling, start-up, DC level, line regulation and
-  dropout against the transistors, and the model at ss_cold and ff_hot at
-  this revision. At ff_hot_1v7 it was run only by ``make plots`` (173.8 mV
-  against 176.1 mV, 1.3%).
+- The model's start-up against the transistors, its response to a supply
+  step or a load release, and its noise. Only the model rows at tt run in
+  ``make check``; the other corners' figures of section 8.3 come from
+  ``make model-corners``.
+- The load release and the supply step at mismatch or at the crossings
+  (section 7.2 gives the four corners).
 - A dropout of the whole supply after start-up (brown-out), beyond the one
   case in the open items below.
 
@@ -741,9 +1025,6 @@ the same run where the item is a row.
      - A 2 us dropout of the whole supply leaves vbn charged, and vout peaks
        at 1.556 V at tt and recovers in 22 us. The specification sets no
        brown-out case, and no fix is built.
-   * - Model beyond the undershoot
-     - The model matches only the undershoot; its DC level, line regulation,
-       settling and dropout are neither fitted nor held by rows.
    * - Phase margin budget
      - 51.9 deg at ff_hot, no load, against the plan's 58 deg. The
        specification's 45 deg is met.

@@ -414,3 +414,69 @@ A plain ``lef write`` made each pin the whole flattened net, with the n-well,
 p-well and local interconnect of every leaf, about 2,400 lines. ``lef write
 -hide`` gives each pin as its piece at the macro's edge and covers the rest
 with obstructions, which the LEF check accepts.
+
+41 Model step that never grew
+=============================
+
+With the adaptive step, a 400 us run of the line and load testbench took
+62 s. The wait before each update is rounded to the 1 ps time precision, so
+a span such as 0.40444 ns arrived as 0.404 ns, counted as a step cut short by
+the span, and could only shrink the next one. A span within 1 ps of the step
+now counts as a whole step, and the step grows to 50 ns in quiet
+regulation.
+
+42 Model wait of zero at the OTA's start
+========================================
+
+At ss_cold the step testbench used up all memory within 11 us. The wait up
+to the OTA's start came to 0.3 ps, which the time precision made a wait of
+zero, and the update loop spun at one time. The OTA now counts as started
+within 1 ps of T_START_NS, and no wait is shorter than 1 ps.
+
+43 Mirror law from a fixed tail
+===============================
+
+The first mirror fit took the diode's current as (tail + iota) / 2 with one
+tail for every plateau, and the current then grew faster than exponentially
+with vsg, which no device law follows, so the EKV fit ran to its search
+limit. The kick node moves by 40 mV over the plateaus and the kicked device
+with it. The tail is now corrected for the kicked device at each plateau,
+and the law is fitted as weak inversion near balance.
+
+44 Model dropout 45 mV low
+==========================
+
+The first dropout comparison at tt gave 1.095 V against 1.143 V. The floor
+was read on a gate ramp of 58 mV/us, where the crossing lies at 0.227 V
+against 0.218 V static, and the triode factor was fitted over gates of 0.1
+to 0.4 V, which leaves 5.5% too little current where the gate sits in
+dropout. The floor now comes from a DC sweep, the triode factor from the
+gate range about the floor, and the floor is set so that the model's own OTA
+current crosses zero where the transistors' does.
+
+45 Model collapse in dropout at ss_cold
+=======================================
+
+With a fixed floor the model's vout fell to 0.05 V in dropout at ss_cold,
+where the transistors hold 1.038 V. There the gate must fall below the floor
+read at 1.14 V to carry 50 uA, and it does in the transistors, because the
+tail node follows vfb down as vout drops. A second sweep at 1.04 V gives the
+floor's slope against vfb (0.36 to 0.74 over the corners).
+
+46 Floor reaching into regulation
+=================================
+
+At ff_hot and ff_hot_1v7 the model's level at 1.7 V and 100 uA was 2.4 mV
+low. The floor's exponential, fitted over 0.1 to 0.4 V, where the sink had
+not yet levelled out, had a knee of 0.12 V and still took 4% of the sink at a
+gate of 0.7 V. The knee is now fitted on the sink side, from 20 mV below the
+crossing up to 0.8 V, and comes out at 0.045 to 0.057 V.
+
+47 Model testbench stimulus written three times a nanosecond
+============================================================
+
+The line and load testbench wrote vin and iload up to three times in each
+nanosecond, once for each phase of the stimulus, so each input changed and
+changed back, and every change ended a step of the model. Each input is now
+written once from the phase that holds, and the flat parts of the step
+testbench are written once.

@@ -14,7 +14,9 @@ and who simulated a scratch copy of the prototype (A1 to A5). M1 was found
 by reading the finished model bench against the plan. R17 to R26 come from
 the review of the first release and of the second revision (Design review of
 the architecture, last section); R21 and R25 are covered by the macro and
-its own configuration. The
+its own configuration. M2 to M6 and N1 come from the same review and
+are mended by the model revision and the noise bench, which change no
+block of the regulator. The
 start-up sensing the reference and the gate hold changed the architecture,
 so their first cut was reviewed by a reviewer who had no part in it, who
 simulated a scratch copy of the schematic before ldo_bias was drawn (B1 to
@@ -416,3 +418,64 @@ revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
        180 um, and adds 32 fF to the gate node (206.5 fF of wiring in all,
        beside about 8 pF of Miller capacitance).
      - LVS of the macro; its ``undershoot`` row (176.74 mV worst).
+   * - M2
+     - The model's DC level and its load and line regulation were wrong
+       (1.4052 and 1.4018 V at 0 and 100 uA against 1.4022 and 1.3998 V,
+       and 3.5 mV of line regulation where the transistors move under
+       0.1 mV), because the offset was read on a ramp, the gain was low and
+       the OTA's output conductance was referred to ground.
+     - high
+     - The offset, tail and g come from 13 DC plateaus at the gate of 5 uA,
+       the gain from the move of the balance point at the gate of 104 uA,
+       and the output conductance is referred to vin. The bench compares
+       four closed-loop plateaus at 1.7 and 1.9 V and 0 and 100 uA.
+     - Own ``model_dc`` row at tt (0.055 mV against 1 mV); 0.074 to
+       2.977 mV at the other corners (``make model-corners``, datasheet
+       section 8.3).
+   * - M3
+     - The OTA had no mirror-node state, so the model recovered from the
+       undershoot three times too fast (1% settling 1.05 us against
+       3.29 us).
+     - high
+     - The mirror node is a state, its capacitance fitted from a 3 mV step
+       of vfb, and the kick's pull-up follows the mirror current.
+     - Own ``model_settling`` row at tt (15.71% against 25%); 2.0 to 17.7%
+       at the other corners.
+   * - M4
+     - The kick's rest was read with vout at 1.25 V, where the pair is fully
+       unbalanced.
+     - medium
+     - The kick's rest and the pull-up's law are read on the plateaus where
+       the pair balances.
+     - ``model_settling`` and ``model_dc`` rows.
+   * - M5
+     - Dropout used an assumed triode voltage, and the fixed 1 ns step was
+       unstable in deep triode.
+     - medium
+     - The pass device's triode factor is fitted from benches/pass_dropout.sp
+       at 1.2 V, and the OTA's floor, which follows vfb, from two DC sweeps.
+       The step is controlled by its error, so deep triode stays stable.
+     - Own ``model_dropout`` row at tt (3.33 mV against 10 mV); the dropout
+       case of model/ldo_tb.sv (1.1397 against 1.1434 V, steady within
+       1 mV).
+   * - M6
+     - The fit could fail silently, a NaN on an input poisoned the run, en =
+       x read as low, a sourcing load drove vout to 6.1 V, there were no
+       corner sets, and a 100 us run took 4.6 s.
+     - medium
+     - Bounds, search limits and fit errors stop the bench; NaN inputs are
+       held out and reported, en = x is an error that holds the regulator
+       off, the body diode clamps vout, ``make model-corners`` writes
+       model/corners, and the step grows to 50 ns while nothing moves.
+     - tests/model (bounds, search limits, NaN); model/ldo_tb.sv (NaN,
+       en = x, sourcing load, steps over 30 us of steady load); the step
+       testbench takes 1.03 s.
+   * - N1
+     - The kit's res_xhigh_po body makes no noise in ngspice, so a .noise
+       run leaves out the divider's and the bias string's thermal noise.
+     - low
+     - benches/noise.sp puts each body's thermal noise back from the
+       operating point and checks that every restored resistor's heads
+       appear in the noise summary. The figure is stated as an estimate.
+     - Datasheet section 7.1 (52.4 uV rms at tt, 10 uA, 10 Hz to 100 kHz,
+       against 49.9 uV as the kit models it); tests/noise on a toy divider.

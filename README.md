@@ -127,7 +127,7 @@ extracted netlists (capacitance only), which signoff's own table marks
 'extracted'. These locked rows hold every leaf extracted alone and joined by
 the SPICE levels, so the routes between the leaves are not in them. The
 routes are only in the row of the assembled macro below, which is extracted
-whole. The model row compares the SystemVerilog model, fitted at
+whole. The model rows compare the SystemVerilog model, fitted at
 tt from runs of the leaf cells, with the extracted cells. The datasheet
 (novrail_ldo datasheet) holds the same figures with the operating conditions, the
 curves and the model.
@@ -145,7 +145,7 @@ curves and the model.
 | Time to 1% after enable | at most 50 us | 42.9 us | extracted | ss_cold, en with the supply, no load |
 | Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 1.60 uA | extracted | ss_cold |
 | Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.3 dB | extracted | ss_cold |
-| Model undershoot against the extracted cells | at most 20% | 0.11% (154.51 against 154.34 mV) | model against extracted | tt |
+| Model undershoot against the extracted cells | at most 20% | 1.38% (156.47 against 154.34 mV) | model against extracted | tt |
 
 The specification's rows all pass. The stretch rows gate nothing: the
 quiescent current misses 6 uA (6.18 uA, the replica draws 0.34 uA at no load)
@@ -164,6 +164,9 @@ The project holds further rows of its own in the same run.
 | Current from vaux (start-up, slew boost, gate hold) in regulation | -0.01 to 0.1 uA | 0.0045 to 0.037 uA | extracted | ff_hot (0.037 uA), ss_cold (0.0045 uA) |
 | Back within 1% after a 10, 20 or 50 ns low pulse on en, no load | at most 50 us | 26.6 us | extracted | ss_cold, 50 ns |
 | Output peak after enable, no load, 10 us ramp (en with the supply and 30 us late) and 1 us ramp | at most 1.442 V | 1.4610 V, missed | extracted | ff_hot, 1 us ramp |
+| Model output level against the transistors, 0 and 100 uA at 1.7 and 1.9 V | at most 1 mV | 0.055 mV | model against extracted | tt |
+| Model 1% settling after the load step against the transistors | at most 25% | 15.71% (2.70 against 3.20 us) | model against extracted | tt |
+| Model output level in dropout, 1.2 V and 50 uA, against the transistors | at most 10 mV | 3.33 mV (1.1400 against 1.1434 V) | model against extracted | tt |
 
 The start-up peak misses at 12 of its 16 cases, from 1.4359 to 1.4610 V.
 Three attempts are recorded in the design notes (the gate hold alone, then a
@@ -171,6 +174,21 @@ soft start on vref with 2 pF and with 4 pF); the peak is the loop's own
 overshoot at the end of the slew. A feed-forward capacitor across the upper
 divider resistor is the proposed fix; it changes the loop, so it is not built
 before its own design review (design note 36).
+
+The model rows hold the model at tt. `make model-corners` gives its errors at
+the other three corners (datasheet section 8.3): the undershoot within
+3.10%, the settling within 17.7%, the dropout level within 1.4 mV and the
+output level within 0.27 mV, except 2.98 mV at ss_cold, where the first
+plateau is read while the model's start-up still rings (`model_startup` in
+`signoff/pending`).
+
+The datasheet also gives figures that no row holds, from `signoff sim` at
+the four corners on the extracted cells: the output noise at 10 uA, 46.3 to
+55.3 uV rms from 10 Hz to 100 kHz as the kit models it and 48.6 to
+57.9 uV rms with the poly resistor bodies' thermal noise put back, an
+estimate (52.4 uV at tt); the overshoot of a 100 to 1 uA load release, 143.6
+to 166.8 mV; and the rise of vout for a 0.2 V supply step in 1 us, 139.5 to
+158.6 mV.
 
 Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
 one row on that cell alone at tt, ss_cold and ff_hot. All six are signed off
@@ -275,8 +293,10 @@ model's testbench, runs `signoff run` whole on each configuration in
 `signoff/`, prints the open items of `signoff/pending`, and prints the CPU
 seconds of each stage. CI runs it through `.ci/run`. Outside CI,
 `make crossings` runs the shortest benches at every corner crossing and
-writes doc/crossings.rst, and `make plots` installs gnuplot where it is
-missing and draws the datasheet's curves into doc/plots from fresh runs.
+writes doc/crossings.rst, `make plots` installs gnuplot where it is
+missing and draws the datasheet's curves into doc/plots from fresh runs, and
+`make model-corners` runs the model bench at the four corners and writes the
+model's parameter sets into model/corners.
 
 The views of the IP are the following.
 
@@ -286,7 +306,7 @@ The views of the IP are the following.
 | layout | layout/ldo_*.tcl for the six cells ldo_enable, ldo_bias, ldo_ota, ldo_pass, ldo_cc and ldo_divider, and layout/ldo.tcl for the macro ldo (GDS in build/layout) |
 | LEF abstract | build/layout/ldo.lef, written by layout/ldo.tcl |
 | extracted netlist | made by signoff from the layouts (build/signoff/NAME/cells) |
-| model | model/ldo.sv, with its testbench model/ldo_tb.sv |
+| model | model/ldo.sv, with its testbench model/ldo_tb.sv and its parameter sets at the four corners in model/corners |
 | datasheet | doc/datasheet.rst, with its curves in doc/plots |
 
 The only logic is the enable buffer, built from transistors inside
@@ -312,8 +332,8 @@ The files are arranged as follows.
 | cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
 | layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators, `ldo.tcl`, which assembles the macro, and `draw.tcl`, the shapes, vias, generator offsets and wiring procedures that every script sources |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
-| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, and one for each drawn cell; `model/` holds the model bench, its two fit decks and its step testbench |
-| model/ | `ldo.sv`, the timed real-number model, and `ldo_tb.sv`, its self-checking testbench |
+| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, and one for each drawn cell; the datasheet's noise, release and line_step benches, which no row uses; `model/` holds the model bench, its fit and reference decks and its two testbenches |
+| model/ | `ldo.sv`, the timed real-number model, `ldo_tb.sv`, its self-checking testbench, and `corners/`, the parameter sets that `make model-corners` generates |
 | signoff/ | the configurations, the copy of the locked limits, the shared cell list in `parts/`, and the open items |
 | tests/ | tcltest files, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | scripts/ | `stage.sh`, which times each stage of `make check`, `crossings.tcl` and `plots.tcl` |
@@ -354,12 +374,15 @@ one via2 in layout/ldo.tcl where the vfb track crosses the vref drop, and
 must fail LVS of the macro.
 
 The model bench (benches/model/model.tcl) fits the model at the corner from
-two runs of the leaf cells, in which ldo_bias feeds vbn, ldo_divider gives
-vfb and the OTA drives ldo_pass while the bench holds vout and the gate. It
-then runs the step bench on the whole ldo as the transistor reference and
-the model through the same step in Icarus, and prints the error of the
-model's undershoot. Its arithmetic (benches/model/fit.tcl) is tested on
-known answers in tests/model.
+four runs of the leaf cells, in which ldo_bias feeds vbn, ldo_divider gives
+vfb and the OTA drives ldo_pass while the bench holds vout and the gate. A
+fit whose error is over its bound, whose parameter lies outside its range or
+whose search ends at its limit stops the bench. It then runs the step bench,
+a sequence of output plateaus and the dropout operating point on the whole
+ldo as transistor references, runs the model through the same cases in
+Icarus, and prints the model's errors in undershoot, settling, output level
+and dropout level. Its arithmetic (benches/model/fit.tcl) is tested on known
+answers in tests/model.
 
 The bias resistor is res_xhigh_po of the divider's unit width, so the ratio of
 unity-gain frequency to no-load output pole does not move with the resistor
