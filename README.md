@@ -177,7 +177,7 @@ before its own design review (design note 36).
 
 The model rows hold the model at tt. `make model-corners` gives its errors at
 the other three corners (datasheet section 8.3): the undershoot within
-3.10%, the settling within 17.7%, the dropout level within 1.4 mV and the
+3.10%, the settling within 17.7%, the dropout level within 2.0 mV and the
 output level within 0.27 mV, except 2.98 mV at ss_cold, where the first
 plateau is read while the model's start-up still rings (`model_startup` in
 `signoff/pending`).
