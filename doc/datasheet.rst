@@ -110,7 +110,10 @@ Every figure of this datasheet holds under the conditions below.
 
 Each figure below comes from one ``make check`` run of 2026-12-25 on a clean
 clone at revision f319a25 with an empty HOME, in which ``signoff run`` ran
-every configuration whole. A figure is marked by what was simulated:
+every configuration whole. The four model rows come from the clean-clone
+``make check`` run of 2026-12-25 at revision c5eb33c, which changed only the
+model and gave the same figures for every other row of section 4. A figure
+is marked by what was simulated:
 
 - extracted: the six cells from their extracted layouts (capacitance only),
   joined by the hand-written levels ldo_amp and ldo, or one drawn cell alone.
@@ -801,7 +804,8 @@ supply falls.
 
 The table gives the model's errors against the transistor references at the
 four corners, from ``make model-corners`` on 2026-12-25 at revision 33c1034.
-The figures at tt are those of the model rows of section 4.3.
+The clean-clone ``make check`` run at revision c5eb33c gave the same figures
+at tt for the model rows of section 4.3.
 
 .. list-table::
    :header-rows: 1
@@ -916,8 +920,9 @@ into the pull-up.
 With the Miller capacitor wired to vfb in place of vout (the planted fault
 of section 9) the transistor loop no longer settles: vout is 1.306 V before
 the step and 1.553 V at the end of the run. Its undershoot is 196.6 mV, the
-model's 156.5 mV, and the error is 20.40% against the row's 20%
-(``signoff sim`` of the model bench at tt on a patched copy). The fault is
+model's 156.5 mV, and the error is 20.41% against the row's 20%
+(the planted fault in the clean-clone ``make check`` run at revision
+c5eb33c). The fault is
 caught by a thin margin that depends on where the unsettled loop stands when
 the step comes. The same fault moves the level error to 177 mV and the
 settling error to 93%, far outside the model rows of section 4.3, but the

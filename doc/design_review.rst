@@ -28,7 +28,9 @@ column names the test or run that covers each finding, or the open item in
 ``signoff/pending`` that stands in until the part exists. Figures without a
 revision come from the clean-clone ``make check`` run of 2026-12-25 at
 revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
-``make check`` run of 2026-12-25 at revision 5cb5722.
+``make check`` run of 2026-12-25 at revision 5cb5722, and those of M1 to
+M6 and of the Miller fault from the clean-clone ``make check`` run of
+2026-12-25 at revision c5eb33c.
 
 1 Findings
 ==========
@@ -109,8 +111,9 @@ revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
        by the bench, and compares with the step bench on the whole ldo);
        the planted fault tests/faults/miller_to_vfb.patch, under which the
        reference no longer settles and undershoots 196.6 mV against the
-       model's 154.5 mV at tt, an error of 21.41% against 20%, a thin
-       margin (455.1 mV and 65.9% at revision 6bb0cd2).
+       model's 156.5 mV at tt, an error of 20.41% against 20%, a thin
+       margin (21.41% at revision 5cb5722, 455.1 mV and 65.9% at revision
+       6bb0cd2).
    * - R8
      - The CI time held only on 8 cores.
      - medium
@@ -258,8 +261,8 @@ revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
      - Not changed. The fit decks wire the leaf cells directly and never
        include ldo_amp.spice, so the Miller fault moves only the reference.
        A fit with the loop closed through the divider was not tried.
-     - ``model_undershoot`` row (0.11% at tt) and the Miller fault
-       (21.41%).
+     - ``model_undershoot`` row (1.38% at tt) and the Miller fault
+       (20.41%).
    * - R17
      - A low pulse of 10 to 50 ns on en empties vbn, but not the 100 pF on
        vout, and the start-up pull-up had its gate on vout. The reference
@@ -351,7 +354,7 @@ revision f319a25, and those of the macro (R21, R25, B5) from the clean-clone
        layout``. The Miller patch was regenerated after the port changes.
      - The two ``[[fault]]`` entries of the top configuration, which must
        fail ``spec:bias_start`` and ``spec:model_undershoot``; both were
-       caught (8.1e-06 uA and 21.41%).
+       caught (8.1e-06 uA and 20.41%).
    * - R25
      - A phase margin cannot be measured on the macro, because signoff
        extracts it flat and no deck can cut vfb inside it.

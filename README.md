@@ -247,29 +247,34 @@ high), phase margin 51.9 deg (ff, 85 C, 1.9 V, passives low), PSRR 34.3 dB
 and start-up 36.2 us (both ss, 0 C, 1.7 V, passives high). The start-up peak
 and the glitch, idle and mismatch rows are not among the crossing benches.
 
-The `make check` run at 5cb5722 took the following CPU seconds (user plus
-system, so the figures hold on a machine with fewer cores). The run at
-f319a25, without the macro, took 1699.5 s on another machine of the same
-kind; the stages that did not change took 1.5 to 2 times longer here, so
-the figures depend on the host as well as on the work.
+The clean-clone `make check` run at c5eb33c took the following CPU seconds
+(user plus system, so the figures hold on a machine with fewer cores). The
+run at 5cb5722 took 3233.5 s on a slower host, where the stages that did
+not change took 1.3 to 2.4 times longer, so the figures depend on the host
+as well as on the work. With this revision the model bench, which signoff ldo
+runs twice (its rows and the Miller fault), grew from about 30 to about 60
+CPU seconds a run on this host, because it now runs four fit decks and three
+transistor references, and the model testbench stage fell from 35.4 s to
+11.5 s. On the slower host that would add about 120 s to 3233.5 s, under the
+3600 s budget; that estimate was not run there.
 
 | Stage | CPU seconds |
 |---|---|
-| tables | 498.2 |
-| netlist | 1.2 |
-| layout | 7.7 |
-| sizing | 40.7 |
-| tests | 49.3 |
-| model | 35.4 |
-| signoff ldo | 2466.8 |
-| signoff ldo_bias | 15.6 |
-| signoff ldo_cc | 10.4 |
-| signoff ldo_divider | 10.6 |
-| signoff ldo_enable | 10.1 |
-| signoff ldo_macro | 58.9 |
-| signoff ldo_ota | 17.7 |
-| signoff ldo_pass | 10.9 |
-| total | 3233.5 |
+| tables | 206.6 |
+| netlist | 0.9 |
+| layout | 4.3 |
+| sizing | 23.6 |
+| tests | 31.4 |
+| model | 11.5 |
+| signoff ldo | 1085.5 |
+| signoff ldo_bias | 10.9 |
+| signoff ldo_cc | 7.3 |
+| signoff ldo_divider | 6.4 |
+| signoff ldo_enable | 6.3 |
+| signoff ldo_macro | 31.1 |
+| signoff ldo_ota | 11.0 |
+| signoff ldo_pass | 6.9 |
+| total | 1443.7 |
 
 The signoff run of ldo includes the model bench and two planted faults, that
 of ldo_ota the planted pair swap and that of ldo_macro the via from vfb to
@@ -279,7 +284,9 @@ of ldo_bias together, leaves 8.1e-06 uA in the reference at ss_cold against
 the bias_start row's 0.05 uA. The Miller fault is caught by a thin margin:
 with the capacitor on vfb the transistor loop does not settle (1.306 V before
 the step, 1.553 V at the end of the run), its undershoot is 196.6 mV against
-the model's 154.5 mV, and the error is 21.41% against 20%.
+the model's 156.5 mV, and the error is 20.41% against 20%. The same fault
+puts the model's level 177 mV and its settling 93% away from the
+transistors, but its entry names the undershoot row only.
 
 ## 3 Use
 
