@@ -254,9 +254,10 @@ not change took 1.3 to 2.4 times longer, so the figures depend on the host
 as well as on the work. With this revision the model bench, which signoff ldo
 runs twice (its rows and the Miller fault), grew from about 30 to about 60
 CPU seconds a run on this host, because it now runs four fit decks and three
-transistor references, and the model testbench stage fell from 35.4 s to
-11.5 s. On the slower host that would add about 120 s to 3233.5 s, under the
-3600 s budget; that estimate was not run there.
+transistor references. The model testbench stage took 11.5 s here against
+35.4 s on the slower host. On the slower host the bench would add about
+120 s to 3233.5 s, under the 3600 s budget; that estimate was not run
+there.
 
 | Stage | CPU seconds |
 |---|---|
