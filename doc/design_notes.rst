@@ -480,3 +480,20 @@ nanosecond, once for each phase of the stimulus, so each input changed and
 changed back, and every change ended a step of the model. Each input is now
 written once from the phase that holds, and the flat parts of the step
 testbench are written once.
+
+48 Kick fit at the edge of its grid
+===================================
+
+At ff_hot and ff_hot_1v7 the kick diode's slope factor came out at 1.1, the
+lowest value of its grid, and the new search-limit check stopped the bench.
+The grid now runs from 0.8 to 2.2, and the fits land at 0.9 to 1.2, inside
+it. These are effective values, because the kick node has not fully settled
+on the plateaus and the clamp's current is folded into the pull-up.
+
+49 Testbench check scheduled in the past
+========================================
+
+A first version of model/ldo_tb.sv read the NaN case at 80 us after a check
+that had already waited to 100 us. The negative delay became a very long
+one, and the simulation ran on until it used 19 GB. The NaN case now runs in
+an initial block of its own.

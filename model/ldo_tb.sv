@@ -27,15 +27,6 @@ module ldo_tb;
         bad = (v != v) || (v > 100.0) || (v < -100.0);
     endfunction
 
-    function automatic real ramp(input real t, input real t0, input real t1, input real v0, input real v1);
-        if (t <= t0)
-            ramp = v0;
-        else if (t >= t1)
-            ramp = v1;
-        else
-            ramp = v0 + (v1 - v0) * (t - t0) / (t1 - t0);
-    endfunction
-
     // ---------------------------------------------------------------------
     // Known answer with no loop
     // ---------------------------------------------------------------------

@@ -120,7 +120,9 @@ revision f319a25. The regulator's rows run at the four corners of the
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and
 capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low) and
 ff_hot_1v7 (ff, 1.7 V, 85 C, resistors and capacitors high). Each row gives
-the worst value over its corners and conditions.
+the worst value over its corners and conditions. The four model rows come
+from the clean-clone `make check` run of 2026-12-25 at revision c5eb33c,
+which changed only the model and gave the same figures for every other row.
 
 All six cells are drawn, and every row of the regulator runs on their
 extracted netlists (capacitance only), which signoff's own table marks
