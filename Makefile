@@ -8,7 +8,7 @@ STAGE     := scripts/stage.sh
 BUILD     := build
 JOBS      ?= $(shell nproc)
 
-CELLS     := ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider
+CELLS     := ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider ldo_detect ldo_discharge
 DEVICES   := nfet_01v8_lvt pfet_01v8
 PROCESSES := tt ss ff
 TEMP_tt   := 27
