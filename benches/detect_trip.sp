@@ -16,15 +16,13 @@ xbias vbn  vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 vref  vref 0 0.9
 vfb   vfb  0 0.9
 
-* dup drives a copy of the discharge's 0.42/0.15 diode through a meter.
-xdut  vin 0 vbn vfb vref dsense dup ldo_detect
-vdup  dup dup_d 0
-xdiode dup_d dup_d 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdut  vin 0 vbn vfb vref dsense ldo_detect
 
 .control
 dc vfb 0.88 0.96 0.0005
-* The trip point is where dup first hands on 1 nA.
-meas dc vfb_trip when i(vdup)=1n cross=1
+let half_supply = v(vin)[0]/2
+* The trip point is where dsense first crosses half the supply.
+meas dc vfb_trip when v(dsense)=$&half_supply cross=1
 let trip_mv = (vfb_trip - 0.9)*1e3
 print trip_mv
 .endc

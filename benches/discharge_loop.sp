@@ -28,8 +28,8 @@ xbias      vin 0 vin on onb vout gate vbn         ldo_bias
 xota       vin 0 vbn vfb vref gate isense         ldo_ota
 xpass      vin 0 gate vout isense                 ldo_pass
 xcc        gate vout                              ldo_cc
-xdetect    vin 0 vbn vfb vref dsense_det dup      ldo_detect
-xdischarge vin 0 vbn onb vout gate dsense_dis dup ldo_discharge
+xdetect    vin 0 vbn vfb vref dsense_det          ldo_detect
+xdischarge 0 onb vout dsense_dis                  ldo_discharge
 vdiv       vout vout_div 0
 xdivider   vout_div vfb 0                         ldo_divider
 

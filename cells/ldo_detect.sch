@@ -13,17 +13,17 @@ T {2/2 on vfb against 4/2 on vref:
 the sides balance 18 to 25 mV
 above vref, vout about 2% high} -60 -40 0 0 0.25 0.25 {layer=8}
 T {Tail} 60 120 0 0 0.45 0.45 {layer=4}
-T {0.42/8 on vbn, about 0.14 uA:
+T {0.42/8 on vbn, about 0.1 uA:
 its own tail, so the replica
 kick of ldo_ota cannot reach it} 240 180 0 0 0.25 0.25 {layer=8}
 T {Loads and copies} 380 -560 0 0 0.45 0.45 {layer=4}
-T {1/0.5 diodes, 0.42/0.5 copies at
-0.42 of each side: short for speed
-at 0.1 uA, the threshold spread
-is the price} 380 -520 0 0 0.25 0.25 {layer=8}
+T {2/2 diodes and 0.84/2 copies at
+0.42 of each side: 4 um2 keeps the
+trip point's spread near 3.5 mV
+sigma, so it stays 4 sigma above
+the 1% band} 380 -520 0 0 0.25 0.25 {layer=8}
 T {dsense rails high once I(vfb side)
-tops I(vref side), dup hands the
-difference on as a current} 620 40 0 0 0.25 0.25 {layer=8}
+tops I(vref side)} 620 40 0 0 0.25 0.25 {layer=8}
 T {Clamp} 1480 -220 0 0 0.45 0.45 {layer=4}
 T {ml at twice the vfb-side copy:
 z rises only while vfb is under
@@ -36,38 +36,32 @@ C {ipin.sym} -300 -520 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -300 -480 0 0 {name=p4 lab=vfb}
 C {ipin.sym} -300 -440 0 0 {name=p5 lab=vref}
 C {opin.sym} -200 -400 0 0 {name=p6 lab=dsense}
-C {opin.sym} -200 -360 0 0 {name=p7 lab=dup}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=mc L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=mc L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 20 -400 0 0 {name=l2 lab=vin}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=na}
 C {lab_pin.sym} 20 -370 0 0 {name=l4 lab=na}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=me L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=me L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l5 lab=vin}
 C {lab_pin.sym} 320 -400 0 0 {name=l6 lab=vin}
 C {lab_pin.sym} 280 -400 0 0 {name=l7 lab=nb}
 C {lab_pin.sym} 320 -370 0 0 {name=l8 lab=nb}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=mf L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=mf L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=l9 lab=vin}
 C {lab_pin.sym} 520 -400 0 0 {name=l10 lab=vin}
 C {lab_pin.sym} 480 -400 0 0 {name=l11 lab=nb}
 C {lab_pin.sym} 520 -370 0 0 {name=l12 lab=ngb}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=md1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=md1 L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 0 {name=l13 lab=vin}
 C {lab_pin.sym} 720 -400 0 0 {name=l14 lab=vin}
 C {lab_pin.sym} 680 -400 0 0 {name=l15 lab=na}
 C {lab_pin.sym} 720 -370 0 0 {name=l16 lab=dsense}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=md2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -430 0 0 {name=l17 lab=vin}
-C {lab_pin.sym} 920 -400 0 0 {name=l18 lab=vin}
-C {lab_pin.sym} 880 -400 0 0 {name=l19 lab=na}
-C {lab_pin.sym} 920 -370 0 0 {name=l20 lab=dup}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=mi L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=mi L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 0 {name=l21 lab=vin}
 C {lab_pin.sym} 1120 -400 0 0 {name=l22 lab=vin}
 C {lab_pin.sym} 1080 -400 0 0 {name=l23 lab=na}
 C {lab_pin.sym} 1120 -370 0 0 {name=l24 lab=nga}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=mk L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=mk L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 0 {name=l25 lab=vin}
 C {lab_pin.sym} 1320 -400 0 0 {name=l26 lab=vin}
 C {lab_pin.sym} 1280 -400 0 0 {name=l27 lab=nb}
@@ -82,27 +76,22 @@ C {lab_pin.sym} 320 -130 0 0 {name=l33 lab=nb}
 C {lab_pin.sym} 280 -100 0 0 {name=l34 lab=vref}
 C {lab_pin.sym} 320 -70 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 320 -100 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=mg L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=mg L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l37 lab=ngb}
 C {lab_pin.sym} 480 -100 0 0 {name=l38 lab=ngb}
 C {lab_pin.sym} 520 -70 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 520 -100 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=mh1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=mh1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=l41 lab=dsense}
 C {lab_pin.sym} 680 -100 0 0 {name=l42 lab=ngb}
 C {lab_pin.sym} 720 -70 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 720 -100 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=mh2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 0 {name=l45 lab=dup}
-C {lab_pin.sym} 880 -100 0 0 {name=l46 lab=ngb}
-C {lab_pin.sym} 920 -70 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 920 -100 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=mj L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=mj L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 0 {name=l49 lab=nga}
 C {lab_pin.sym} 1080 -100 0 0 {name=l50 lab=nga}
 C {lab_pin.sym} 1120 -70 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 -100 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=ml L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=ml L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 0 {name=l53 lab=z}
 C {lab_pin.sym} 1280 -100 0 0 {name=l54 lab=nga}
 C {lab_pin.sym} 1320 -70 0 0 {name=l55 lab=vss}

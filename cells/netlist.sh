@@ -26,8 +26,8 @@ declare -A PORTS=(
     [ldo_pass]="vin vss gate vout isense"
     [ldo_cc]="top bot"
     [ldo_divider]="vout vfb vss"
-    [ldo_detect]="vin vss vbn vfb vref dsense dup"
-    [ldo_discharge]="vin vss vbn onb vout gate dsense dup"
+    [ldo_detect]="vin vss vbn vfb vref dsense"
+    [ldo_discharge]="vss onb vout dsense"
 )
 
 # ----------------------------------------------------------------------
