@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------
 * ldo_divider.sch
-* Feedback divider, fourteen xhigh_po units
+* Feedback divider, fourteen xhigh_po units, lead capacitor
 * ------------------------------------------------------------------
 }
 G {}
@@ -21,6 +21,13 @@ T {9 units below vfb} 200 680 0 0 0.3 0.3 {layer=4}
 T {Shorted dummies, one at each
 end of the drawn row} 240 860 0 0 0.25 0.25 {layer=8}
 T {Bodies on the guard ring} -250 520 0 0 0.25 0.25 {layer=8}
+T {Lead capacitor} 700 80 0 0 0.45 0.45 {layer=4}
+T {top (c0) on vfb, bottom (c1, m3) on vout} 700 125 0 0 0.3 0.3 {layer=8}
+T {Twelve 20 x 20 um units, 9.7 pF at tt: the most whose zero across the
+five upper units stays 1.9 times above the crossover at every corner
+(1.94 at ff_hot_1v7, 2.1 elsewhere), adding about 6 deg at ff_hot} 700 400 0 0 0.25 0.25 {layer=8}
+T {The m3 bottom plate carries the larger substrate capacitance,
+so it goes on the driven vout and vfb sees only the top plate} 700 470 0 0 0.25 0.25 {layer=8}
 N -120 -60 0 -60 {lab=vout}
 N 0 -60 0 -30 {lab=vout}
 N 0 30 0 50 {}
@@ -85,6 +92,52 @@ N 480 980 480 1100 {lab=vss}
 N 520 950 560 950 {lab=vss}
 N 560 950 560 1100 {lab=vss}
 N 520 1010 520 1100 {lab=vss}
+N 700 210 700 270 {lab=vfb}
+N 700 330 700 360 {lab=vout}
+N 800 210 800 270 {lab=vfb}
+N 800 330 800 360 {lab=vout}
+N 900 210 900 270 {lab=vfb}
+N 900 330 900 360 {lab=vout}
+N 1000 210 1000 270 {lab=vfb}
+N 1000 330 1000 360 {lab=vout}
+N 1100 210 1100 270 {lab=vfb}
+N 1100 330 1100 360 {lab=vout}
+N 1200 210 1200 270 {lab=vfb}
+N 1200 330 1200 360 {lab=vout}
+N 1300 210 1300 270 {lab=vfb}
+N 1300 330 1300 360 {lab=vout}
+N 1400 210 1400 270 {lab=vfb}
+N 1400 330 1400 360 {lab=vout}
+N 1500 210 1500 270 {lab=vfb}
+N 1500 330 1500 360 {lab=vout}
+N 1600 210 1600 270 {lab=vfb}
+N 1600 330 1600 360 {lab=vout}
+N 1700 210 1700 270 {lab=vfb}
+N 1700 330 1700 360 {lab=vout}
+N 700 210 800 210 {lab=vfb}
+N 700 360 800 360 {lab=vout}
+N 800 210 900 210 {lab=vfb}
+N 800 360 900 360 {lab=vout}
+N 900 210 1000 210 {lab=vfb}
+N 900 360 1000 360 {lab=vout}
+N 1000 210 1100 210 {lab=vfb}
+N 1000 360 1100 360 {lab=vout}
+N 1100 210 1200 210 {lab=vfb}
+N 1100 360 1200 360 {lab=vout}
+N 1200 210 1300 210 {lab=vfb}
+N 1200 360 1300 360 {lab=vout}
+N 1300 210 1400 210 {lab=vfb}
+N 1300 360 1400 360 {lab=vout}
+N 1400 210 1500 210 {lab=vfb}
+N 1400 360 1500 360 {lab=vout}
+N 1500 210 1600 210 {lab=vfb}
+N 1500 360 1600 360 {lab=vout}
+N 1600 210 1700 210 {lab=vfb}
+N 1600 360 1700 360 {lab=vout}
+N 1800 210 1800 270 {lab=vfb}
+N 1800 330 1800 360 {lab=vout}
+N 1700 210 1800 210 {lab=vfb}
+N 1700 360 1800 360 {lab=vout}
 C {iopin.sym} -120 -60 0 1 {name=p1 lab=vout}
 C {opin.sym} 160 360 0 0 {name=p2 lab=vfb}
 C {iopin.sym} -120 1100 0 1 {name=p3 lab=vss}
@@ -168,3 +221,17 @@ L=34.86
 model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
+C {lab_pin.sym} 700 210 0 0 {name=l1 sig_type=std_logic lab=vfb}
+C {lab_pin.sym} 700 360 0 0 {name=l2 sig_type=std_logic lab=vout}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=c1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=c2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=c3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=c4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=c5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=c6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=c7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=c8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=c9 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=c10 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=c11 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=c12 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}

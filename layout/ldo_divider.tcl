@@ -1,6 +1,8 @@
 # ==============================================================================
-# ldo_divider.tcl  feedback divider row, interleaved 5 + 9 units
+# ldo_divider.tcl  feedback divider row and its lead capacitor
 # ==============================================================================
+
+source [file join [file dirname [info script]] draw.tcl]
 
 set cell     ldo_divider
 
@@ -11,11 +13,6 @@ set ring_x   26.965
 set ring_y   20.075
 set track_w  0.5
 set track_dy 0.8
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 proc slot_x {slot} {
     return [expr {($slot - 7.5) * $::pitch}]
@@ -95,6 +92,71 @@ rect metal1 -$ring_x  $pad_lo [expr {[slot_x 1] + 1.4}] $pad_hi
 rect metal1 -$ring_x -$pad_hi [expr {[slot_x 0] + 1.4}] -$pad_lo
 rect metal1 [expr {[slot_x 15] - 1.4}]  $pad_lo $ring_x  $pad_hi
 rect metal1 [expr {[slot_x 15] - 1.4}] -$pad_hi $ring_x -$pad_lo
+
+# ------------------------------------------------------------------------------
+# Lead capacitor
+# ------------------------------------------------------------------------------
+
+set columns  4
+set rows     3
+set side     20
+set coverage 5
+set bar_gap  0.8
+set bar_w    1.0
+
+# Unit geometry as in ldo_cc, from the array's centre
+set contact_x [expr {$side / 2.0 + $bot_surround + $end_spacing}]
+set cap_pitch [expr {$side + 2 * $bot_surround + 2 * $end_spacing + $via_size / 2 + $end_surround}]
+set row_pitch [expr {$side + 2 * $bot_surround + $cap_spacing}]
+set skew      [expr {$end_spacing + $via_size / 2 + $end_surround}]
+set first     [expr {-$skew / 2 - ($columns - 1) / 2.0 * $cap_pitch}]
+set last      [expr {$first + ($columns - 1) * $cap_pitch + $contact_x}]
+set reach     [expr {$last + $via_size / 2 + $end_surround}]
+set strip_end [expr {$rows * $row_pitch / 2}]
+set plate_end [expr {$strip_end - $row_pitch / 2 + $side / 2.0 - $cap_surround + $top_surround}]
+set contact_w [expr {($side - 2 * $cap_surround) * $coverage / 100.0 + 2 * $top_surround}]
+set strip_w   [expr {$via_size + 2 * $via_surround}]
+set bar_in    [expr {$strip_end + $bar_gap}]
+set bar_out   [expr {$bar_in + $bar_w}]
+
+# The array lies over the string, its vfb edge on the ring's centre line so
+# that the macro's via onto the vfb port clears the plates, and its lower
+# bar on the vfb track. It reaches past the vout end of the row.
+set vfb_y [track_y bottom 1]
+set vout_y [track_y top 3]
+set cap_x [expr {$ring_x - $reach}]
+set cap_y [expr {$vfb_y + $bar_in + $bar_w / 2}]
+
+# Metal4 over a top plate extracts as coupling to its bottom plate, so the
+# contacts are drawn at 5% coverage and no other metal4 crosses a plate.
+device lead sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y \
+    [list w $side l $side nx $columns ny $rows ccov $coverage]
+
+# Top plates comb down to the vfb bar, bottom-plate strips up to the vout bar
+set hc [expr {$contact_w / 2}]
+set hs [expr {$strip_w / 2}]
+set hb [expr {$bar_w / 2}]
+for {set column 0} {$column < $columns} {incr column} {
+    set plate [expr {$cap_x + $first + $column * $cap_pitch}]
+    set strip [expr {$plate + $contact_x}]
+    rect metal4 [expr {$plate - $hc}] [expr {$cap_y - $bar_in}] [expr {$plate + $hc}] [expr {$cap_y - $plate_end}]
+    rect metal4 [expr {$strip - $hs}] [expr {$cap_y + $strip_end}] [expr {$strip + $hs}] [expr {$cap_y + $bar_in}]
+    set strips($column) $strip
+}
+set bar_x1 [expr {$cap_x + $first - $hb}]
+set bar_x2 [expr {$cap_x + $last + $hb}]
+rect metal4 $bar_x1 [expr {$cap_y - $bar_out}] $bar_x2 [expr {$cap_y - $bar_in}]
+rect metal4 $bar_x1 [expr {$cap_y + $bar_in}] $bar_x2 [expr {$cap_y + $bar_out}]
+
+# vfb bar down onto the vfb track. The vout track falls in the gap between
+# two rows of plates, so it steps up onto the strip of the row above.
+set x [expr {$bar_x2 - 1.5}]
+via2 $x $vfb_y
+via3 $x $vfb_y
+square metal3 $x $vfb_y 0.5
+set step_y [expr {$cap_y + $row_pitch / 2 + $bar_gap + 0.6}]
+rect metal2 [expr {$strips(1) - $hw}] $vout_y [expr {$strips(1) + $hw}] $step_y
+via2 $strips(1) $step_y
 
 # ------------------------------------------------------------------------------
 # Ports

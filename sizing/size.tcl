@@ -68,6 +68,7 @@ set choice [dict create \
     startup_fire    50e-9 \
     vbn_spread      0.05 \
     hold_cap_side   8 \
+    lead_ratio      1.9 \
     tail_w          4 \
     tail_l          8 \
     mirror_finger   2 \
@@ -347,19 +348,48 @@ proc operating_point {name sizes itail iload} {
     set pole [expr {$gmpass / (2 * $pi * $cload) * $cc / ($cc + $cgate)}]
     set zero [expr {$gmpass / (2 * $pi * $cc)}]
     set doublet [expr {$gm3 / (2 * $pi * 2 * [dict get $mirror cgg])}]
+
+    # Lead capacitor across the upper units: its zero is set by R_top alone,
+    # its pole by R_top || R_bottom and the pair's gate on vfb as well.
+    set unit_r [resistor [dict get $choice resistor_w] [dict get $sizes resistor_l] $name]
+    set r_top [expr {round([dict get $choice divider_units] * (1 - $beta)) * $unit_r}]
+    set cff [expr {[dict get $sizes lead_units] * [mim [dict get $choice mim_side] [dict get $choice mim_side] $name]}]
+    if {$cff > 0} {
+        set lead_zero [expr {1 / (2 * $pi * $r_top * $cff)}]
+        set lead_pole [expr {1 / (2 * $pi * $r_top * $beta * ($cff + [dict get $pair cgg]))}]
+    } else {
+        set lead_zero Inf
+        set lead_pole Inf
+    }
     set ota_gain [expr {$gm1 / ([dict get $pair_out gds] + [dict get $mirror_out gds])}]
     set gain [expr {$beta * $ota_gain * $gmpass / ([dict get $pass gds] + 1.0 / $rdiv)}]
 
     return [dict create itail $itail idiv $idiv ipass $ipass vgate $vgate vtail $vtail \
                 gm1 $gm1 gm1_id [dict get $pair gm_id] gm3 $gm3 gmpass $gmpass cgate $cgate cc $cc \
                 ugf $ugf pole $pole zero $zero doublet $doublet gain $gain ota_gain $ota_gain \
+                cff $cff lead_zero $lead_zero lead_pole $lead_pole \
                 pair_vgs [dict get $pair vgs] mirror_vgs [dict get $mirror vgs]]
 }
 
 proc phase_margin {point ugf} {
     set deg [expr {180 / acos(-1)}]
     return [expr {90 - $deg * atan($ugf / [dict get $point pole]) - $deg * atan($ugf / [dict get $point zero]) \
-                      - $deg * atan($ugf / [dict get $point doublet]) + $deg * atan($ugf / (2 * [dict get $point doublet]))}]
+                      - $deg * atan($ugf / [dict get $point doublet]) + $deg * atan($ugf / (2 * [dict get $point doublet])) \
+                      + $deg * atan($ugf / [dict get $point lead_zero]) - $deg * atan($ugf / [dict get $point lead_pole])}]
+}
+
+# Gain of the feedback path at f over its DC value beta
+proc lead_gain {point f} {
+    return [expr {sqrt((1 + pow($f / [dict get $point lead_zero], 2)) / (1 + pow($f / [dict get $point lead_pole], 2)))}]
+}
+
+# Crossover of the loop whose unity gain without the lead is ugf
+proc crossover {point ugf} {
+    set f $ugf
+    for {set i 0} {$i < 40} {incr i} {
+        set f [expr {$ugf * [lead_gain $point $f]}]
+    }
+    return $f
 }
 
 # Loop gain at f of a one-pole loop with the model's DC gain and unity-gain frequency
@@ -388,13 +418,20 @@ set base [dict create \
     mirror_w   [baseline ldo_ota m3 w]  mirror_l [baseline ldo_ota m3 l] \
     pass_w     [baseline ldo_pass m1 w] pass_l   [baseline ldo_pass m1 l] \
     mim_units  [llength [lsearch -all -glob [dict keys $netlist] ldo_cc,*]] \
+    lead_units [llength [lsearch -all -glob [dict keys $netlist] ldo_divider,c*]] \
 ]
 set simulated [simulate_loop]
 set itail_tt [dict get $simulated itail]
 set model_tt [operating_point tt $base $itail_tt 0]
+
+# The lead's gain at each crossover is divided out before the ratio is taken,
+# so the ratio scales beta gm1/Cc alone and holds for any lead.
+set model_cross [crossover $model_tt [dict get $model_tt ugf]]
+set simulated_ugf [expr {[dict get $simulated ugf_khz] * 1e3}]
+set simulated_base [expr {$simulated_ugf / [lead_gain $model_tt $simulated_ugf]}]
 set calibration [dict create \
-    ugf  [expr {[dict get $simulated ugf_khz] * 1e3 / [dict get $model_tt ugf]}] \
-    pm   [expr {[dict get $simulated pm_deg] - [phase_margin $model_tt [dict get $model_tt ugf]]}] \
+    ugf  [expr {$simulated_base / [dict get $model_tt ugf]}] \
+    pm   [expr {[dict get $simulated pm_deg] - [phase_margin $model_tt $model_cross]}] \
     gain [expr {[dict get $simulated gain_db] - 20 * log10([dict get $model_tt gain])}] \
 ]
 
@@ -421,7 +458,7 @@ set pass_nf [expr {int(round($pass_w / [dict get $choice finger_w]))}]
 # The largest array that keeps the calibrated unity-gain frequency at 45 kHz
 # or more at ss_cold. It must also stay at 85 kHz or less at ff_hot.
 set sized [dict create resistor_l $resistor_l pair_w $pair_w pair_l $pair_l \
-               mirror_w $mirror_w mirror_l $mirror_l pass_w $pass_w pass_l $pass_l mim_units 1]
+               mirror_w $mirror_w mirror_l $mirror_l pass_w $pass_w pass_l $pass_l mim_units 1 lead_units 0]
 foreach name $corners {
     set unit($name) [operating_point $name $sized [tail_current $name $itail_tt] 0]
 }
@@ -433,13 +470,51 @@ if {$mim_units < ceil($units_ff)} {
 }
 dict set sized mim_units $mim_units
 
+# ------------------------------------------------------------------------------
+# Lead capacitor
+# ------------------------------------------------------------------------------
+
+# The most MIM units whose zero stays lead_ratio above the crossover, lead
+# included, at every corner with no load. A zero under the crossover takes
+# the feedback factor toward 1 there and the crossover up to 1/beta times,
+# into the output pole.
+proc lead_margin {units} {
+    global corners sized itail_tt calibration
+    set worst Inf
+    foreach name $corners {
+        set point [operating_point $name [dict replace $sized lead_units $units] [tail_current $name $itail_tt] 0]
+        set f [crossover $point [expr {[dict get $calibration ugf] * [dict get $point ugf]}]]
+        set worst [expr {min($worst, [dict get $point lead_zero] / $f)}]
+    }
+    return $worst
+}
+set lead_units 0
+while {[lead_margin [expr {$lead_units + 1}]] >= [dict get $choice lead_ratio]} {
+    incr lead_units
+    if {$lead_units > 24} {
+        error "size.tcl: the lead capacitor passes 24 units with its zero still [dict get $choice lead_ratio] times the crossover"
+    }
+}
+if {$lead_units == 0} {
+    error "size.tcl: no lead capacitor of one unit keeps its zero [dict get $choice lead_ratio] times the crossover"
+}
+dict set sized lead_units $lead_units
+set ff_point [operating_point ff_hot $sized [tail_current ff_hot $itail_tt] 0]
+set ff_cross [crossover $ff_point [expr {[dict get $calibration ugf] * [dict get $ff_point ugf]}]]
+if {$ff_cross > [dict get $spec ugf_ff_max]} {
+    error "size.tcl: the lead of $lead_units units takes the ff_hot crossover to [expr {$ff_cross / 1e3}] kHz"
+}
+
 foreach name $corners {
     foreach iload {0 1e-5 1e-4} {
         set point($name,$iload) [operating_point $name $sized [tail_current $name $itail_tt] $iload]
     }
-    set ugf [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    set ugf [crossover $point($name,0) [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]]
     if {$ugf >= [dict get $point($name,0) pole] || $ugf >= [dict get $point($name,0) zero]} {
         error "size.tcl: at $name the unity-gain frequency is not below the no-load pole and zero"
+    }
+    if {$ugf >= [dict get $point($name,0) lead_zero]} {
+        error "size.tcl: at $name the lead zero is below the unity-gain frequency"
     }
     if {[dict get $point($name,0) gm1_id] < 10} {
         error "size.tcl: at $name the pair runs at gm/ID [dict get $point($name,0) gm1_id], below 10"
@@ -630,6 +705,9 @@ for {set i 1} {$i <= $kick_units} {incr i} {
 for {set i 1} {$i <= [dict get $choice divider_units]} {incr i} {
     lappend devices [list ldo_divider r$i $resistor_model [dict get $choice resistor_w] $resistor_l -]
 }
+for {set i 1} {$i <= $lead_units} {incr i} {
+    lappend devices [list ldo_divider c$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
+}
 foreach dummy {rd1 rd2} {
     lappend devices [list ldo_divider $dummy $resistor_model [dict get $choice resistor_w] $resistor_l -]
 }
@@ -674,16 +752,19 @@ line "The project's loop bench ran at tt, no load, on the schematic netlists as"
 line "built. The model below was evaluated at the same sizes."
 line ""
 row "" model ngspice "sim/model"
-set model_ugf [dict get $model_tt ugf]
-row "unity-gain frequency (kHz)" [fixed [expr {$model_ugf / 1e3}] 1] [fixed [dict get $simulated ugf_khz] 1] [fixed [dict get $calibration ugf] 3]
-row "phase margin (deg)" [fixed [phase_margin $model_tt $model_ugf] 1] [fixed [dict get $simulated pm_deg] 1] \
+row "unity-gain frequency (kHz)" [fixed [expr {$model_cross / 1e3}] 1] [fixed [dict get $simulated ugf_khz] 1] \
+    [fixed [expr {$simulated_ugf / $model_cross}] 3]
+row "without the lead's gain (kHz)" [fixed [expr {[dict get $model_tt ugf] / 1e3}] 1] [fixed [expr {$simulated_base / 1e3}] 1] \
+    [fixed [dict get $calibration ugf] 3]
+row "phase margin (deg)" [fixed [phase_margin $model_tt $model_cross] 1] [fixed [dict get $simulated pm_deg] 1] \
     "[fixed [dict get $calibration pm] 1] deg"
 row "DC loop gain (dB)" [fixed [expr {20 * log10([dict get $model_tt gain])}] 1] [fixed [dict get $simulated gain_db] 1] \
     "[fixed [dict get $calibration gain] 1] dB"
 row "tail current (uA)" - [fixed [expr {$itail_tt * 1e6}] 3] -
 line ""
-line "The unity-gain ratio and the phase and gain offsets are applied to every"
-line "figure below, at every corner."
+line "The netlists carry [dict get $base lead_units] lead units. The ratio without the lead's gain and"
+line "the phase and gain offsets are applied to every figure below, at every"
+line "corner."
 line ""
 line "2 Sizes"
 line ""
@@ -705,6 +786,7 @@ row "kick bias m6 pfet_01v8 (W/L um)" "[fixed $m6_w 2]/[fixed $m6_l 2]"
 row "sense diode nfet_01v8_lvt (W/L um)" "[fixed [dict get $choice sense_w] 2]/[fixed [dict get $choice sense_l] 2]"
 row "kick clamp nfet_01v8_lvt (W/L um)" "[fixed [dict get $choice clamp_w] 2]/[fixed [dict get $choice clamp_l] 2]"
 row "kick capacitor (20 x 20 um units)" $kick_units
+row "lead units, zero [dict get $choice lead_ratio] x crossover" $lead_units
 line ""
 line "3 Loop per corner"
 line ""
@@ -726,16 +808,38 @@ foreach {label key scale digits} {
     foreach name $corners { lappend values [fixed [expr {[dict get $point($name,0) $key] * $scale}] $digits] }
     row $label {*}$values
 }
-set ugf_values {}
-foreach name $corners {
-    set unity($name) [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
-    lappend ugf_values [fixed [expr {$unity($name) / 1e3}] 1]
+foreach {label key} {"lead capacitor (pF)" cff "lead zero (kHz)" lead_zero "lead pole (kHz)" lead_pole} {
+    set values {}
+    foreach name $corners {
+        set scale [expr {$key eq "cff" ? 1e12 : 1e-3}]
+        lappend values [fixed [expr {[dict get $point($name,0) $key] * $scale}] [expr {$key eq "cff" ? 2 : 1}]]
+    }
+    row $label {*}$values
 }
+set ugf_values {}
+set ratio_values {}
+set bare_values {}
+foreach name $corners {
+    set bare [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    set unity($name) [crossover $point($name,0) $bare]
+    lappend bare_values [fixed [expr {$bare / 1e3}] 1]
+    lappend ugf_values [fixed [expr {$unity($name) / 1e3}] 1]
+    lappend ratio_values [fixed [expr {[dict get $point($name,0) lead_zero] / $unity($name)}] 2]
+}
+row "unity gain without the lead (kHz)" {*}$bare_values
 row "unity-gain frequency (kHz)" {*}$ugf_values
+row "lead zero over unity gain" {*}$ratio_values
+set values {}
+foreach name $corners {
+    set bare [dict replace $point($name,0) lead_zero Inf lead_pole Inf]
+    set f [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    lappend values [fixed [expr {[phase_margin $bare $f] + [dict get $calibration pm]}] 1]
+}
+row "phase margin, no lead (deg)" {*}$values
 foreach iload {0 1e-5 1e-4} label {"phase margin, no load (deg)" "phase margin, 10 uA (deg)" "phase margin, 100 uA (deg)"} {
     set values {}
     foreach name $corners {
-        set f [expr {[dict get $calibration ugf] * [dict get $point($name,$iload) ugf]}]
+        set f [crossover $point($name,$iload) [expr {[dict get $calibration ugf] * [dict get $point($name,$iload) ugf]}]]
         lappend values [fixed [expr {[phase_margin $point($name,$iload) $f] + [dict get $calibration pm]}] 1]
     }
     row $label {*}$values
