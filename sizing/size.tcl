@@ -474,10 +474,11 @@ dict set sized mim_units $mim_units
 # Lead capacitor
 # ------------------------------------------------------------------------------
 
-# The most MIM units whose zero stays lead_ratio above the crossover, lead
-# included, at every corner with no load. A zero under the crossover takes
-# the feedback factor toward 1 there and the crossover up to 1/beta times,
-# into the output pole.
+# The most MIM units whose zero stays lead_ratio times above the crossover,
+# lead included, at every corner with no load. A zero under the crossover
+# takes the feedback factor toward 1 there and the crossover up to 1/beta
+# times, into the output pole. The crossover must also keep the 85 kHz bound
+# at ff_hot.
 proc lead_margin {units} {
     global corners sized itail_tt calibration
     set worst Inf
