@@ -251,9 +251,9 @@ proc triode_cost {n_drain} {
 # ------------------------------------------------------------------------------
 
 run_deck ota_kick [list vdd $vdd vg_low $vg_low vg_high $vg_high]
-set rows [fit::read_wrdata [file join $dir ota_kick.txt] 13]
+set rows [fit::read_wrdata [file join $dir ota_kick.txt] 14]
 set vref 0.9
-set columns {gate 1 vout 2 vfb 3 iota 4 ipass 5 ireplica 6 sense 7 kick 8 igate 9 icc 10 idivider 11 ihold 12 mirror 13}
+set columns {gate 1 vout 2 vfb 3 iota 4 ipass 5 ireplica 6 sense 7 kick 8 igate 9 icc 10 idivider 11 ihold 12 mirror 13 divided 14}
 proc at {name time} {
     global rows columns
     fit::value_at $rows [dict get $columns $name] $time
@@ -297,7 +297,7 @@ report V_OFFSET [fit::bound V_OFFSET $offset -0.02 0.02]
 
 # Gain: the balance point moves with the gate from vg_low to vg_high, and
 # the OTA's output conductance is referred to vin - gate at vg_low.
-set high [plateaus 91e-6 5]
+set high [plateaus 94e-6 5]
 set offset_high [fit::crossing [field $high vd] [field $high iota]]
 report GAIN     [fit::bound GAIN [expr {($vg_high - $vg_low) / ($offset_high - $offset)}] 10.0 5000.0]
 report V_DRIVE0 [expr {$vdd - $vg_low}]
@@ -399,7 +399,7 @@ report C_MIRROR [fit::bound C_MIRROR [expr {$tau * $tail / 2.0 / ($n_mirror * $u
 # the clamp deliver. Near balance it follows a power of the mirror current.
 report I_KICK   [fit::ekv $kick_balanced $kick_is $kick_vt $kick_n $ut]
 report KICK_EXP [fit::bound KICK_EXP [fit::slope $logs_mirror $logs_kick [fit::mean $logs_mirror] 10.0] 0.05 5.0]
-report V_CLAMP  [::tcl::mathfunc::min {*}[fit::column [fit::window $rows 116e-6 120e-6] 8]]
+report V_CLAMP  [::tcl::mathfunc::min {*}[fit::column [fit::window $rows 119e-6 123e-6] 8]]
 
 # Sense and kick capacitances from the charge balance of the two nodes over
 # the first 1.5 us of the kick, with the pull-up at its value before it:
@@ -444,7 +444,7 @@ report C_SENSE  [fit::bound C_SENSE [fit::lsq1 $as $ys] 0.01e-12 20e-12]
 # Output conductance of the pass device at vg_high, from the vout ramp
 set vdss {}
 set ipass {}
-foreach row [fit::window $rows 107e-6 113.5e-6] {
+foreach row [fit::window $rows 110e-6 116.5e-6] {
     lappend vdss [expr {$vdd - [lindex $row 2]}]
     lappend ipass [lindex $row 5]
 }
@@ -480,24 +480,24 @@ report V_BOOST_FALL [fit::bound V_BOOST_FALL $fall 0.01 1.0]
 # Gate, Miller and gate-drain capacitances on the 0.4 V/us triangles, read at
 # mid-swing on the rising and the falling edge
 set ramp 0.4e6
-set gate_total [fit::ramp_capacitance [at igate 121.05e-6] [at igate 121.15e-6] $ramp]
-set gate_drain [fit::ramp_capacitance [at ipass 121.05e-6] [at ipass 121.15e-6] $ramp]
-set miller [expr {-[fit::ramp_capacitance [at icc 121.05e-6] [at icc 121.15e-6] $ramp]}]
+set gate_total [fit::ramp_capacitance [at igate 127.05e-6] [at igate 127.15e-6] $ramp]
+set gate_drain [fit::ramp_capacitance [at ipass 127.05e-6] [at ipass 127.15e-6] $ramp]
+set miller [expr {-[fit::ramp_capacitance [at icc 127.05e-6] [at icc 127.15e-6] $ramp]}]
 report C_GATE   [fit::bound C_GATE [expr {$gate_total - $gate_drain}] 1e-15 10e-12]
 report C_MILLER [fit::bound C_MILLER [expr {$miller + $gate_drain}] 1e-13 50e-12]
 
 # Divider at 1.4 V
-set divider [at idivider 121.9e-6]
+set divider [at idivider 127.9e-6]
 report R_DIVIDER [fit::bound R_DIVIDER [expr {1.4 / $divider}] 1e4 1e8]
-report BETA      [fit::bound BETA [expr {[at vfb 121.9e-6] / 1.4}] 0.3 0.9]
+report BETA      [fit::bound BETA [expr {[at divided 127.9e-6] / 1.4}] 0.3 0.9]
 
 # Pull-down with en low, vout still held at 1.4 V
-set pulled [expr {[at ipass 122.4e-6] - [at ihold 122.4e-6] - [at idivider 122.4e-6] - [at icc 122.4e-6]}]
+set pulled [expr {[at ipass 128.4e-6] - [at ihold 128.4e-6] - [at idivider 128.4e-6] - [at icc 128.4e-6]}]
 report R_PULLDOWN [fit::bound R_PULLDOWN [expr {1.4 / $pulled}] 10.0 1e6]
 
-# Start-up: en rises at 124 us, the OTA then sinks its tail and boost
-set start_rows [fit::window $rows 124e-6 141e-6]
-set start [fit::rise_time [fit::column $start_rows 0] [fit::column $start_rows 4] 124e-6 0.9]
+# Start-up: en rises at 130 us, the OTA then sinks its tail and boost
+set start_rows [fit::window $rows 130e-6 147e-6]
+set start [fit::rise_time [fit::column $start_rows 0] [fit::column $start_rows 4] 130e-6 0.9]
 report T_START_NS [fit::bound T_START_NS [expr {$start * 1e9}] 1.0 5000.0]
 
 # Output floor, from dc sweeps of the gate with vout held below regulation
