@@ -29,8 +29,10 @@ xdut vin 0 en vref vout ldo
 * holds the return time for the measures
 vtup tup 0 {t_up}
 
+* The load is a resistor drawing iload at 1.4 V, so it stops drawing once the
+* dip takes vout to ground.
 cload vout 0 100p
-iload vout 0 pwl(0 0 10u {iload})
+rload vout 0 {iload > 0 ? 1.4/iload : 1e12}
 
 .control
 save v(vout) v(tup)
