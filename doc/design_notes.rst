@@ -497,3 +497,82 @@ A first version of model/ldo_tb.sv read the NaN case at 80 us after a check
 that had already waited to 100 us. The negative delay became a very long
 one, and the simulation ran on until it used 19 GB. The NaN case now runs in
 an initial block of its own.
+
+50 Start-up peak closed by a lead capacitor
+===========================================
+
+The loop overshot at the end of the start-up slew because vfb lagged vout,
+and the peak reached 1.461 V at ff_hot against the project's 1.442 V. Twelve
+20 x 20 um MIM units (9.7 pF at tt) from vout to vfb across the five upper
+divider units put a zero at 101 to 175 kHz, 1.94 to 2.10 times the
+crossover, so vfb leads vout while it slews. The peak falls to 1.4106 to
+1.4322 V at every corner, ramp and enable delay (``signoff sim`` at
+c5ceb33), and the no-load margin at ff_hot rises from 51.9 to 58.8 deg.
+
+51 Model fit behind the lead capacitor
+======================================
+
+The model fit steps the held vout in 20 ns and reads the OTA on plateaus
+2.2 us later. Behind the lead capacitor vfb settles with (R_top || R_bot) C,
+about 0.8 us, so the first high plateau read 3.3 mV high, the fit found no
+zero crossing, and the mirror capacitance came out at 0.59 pF instead of
+2.0 pF. The OTA in the fit deck now sees 9/14 of the held vout directly, and
+the divider's own vfb is read for BETA after 4 us at 1.4 V.
+
+52 Gate pull-up to vin kicked vout through the Miller capacitor
+===============================================================
+
+A first discharge drove a pfet from vin onto the pass gate when vout rose
+above the detector's trip. The gate went all the way to vin, and its 1 V rise
+pushed about 70 mV into vout through the 8 pF of ldo_cc, so the release
+overshoot stayed at 142 to 159 mV at tt. An nfet follower that lifts the gate
+only to vin - Vt took the overshoot to 88 to 103 mV (scratch runs on the
+extracted core), but see note 53.
+
+53 Fast detector not safe with mismatch
+=======================================
+
+The detector that made note 52's figures used 0.5 um mirrors at 0.1 uA for
+speed. With the kit's mismatch (12 fixed seeds, vout forced 1% high) 2 of 12
+samples fired the gate pull-up and one drew 88 nA through the sink, and a
+detector offset of 30 mV made the pull-up take over regulation and oscillate
+(32 mV peak to peak at tt, design review D1). The pull-up also left vout
+54 mV under its target after a release (D2). The pull-up was removed, the
+mirrors were lengthened to 2/2 um, and the sink alone was kept. Note 54
+lists the three recorded attempts at the excursion rows.
+
+54 Excursion rows out of reach of a sink alone
+==============================================
+
+Three attempts were recorded against release_overshoot, line_up and
+brownout_peak (scratch runs on the extracted core at the four corners): a
+pfet gate pull-up to vin (release 142 to 159 mV), a fast detector with an
+nfet follower onto the gate (release 88 to 110 mV, supply step 47 to 77 mV,
+brown-out 1.40 to 1.49 V, but unsafe by note 53), and a matched detector with
+a current-limited pull-up (release 139 to 140 mV). A sink on vout cannot hold
+these excursions, because the pass device sources milliamperes once its gate
+falls behind vin, and the detector at 0.1 uA is too slow to act within the
+0.3 us in which a release overshoots. The rows stay in signoff/pending with
+the figures of the sink alone.
+
+55 Miller capacitor pumps dsense at start-up
+============================================
+
+The sink's 2.4 pF Miller capacitor couples the start-up ramp of vout onto
+dsense, about 0.18 uA against the 20 nA that the detector's copy pulls down,
+and the sink then stayed on for about 100 us. A clamp in ldo_detect now
+holds dsense low while vfb is under vref.
+
+56 Chain leakage at 85 C
+========================
+
+An lvt 0.15 um mirror in the first gate pull-up leaked enough at ff and 85 C,
+multiplied 30 times, to lift its output to 1 V in regulation. Regular-Vt
+devices and 0.3 um pfets fixed it before the pull-up was removed (note 53).
+
+57 Supply fixed by the row
+==========================
+
+signoff stopped the line step and brown-out benches because they never use
+``{vdd}``. Both rows start from 1.7 V at every corner by definition, so each
+row now gives that as its reason.

@@ -23,7 +23,14 @@ simulated a scratch copy of the schematic before ldo_bias was drawn (B1 to
 B5). One claim of the plan
 was found false while building: a start-up pull-up of 30 to 100 um length
 does not fit the kit's models, whose pfet_01v8 bins end at L = 20.2 um, so
-the pull-up is a stack of four 20 um devices (design note 27). The last
+the pull-up is a stack of four 20 um devices (design note 27). X1 to X8 come
+from the review of the second revision (Design review of the architecture,
+last section) and are taken up by the lead capacitor and the output
+discharge of the third revision. The discharge changed the architecture,
+so its plan was reviewed by a reviewer who had no part in it, who read it
+against the specification and ran eleven scratch simulations of it before
+the cells were drawn (D1 to D10). D1 to D4 led to the removal of the gate
+pull-up. The last
 column names the test or run that covers each finding, or the open item in
 ``signoff/pending`` that stands in until the part exists. Figures without a
 revision come from the clean-clone ``make check`` run of 2026-12-25 at
@@ -482,3 +489,121 @@ M6 and of the Miller fault from the clean-clone ``make check`` run of
        appear in the noise summary. The figure is stated as an estimate.
      - Datasheet section 7.1 (52.4 uV rms at tt, 10 uA, 10 Hz to 100 kHz,
        against 49.9 uV as the kit models it); tests/noise on a toy divider.
+
+   * - X1
+     - A load release from 100 to 1 uA overshoots 144 to 167 mV, because the
+       pass device only sources.
+     - medium
+     - ldo_discharge sinks current from vout above a trip of about 2% (own
+       detector, ldo_detect). It holds a pushed current, but it acts too
+       slowly to cut the release overshoot (design notes 52 to 54).
+     - Own rows ``release_overshoot`` (pending, 139.3 to 161.4 mV) and
+       ``release_settling`` (6.7 to 8.7 us against 20 us), four corners.
+   * - X2
+     - A supply step of 0.2 V in 1 us lifts vout 154 to 173 mV at 100 uA.
+     - medium
+     - As X1; the pass device sources milliamperes once its gate falls
+       behind vin, which no sink of the budget holds.
+     - Own row ``line_up`` at 10 and 100 uA (pending, 128.6 to 164.1 mV).
+   * - X3
+     - After a dip of vin to 1.2 V, vout returns with a peak of up to
+       1.641 V.
+     - medium
+     - As X1. The brown-out bench loads vout with a resistor (D7).
+     - Own rows ``brownout_peak`` (pending) and ``brownout_settling``, dips
+       to 1.2 V for 20 us and to 0 V for 2 us, 0 and 100 uA, four corners.
+   * - X4
+     - The start-up peak misses the project's 1.442 V at 1.436 to 1.461 V.
+     - medium
+     - Lead capacitor of twelve MIM units from vout to vfb, its zero 1.94 to
+       2.10 times the crossover at every corner (sizing report section 3).
+     - ``startup_peak`` row, four corners, 1 and 10 us ramps, en with the
+       supply and 30 us late (1.4106 to 1.4322 V).
+   * - X5
+     - A step starting from the release overshoot swings 212 to 237 mV from
+       its own start.
+     - low
+     - Follows X1.
+     - Not simulated again.
+   * - X6
+     - At no load with en rising with the supply, vout first rises to about
+       0.37 V, falls back to 0.25 V, then rises under the loop.
+     - low
+     - The sink holds dsense low while vfb is under vref (D8, design note
+       55), so it cannot deepen the dip.
+     - ``startup_peak`` and ``enable_glitch`` rows. The datasheet's start-up
+       text and curve were not revised in this release.
+   * - X7
+     - The planted Miller fault is caught at 20.41% against the model row's
+       20%.
+     - medium
+     - The fault entry is kept; its margin with the lead capacitor was not
+       rerun separately.
+     - The ``[[fault]]`` entry of ldo.toml in the clean-clone run.
+   * - X8
+     - ``make check`` used most of its CPU budget on the slower machine.
+     - medium
+     - Budget of 7200 CPU s, printed by stage.
+     - CPU seconds by stage, printed by ``make check``.
+   * - D1
+     - With a detector offset of 30 mV the gate pull-up took over regulation
+       and oscillated (32 mV peak to peak at tt), and 2 of 12 mismatch
+       samples fired it at +1%.
+     - high
+     - Gate pull-up removed; detector mirrors lengthened to 2/2 um (trip
+       spread estimated at 6.4 mV sigma at vfb, sizing report section 7).
+     - ``discharge_idle`` row (at most 10 nA at +1%, four corners); 18
+       mismatch seeds at +1% in scratch kept dsense under 0.07 V.
+   * - D2
+     - The pull-up left vout 54 mV under its target after a release.
+     - high
+     - Gate pull-up removed.
+     - ``release_settling`` row.
+   * - D3
+     - A load step 5 us after a release fell to 1.188 V at tt.
+     - high
+     - Gate pull-up removed.
+     - Not simulated again.
+   * - D4
+     - The sink did no work in the transients, and the loop bench measured
+       only the sink.
+     - medium
+     - The sink is the only discharge path left, so its bench measures the
+       whole discharge loop. Its transient weakness is recorded against the
+       excursion rows.
+     - ``discharge_margin`` row (64.3 to 91.2 deg at 2, 10 and 50 uA, four
+       corners).
+   * - D5
+     - The pull-up's node h sat near 1 V in regulation at ff_hot.
+     - medium
+     - Gate pull-up removed (design note 56).
+     - None needed.
+   * - D6
+     - The 0 V dip peaked 18 mV under 1.5 V at tt and was missing from the
+       plan's table.
+     - medium
+     - Both dips run at four corners.
+     - ``brownout_peak`` row.
+   * - D7
+     - The ideal 100 uA current load drove vout to -0.74 V in the 0 V dip.
+     - medium
+     - The brown-out bench loads vout with a resistor that draws iload at
+       1.4 V.
+     - ``brownout_peak`` and ``brownout_settling`` rows.
+   * - D8
+     - The enable hold of the discharge was not in the scratch netlist.
+     - medium
+     - ldo_discharge holds dsense low from onb.
+     - ``enable_glitch`` and ``startup_peak`` rows.
+   * - D9
+     - The lead capacitor's rule was looser than the plan's 1.5 to 2 times
+       the crossover.
+     - low
+     - Sized for a zero at least 1.9 times the crossover at every corner.
+     - Sizing report section 3; ``loop`` rows.
+   * - D10
+     - The clamp sits at its own threshold in regulation.
+     - low
+     - Kept: dsense is held low by the detector's own copy in regulation,
+       and the clamp acts while vfb is under vref, as at start-up.
+     - ``discharge_idle`` row.
