@@ -15,7 +15,7 @@ TEMP_tt   := 27
 TEMP_ss   := 0
 TEMP_ff   := 85
 
-DRAWN     := ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider
+DRAWN     := ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider ldo_detect ldo_discharge
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TABLES    := $(foreach d,$(DEVICES),$(foreach p,$(PROCESSES),$(BUILD)/gmid/$(d)_$(p).tbl))

@@ -142,6 +142,12 @@ proc gate_reach {name} {
     return [expr {[dim $name l] / 2.0 - $::poly_surround + $::mcon_end}]
 }
 
+# Half width to the n-well or implant edge
+proc half_w {name} {
+    set over [expr {[kind $name] eq "pfet" ? $::well_surround : $::implant_surround}]
+    return [expr {[ring_x $name] + $::contact_size / 2 + $over}]
+}
+
 # ------------------------------------------------------------------------------
 # Placement and wiring
 # ------------------------------------------------------------------------------
@@ -165,6 +171,17 @@ proc mos {name x y} {
     device $name [dim $name generator] $x $y [concat $params {viagl 100 viagr 100}]
 }
 
+# Devices left to right from x0, a gap apart; returns the right edge
+proc place {x0 y names} {
+    set x $x0
+    foreach name $names {
+        set x [expr {$x + [half_w $name]}]
+        mos $name $x $y
+        set x [expr {$x + [half_w $name] + $::gap}]
+    }
+    return [expr {$x - $::gap}]
+}
+
 # Riser from a contact at (dx, dy) of a device to a bus
 proc riser {name dx dy bus} {
     lassign $::origin($name) x0 y0
@@ -175,6 +192,43 @@ proc riser {name dx dy bus} {
     rect metal2 [expr {$x - $::riser_w / 2}] $y [expr {$x + $::riser_w / 2}] $end
     via2 $x $end
     lappend ::bus_x($bus) $x
+}
+
+# Riser from the guard ring's side nearest strip j
+proc ring_riser {name j bus} {
+    set ring [expr {[strip_x $name $j] < 0 ? -[ring_x $name] : [ring_x $name]}]
+    riser $name $ring 0 $bus
+}
+
+# Riser that first runs out on metal2 to dx2, where two strips at L = 0.15
+# are too close for a riser each
+proc jog {name dx dy dx2 bus} {
+    lassign $::origin($name) x0 y0
+    set x    [expr {$x0 + $dx2}]
+    set y    [expr {$y0 + $dy}]
+    set end  $::bus_y($bus)
+    set half [expr {$::riser_w / 2}]
+    via1 [expr {$x0 + $dx}] $y
+    rect metal2 [expr {$x0 + $dx}] [expr {$y - $half}] $x [expr {$y + $half}]
+    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $end
+    via2 $x $end
+    lappend ::bus_x($bus) $x
+}
+
+# The generators put a gate pad at both ends, and at L = 0.15 the unused one
+# is under metal1's minimum area, so it gets a via's worth of metal1.
+proc pad {name dx dy} {
+    lassign $::origin($name) x0 y0
+    square metal1 [expr {$x0 + $dx}] [expr {$y0 + $dy}] 0.32
+}
+
+# Drain strip j of a single-finger device joined on metal1 to its gate
+# contact on side 1 (top) or -1 (bottom)
+proc diode {name j side} {
+    set x [strip_x $name $j]
+    set y [expr {$side * [poly_y $name]}]
+    bridge $name [expr {$x - $::m1_half}] 0 [expr {$x + $::m1_half}] $y
+    bridge $name [expr {$x - $::m1_half}] [expr {$y - $::m1_half}] 0 [expr {$y + $::m1_half}]
 }
 
 proc bridge {name x1 y1 x2 y2} {

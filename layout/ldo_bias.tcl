@@ -64,12 +64,6 @@ set res_delta        -0.08  ;# drawn length less the model's, each end
 # Device geometry
 # ------------------------------------------------------------------------------
 
-# Half width to the n-well or implant edge
-proc half_w {name} {
-    set over [expr {[kind $name] eq "pfet" ? $::well_surround : $::implant_surround}]
-    return [expr {[ring_x $name] + $::contact_size / 2 + $over}]
-}
-
 # Resistor units: pitch, contact row, end pads and guard ring
 set res_w     [dim r w]
 set res_units [dim r nf]
@@ -112,12 +106,6 @@ proc jumper {name dx dy1 dy2} {
     rect metal2 [expr {$x - $::riser_w / 2}] [expr {$y0 + $dy1}] [expr {$x + $::riser_w / 2}] [expr {$y0 + $dy2}]
 }
 
-# Riser from the guard ring's side nearest strip j
-proc ring_riser {name j bus} {
-    set ring [expr {[strip_x $name $j] < 0 ? -[ring_x $name] : [ring_x $name]}]
-    riser $name $ring 0 $bus
-}
-
 # Metal1 across the end pads of resistor units slot1 to slot2, at the top
 # (side 1) or the bottom (side -1)
 proc pads {side slot1 slot2} {
@@ -130,17 +118,6 @@ proc pads {side slot1 slot2} {
 proc pads_to_ring {side slot ring} {
     set x [expr {[res_slot_x $slot] - $ring * $::pad_half}]
     bridge r $x [expr {$side * $::pad_lo}] [expr {$ring * $::res_ring_x}] [expr {$side * $::pad_hi}]
-}
-
-# Devices left to right from x0, a gap apart; returns the right edge
-proc place {x0 y names} {
-    set x $x0
-    foreach name $names {
-        set x [expr {$x + [half_w $name]}]
-        mos $name $x $y
-        set x [expr {$x + [half_w $name] + $::gap}]
-    }
-    return [expr {$x - $::gap}]
 }
 
 load $cell

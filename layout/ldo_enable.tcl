@@ -37,13 +37,6 @@ proc fet {name type x y w l} {
     device $name sky130_fd_pr__${type}_01v8 $x $y [list w $w l $l viagl 100 viagr 100]
 }
 
-# The generators put a gate pad at both ends, and at L = 0.15 the unused one
-# is under metal1's minimum area, so it gets a via's worth of metal1.
-proc pad {name dx dy} {
-    lassign $::origin($name) x0 y0
-    square metal1 [expr {$x0 + $dx}] [expr {$y0 + $dy}] 0.32
-}
-
 load $cell
 
 # ------------------------------------------------------------------------------
