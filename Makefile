@@ -51,7 +51,7 @@ $(BUILD)/netlist/sim/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
 $(BUILD)/netlist/lvs/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
 	cells/netlist.sh lvs $(@D) $*
 
-# The macro's schematic for LVS: the six leaves, ldo_amp and ldo in one file,
+# The macro's schematic for LVS: the eight leaves, ldo_amp and ldo in one file,
 # the SPICE levels without their .include lines.
 $(BUILD)/netlist/lvs/ldo_macro.spice: spice/ldo.spice spice/ldo_amp.spice $(LVS)
 	@mkdir -p $(@D)
@@ -73,7 +73,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		|| { cat $*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "no GDS written for $*"; exit 1; }
 
-# The macro places the six leaves from their GDS and writes its LEF abstract
+# The macro places the eight leaves from their GDS and writes its LEF abstract
 # beside its GDS.
 $(BUILD)/layout/ldo.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/ldo.lef: $(BUILD)/layout/ldo.gds

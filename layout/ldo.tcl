@@ -1,11 +1,11 @@
 # ==============================================================================
-# ldo.tcl  regulator macro from the six drawn leaves
+# ldo.tcl  regulator macro from the eight drawn leaves
 # ==============================================================================
 
 source [file join [file dirname [info script]] draw.tcl]
 
 set cell   ldo
-set leaves {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider}
+set leaves {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider ldo_detect ldo_discharge}
 
 set margin     1.0   ;# leaves to the macro's edge
 set space      3.0   ;# between leaves, clear of their edge rules
@@ -71,6 +71,8 @@ foreach {leaf pins} {
     ldo_pass    {vin vss gate vout isense}
     ldo_cc      {top bot}
     ldo_divider {vout vfb vss}
+    ldo_detect  {vin vss vbn vfb vref dsense dup}
+    ldo_discharge {vin vss vbn onb vout gate dsense dup}
 } {
     load $leaf
     select top cell
@@ -118,17 +120,26 @@ proc pin_y {leaf name} { return [lindex [pin $leaf $name] 1] }
 # Floor plan
 # ------------------------------------------------------------------------------
 
-# Rows from the bottom: bias and enable, the p-tap strip and the channel,
-# ldo_ota with ldo_divider in its south-east notch, then cc and pass. vin and
-# vout leave the pass for pins on the east edge, and metal4 trunks down the
-# east side bring vin, vss, gate and vout to the channel.
+# Rows from the bottom: bias, enable, detect and discharge, the p-tap strip
+# and the channel, ldo_ota with ldo_divider in its south-east notch, then cc
+# and pass. vin and vout leave the pass for pins on the east edge, and metal4
+# trunks down the east side bring vin, vss, gate and vout to the channel.
+# The area east of the divider and the pass is left free for the divider to
+# grow into.
 
-# Reference row on the far side from the output
+# Reference row on the far side from the output, with the detector and the
+# discharge east of the enable, where the channel and the trunks reach them
 set origin(ldo_bias) [list [expr {$margin - [low ldo_bias x]}] [expr {$margin - [low ldo_bias y]}] {}]
-set origin(ldo_enable) [list [expr {[edge ldo_bias east] + $space - [low ldo_enable x]}] \
-    [expr {$margin - [low ldo_enable y]}] {}]
+foreach {leaf previous} {ldo_enable ldo_bias  ldo_detect ldo_enable  ldo_discharge ldo_detect} {
+    set origin($leaf) [list [expr {[edge $previous east] + $space - [low $leaf x]}] \
+        [expr {$margin - [low $leaf y]}] {}]
+}
 
-set strip_y [expr {max([edge ldo_bias north], [edge ldo_enable north]) + $gap}]
+# dsense and dup on two tracks over the row, under the p-tap strip
+set row_north [tcl::mathfunc::max {*}[lmap leaf {ldo_bias ldo_enable ldo_detect ldo_discharge} {edge $leaf north}]]
+set local_y(dsense) [expr {$row_north + $gap}]
+set local_y(dup)    [expr {$local_y(dsense) + $pitch}]
+set strip_y [expr {$local_y(dup) + $gap}]
 set vref_y  [expr {$strip_y + $gap}]
 
 # OTA flush with the capacitor's east edge, so that the capacitor's gate bar
@@ -166,7 +177,7 @@ set origin(ldo_pass) [list [expr {$lane(gate) + $trunk_w / 2 + $gap - [low ldo_p
     [expr {[edge ldo_cc south] - [low ldo_pass y]}] {}]
 
 # Trunks east of the leaves, vout nearest and vin at the edge
-set leaves_east [tcl::mathfunc::max {*}[lmap leaf {ldo_divider ldo_pass ldo_enable} {edge $leaf east}]]
+set leaves_east [tcl::mathfunc::max {*}[lmap leaf {ldo_divider ldo_pass ldo_discharge} {edge $leaf east}]]
 set k 0
 foreach net {vout vss gate vin} {
     set trunk_x($net) [expr {$leaves_east + $gap + $trunk_w / 2 + $k * 2 * $trunk_w}]
@@ -219,6 +230,15 @@ set drops {
     ldo_enable  onb   onb
     ldo_enable  gate  gate
     ldo_enable  vout  vout
+    ldo_detect  vin   vin
+    ldo_detect  vss   vss
+    ldo_detect  vbn   vbn
+    ldo_discharge vin  vin
+    ldo_discharge vss  vss
+    ldo_discharge vbn  vbn
+    ldo_discharge onb  onb
+    ldo_discharge vout vout
+    ldo_discharge gate gate
 }
 
 # Spines of the reference row cross the p-tap strip, which the vss spines tap.
@@ -247,11 +267,14 @@ foreach net $channels {
 # Amplifier inputs
 # ------------------------------------------------------------------------------
 
-# vref west under the OTA to its pin
+# vref west under the OTA to its pin, and east to the detector
 lassign [pin ldo_ota inn] x y
 column $x $y $vref_y
 via2 $x $vref_y
-track $vref_y 0 [expr {$x + $half_track}]
+lassign [pin ldo_detect vref] detect_x y
+column $detect_x $y $vref_y
+via2 $detect_x $vref_y
+track $vref_y 0 [expr {$detect_x + $half_track}]
 
 # vfb under the OTA's buses onto the divider's bar. It crosses only the vref
 # drop, and gate and vout stay some tens of um away.
@@ -261,6 +284,28 @@ via2 $x $vfb_y
 set divider_x [pin_x ldo_divider vfb]
 track $vfb_y [expr {$x - $half_track}] [expr {$divider_x + $half_track}]
 via2 $divider_x $vfb_y
+
+# On along the divider's south edge, which has no metal3, to the detector
+lassign [pin ldo_detect vfb] detect_x y
+column $detect_x $y $vfb_y
+via2 $detect_x $vfb_y
+track $vfb_y $divider_x [expr {$detect_x + $half_track}]
+
+# ------------------------------------------------------------------------------
+# Detector to discharge
+# ------------------------------------------------------------------------------
+
+foreach net {dsense dup} {
+    set ends {}
+    foreach leaf {ldo_detect ldo_discharge} {
+        lassign [pin $leaf $net] x y
+        column $x $y $local_y($net)
+        via2 $x $local_y($net)
+        lappend ends $x
+    }
+    track $local_y($net) [expr {[tcl::mathfunc::min {*}$ends] - $half_track}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + $half_track}]
+}
 
 # ------------------------------------------------------------------------------
 # Output stage
