@@ -68,6 +68,7 @@ set choice [dict create \
     startup_fire    50e-9 \
     vbn_spread      0.05 \
     hold_cap_side   8 \
+    lead_ratio      1.9 \
     tail_w          4 \
     tail_l          8 \
     mirror_finger   2 \
@@ -83,6 +84,18 @@ set choice [dict create \
     clamp_l         2 \
     avt_lvt         5.5e-3 \
     avt_pfet        5.9e-3 \
+    detect_pair_w   2 \
+    detect_pair_l   2 \
+    detect_skew     2 \
+    detect_mirror_w 2 \
+    detect_mirror_l 2 \
+    detect_copy_w   0.84 \
+    detect_tail_w   0.42 \
+    detect_tail_l   8 \
+    sink_w          4 \
+    sink_l          0.5 \
+    sink_units      3 \
+    sink_test       2e-6 \
 ]
 
 # ------------------------------------------------------------------------------
@@ -347,19 +360,48 @@ proc operating_point {name sizes itail iload} {
     set pole [expr {$gmpass / (2 * $pi * $cload) * $cc / ($cc + $cgate)}]
     set zero [expr {$gmpass / (2 * $pi * $cc)}]
     set doublet [expr {$gm3 / (2 * $pi * 2 * [dict get $mirror cgg])}]
+
+    # Lead capacitor across the upper units: its zero is set by R_top alone,
+    # its pole by R_top || R_bottom and the pair's gate on vfb as well.
+    set unit_r [resistor [dict get $choice resistor_w] [dict get $sizes resistor_l] $name]
+    set r_top [expr {round([dict get $choice divider_units] * (1 - $beta)) * $unit_r}]
+    set cff [expr {[dict get $sizes lead_units] * [mim [dict get $choice mim_side] [dict get $choice mim_side] $name]}]
+    if {$cff > 0} {
+        set lead_zero [expr {1 / (2 * $pi * $r_top * $cff)}]
+        set lead_pole [expr {1 / (2 * $pi * $r_top * $beta * ($cff + [dict get $pair cgg]))}]
+    } else {
+        set lead_zero Inf
+        set lead_pole Inf
+    }
     set ota_gain [expr {$gm1 / ([dict get $pair_out gds] + [dict get $mirror_out gds])}]
     set gain [expr {$beta * $ota_gain * $gmpass / ([dict get $pass gds] + 1.0 / $rdiv)}]
 
     return [dict create itail $itail idiv $idiv ipass $ipass vgate $vgate vtail $vtail \
                 gm1 $gm1 gm1_id [dict get $pair gm_id] gm3 $gm3 gmpass $gmpass cgate $cgate cc $cc \
                 ugf $ugf pole $pole zero $zero doublet $doublet gain $gain ota_gain $ota_gain \
+                cff $cff lead_zero $lead_zero lead_pole $lead_pole \
                 pair_vgs [dict get $pair vgs] mirror_vgs [dict get $mirror vgs]]
 }
 
 proc phase_margin {point ugf} {
     set deg [expr {180 / acos(-1)}]
     return [expr {90 - $deg * atan($ugf / [dict get $point pole]) - $deg * atan($ugf / [dict get $point zero]) \
-                      - $deg * atan($ugf / [dict get $point doublet]) + $deg * atan($ugf / (2 * [dict get $point doublet]))}]
+                      - $deg * atan($ugf / [dict get $point doublet]) + $deg * atan($ugf / (2 * [dict get $point doublet])) \
+                      + $deg * atan($ugf / [dict get $point lead_zero]) - $deg * atan($ugf / [dict get $point lead_pole])}]
+}
+
+# Gain of the feedback path at f over its DC value beta
+proc lead_gain {point f} {
+    return [expr {sqrt((1 + pow($f / [dict get $point lead_zero], 2)) / (1 + pow($f / [dict get $point lead_pole], 2)))}]
+}
+
+# Crossover of the loop whose unity gain without the lead is ugf
+proc crossover {point ugf} {
+    set f $ugf
+    for {set i 0} {$i < 40} {incr i} {
+        set f [expr {$ugf * [lead_gain $point $f]}]
+    }
+    return $f
 }
 
 # Loop gain at f of a one-pole loop with the model's DC gain and unity-gain frequency
@@ -388,13 +430,20 @@ set base [dict create \
     mirror_w   [baseline ldo_ota m3 w]  mirror_l [baseline ldo_ota m3 l] \
     pass_w     [baseline ldo_pass m1 w] pass_l   [baseline ldo_pass m1 l] \
     mim_units  [llength [lsearch -all -glob [dict keys $netlist] ldo_cc,*]] \
+    lead_units [llength [lsearch -all -glob [dict keys $netlist] ldo_divider,c*]] \
 ]
 set simulated [simulate_loop]
 set itail_tt [dict get $simulated itail]
 set model_tt [operating_point tt $base $itail_tt 0]
+
+# The lead's gain at each crossover is divided out before the ratio is taken,
+# so the ratio scales beta gm1/Cc alone and holds for any lead.
+set model_cross [crossover $model_tt [dict get $model_tt ugf]]
+set simulated_ugf [expr {[dict get $simulated ugf_khz] * 1e3}]
+set simulated_base [expr {$simulated_ugf / [lead_gain $model_tt $simulated_ugf]}]
 set calibration [dict create \
-    ugf  [expr {[dict get $simulated ugf_khz] * 1e3 / [dict get $model_tt ugf]}] \
-    pm   [expr {[dict get $simulated pm_deg] - [phase_margin $model_tt [dict get $model_tt ugf]]}] \
+    ugf  [expr {$simulated_base / [dict get $model_tt ugf]}] \
+    pm   [expr {[dict get $simulated pm_deg] - [phase_margin $model_tt $model_cross]}] \
     gain [expr {[dict get $simulated gain_db] - 20 * log10([dict get $model_tt gain])}] \
 ]
 
@@ -421,7 +470,7 @@ set pass_nf [expr {int(round($pass_w / [dict get $choice finger_w]))}]
 # The largest array that keeps the calibrated unity-gain frequency at 45 kHz
 # or more at ss_cold. It must also stay at 85 kHz or less at ff_hot.
 set sized [dict create resistor_l $resistor_l pair_w $pair_w pair_l $pair_l \
-               mirror_w $mirror_w mirror_l $mirror_l pass_w $pass_w pass_l $pass_l mim_units 1]
+               mirror_w $mirror_w mirror_l $mirror_l pass_w $pass_w pass_l $pass_l mim_units 1 lead_units 0]
 foreach name $corners {
     set unit($name) [operating_point $name $sized [tail_current $name $itail_tt] 0]
 }
@@ -433,13 +482,52 @@ if {$mim_units < ceil($units_ff)} {
 }
 dict set sized mim_units $mim_units
 
+# ------------------------------------------------------------------------------
+# Lead capacitor
+# ------------------------------------------------------------------------------
+
+# The most MIM units whose zero stays lead_ratio times above the crossover,
+# lead included, at every corner with no load. A zero under the crossover
+# takes the feedback factor toward 1 there and the crossover up to 1/beta
+# times, into the output pole. The crossover must also keep the 85 kHz bound
+# at ff_hot.
+proc lead_margin {units} {
+    global corners sized itail_tt calibration
+    set worst Inf
+    foreach name $corners {
+        set point [operating_point $name [dict replace $sized lead_units $units] [tail_current $name $itail_tt] 0]
+        set f [crossover $point [expr {[dict get $calibration ugf] * [dict get $point ugf]}]]
+        set worst [expr {min($worst, [dict get $point lead_zero] / $f)}]
+    }
+    return $worst
+}
+set lead_units 0
+while {[lead_margin [expr {$lead_units + 1}]] >= [dict get $choice lead_ratio]} {
+    incr lead_units
+    if {$lead_units > 24} {
+        error "size.tcl: the lead capacitor passes 24 units with its zero still [dict get $choice lead_ratio] times the crossover"
+    }
+}
+if {$lead_units == 0} {
+    error "size.tcl: no lead capacitor of one unit keeps its zero [dict get $choice lead_ratio] times the crossover"
+}
+dict set sized lead_units $lead_units
+set ff_point [operating_point ff_hot $sized [tail_current ff_hot $itail_tt] 0]
+set ff_cross [crossover $ff_point [expr {[dict get $calibration ugf] * [dict get $ff_point ugf]}]]
+if {$ff_cross > [dict get $spec ugf_ff_max]} {
+    error "size.tcl: the lead of $lead_units units takes the ff_hot crossover to [expr {$ff_cross / 1e3}] kHz"
+}
+
 foreach name $corners {
     foreach iload {0 1e-5 1e-4} {
         set point($name,$iload) [operating_point $name $sized [tail_current $name $itail_tt] $iload]
     }
-    set ugf [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    set ugf [crossover $point($name,0) [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]]
     if {$ugf >= [dict get $point($name,0) pole] || $ugf >= [dict get $point($name,0) zero]} {
         error "size.tcl: at $name the unity-gain frequency is not below the no-load pole and zero"
+    }
+    if {$ugf >= [dict get $point($name,0) lead_zero]} {
+        error "size.tcl: at $name the lead zero is below the unity-gain frequency"
     }
     if {[dict get $point($name,0) gm1_id] < 10} {
         error "size.tcl: at $name the pair runs at gm/ID [dict get $point($name,0) gm1_id], below 10"
@@ -630,11 +718,39 @@ for {set i 1} {$i <= $kick_units} {incr i} {
 for {set i 1} {$i <= [dict get $choice divider_units]} {incr i} {
     lappend devices [list ldo_divider r$i $resistor_model [dict get $choice resistor_w] $resistor_l -]
 }
+for {set i 1} {$i <= $lead_units} {incr i} {
+    lappend devices [list ldo_divider c$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
+}
 foreach dummy {rd1 rd2} {
     lappend devices [list ldo_divider $dummy $resistor_model [dict get $choice resistor_w] $resistor_l -]
 }
 for {set i 1} {$i <= [dict get $choice bias_units]} {incr i} {
     lappend devices [list ldo_bias r$i $resistor_model [dict get $choice resistor_w] $resistor_l -]
+}
+
+# Overshoot detector and discharge
+set detect_devices [list \
+    ma  nfet_01v8_lvt [dict get $choice detect_pair_w] [dict get $choice detect_pair_l] \
+    mb  nfet_01v8_lvt [expr {[dict get $choice detect_skew] * [dict get $choice detect_pair_w]}] [dict get $choice detect_pair_l] \
+    mt  nfet_01v8     [dict get $choice detect_tail_w] [dict get $choice detect_tail_l]]
+foreach instance {mc me} {
+    lappend detect_devices $instance pfet_01v8 [dict get $choice detect_mirror_w] [dict get $choice detect_mirror_l]
+}
+foreach instance {mf md1 mi mk} {
+    lappend detect_devices $instance pfet_01v8 [dict get $choice detect_copy_w] [dict get $choice detect_mirror_l]
+}
+foreach instance {mg mh1 mj} {
+    lappend detect_devices $instance nfet_01v8 [dict get $choice detect_mirror_w] [dict get $choice detect_mirror_l]
+}
+lappend detect_devices ml nfet_01v8 [expr {2 * [dict get $choice detect_mirror_w]}] [dict get $choice detect_mirror_l] \
+    mz nfet_01v8_lvt 0.42 0.15 mcl nfet_01v8_lvt 4.2 0.15
+foreach {instance model w l} $detect_devices {
+    lappend devices [list ldo_detect $instance $model $w $l 1]
+}
+lappend devices [list ldo_discharge mpd nfet_01v8 [dict get $choice sink_w] [dict get $choice sink_l] 1]
+lappend devices [list ldo_discharge mod nfet_01v8 0.42 0.15 1]
+for {set i 1} {$i <= [dict get $choice sink_units]} {incr i} {
+    lappend devices [list ldo_discharge cm$i cap_mim_m3_1 [dict get $choice mim_side] [dict get $choice mim_side] -]
 }
 
 set channel [open [file join $out sizes.txt] w]
@@ -674,16 +790,19 @@ line "The project's loop bench ran at tt, no load, on the schematic netlists as"
 line "built. The model below was evaluated at the same sizes."
 line ""
 row "" model ngspice "sim/model"
-set model_ugf [dict get $model_tt ugf]
-row "unity-gain frequency (kHz)" [fixed [expr {$model_ugf / 1e3}] 1] [fixed [dict get $simulated ugf_khz] 1] [fixed [dict get $calibration ugf] 3]
-row "phase margin (deg)" [fixed [phase_margin $model_tt $model_ugf] 1] [fixed [dict get $simulated pm_deg] 1] \
+row "unity-gain frequency (kHz)" [fixed [expr {$model_cross / 1e3}] 1] [fixed [dict get $simulated ugf_khz] 1] \
+    [fixed [expr {$simulated_ugf / $model_cross}] 3]
+row "without the lead's gain (kHz)" [fixed [expr {[dict get $model_tt ugf] / 1e3}] 1] [fixed [expr {$simulated_base / 1e3}] 1] \
+    [fixed [dict get $calibration ugf] 3]
+row "phase margin (deg)" [fixed [phase_margin $model_tt $model_cross] 1] [fixed [dict get $simulated pm_deg] 1] \
     "[fixed [dict get $calibration pm] 1] deg"
 row "DC loop gain (dB)" [fixed [expr {20 * log10([dict get $model_tt gain])}] 1] [fixed [dict get $simulated gain_db] 1] \
     "[fixed [dict get $calibration gain] 1] dB"
 row "tail current (uA)" - [fixed [expr {$itail_tt * 1e6}] 3] -
 line ""
-line "The unity-gain ratio and the phase and gain offsets are applied to every"
-line "figure below, at every corner."
+line "The netlists carry [dict get $base lead_units] lead units. The ratio without the lead's gain and"
+line "the phase and gain offsets are applied to every figure below, at every"
+line "corner."
 line ""
 line "2 Sizes"
 line ""
@@ -705,6 +824,7 @@ row "kick bias m6 pfet_01v8 (W/L um)" "[fixed $m6_w 2]/[fixed $m6_l 2]"
 row "sense diode nfet_01v8_lvt (W/L um)" "[fixed [dict get $choice sense_w] 2]/[fixed [dict get $choice sense_l] 2]"
 row "kick clamp nfet_01v8_lvt (W/L um)" "[fixed [dict get $choice clamp_w] 2]/[fixed [dict get $choice clamp_l] 2]"
 row "kick capacitor (20 x 20 um units)" $kick_units
+row "lead units, zero [dict get $choice lead_ratio] x crossover" $lead_units
 line ""
 line "3 Loop per corner"
 line ""
@@ -726,16 +846,38 @@ foreach {label key scale digits} {
     foreach name $corners { lappend values [fixed [expr {[dict get $point($name,0) $key] * $scale}] $digits] }
     row $label {*}$values
 }
-set ugf_values {}
-foreach name $corners {
-    set unity($name) [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
-    lappend ugf_values [fixed [expr {$unity($name) / 1e3}] 1]
+foreach {label key} {"lead capacitor (pF)" cff "lead zero (kHz)" lead_zero "lead pole (kHz)" lead_pole} {
+    set values {}
+    foreach name $corners {
+        set scale [expr {$key eq "cff" ? 1e12 : 1e-3}]
+        lappend values [fixed [expr {[dict get $point($name,0) $key] * $scale}] [expr {$key eq "cff" ? 2 : 1}]]
+    }
+    row $label {*}$values
 }
+set ugf_values {}
+set ratio_values {}
+set bare_values {}
+foreach name $corners {
+    set bare [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    set unity($name) [crossover $point($name,0) $bare]
+    lappend bare_values [fixed [expr {$bare / 1e3}] 1]
+    lappend ugf_values [fixed [expr {$unity($name) / 1e3}] 1]
+    lappend ratio_values [fixed [expr {[dict get $point($name,0) lead_zero] / $unity($name)}] 2]
+}
+row "unity gain without the lead (kHz)" {*}$bare_values
 row "unity-gain frequency (kHz)" {*}$ugf_values
+row "lead zero over unity gain" {*}$ratio_values
+set values {}
+foreach name $corners {
+    set bare [dict replace $point($name,0) lead_zero Inf lead_pole Inf]
+    set f [expr {[dict get $calibration ugf] * [dict get $point($name,0) ugf]}]
+    lappend values [fixed [expr {[phase_margin $bare $f] + [dict get $calibration pm]}] 1]
+}
+row "phase margin, no lead (deg)" {*}$values
 foreach iload {0 1e-5 1e-4} label {"phase margin, no load (deg)" "phase margin, 10 uA (deg)" "phase margin, 100 uA (deg)"} {
     set values {}
     foreach name $corners {
-        set f [expr {[dict get $calibration ugf] * [dict get $point($name,$iload) ugf]}]
+        set f [crossover $point($name,$iload) [expr {[dict get $calibration ugf] * [dict get $point($name,$iload) ugf]}]]
         lappend values [fixed [expr {[phase_margin $point($name,$iload) $f] + [dict get $calibration pm]}] 1]
     }
     row $label {*}$values
@@ -865,6 +1007,54 @@ line "The regulating current takes vbn [dict get $choice vbn_spread] V below its
 line "a stack of n devices as one of n times the length. The firing current is"
 line "with vbn at 0 V. The release time charges the hold node to vin with one"
 line "branch's current."
+line ""
+line "7 Overshoot detector and discharge"
+line ""
+set pi [expr {acos(-1)}]
+set deg [expr {180 / $pi}]
+set detect_ratio [expr {[dict get $choice detect_tail_w] / [dict get $choice detect_tail_l] / ($tail_w / [dict get $choice tail_l])}]
+set detect_w [dict get $choice detect_pair_w]
+set detect_l [dict get $choice detect_pair_l]
+set skew_w [expr {[dict get $choice detect_skew] * $detect_w}]
+set sigma_pair [expr {[dict get $choice avt_lvt] * sqrt(1.0 / ($detect_w * $detect_l) + 1.0 / ($skew_w * $detect_l))}]
+set sigma_mirror [expr {[dict get $choice avt_pfet] * sqrt(1.0 / ([dict get $choice detect_mirror_w] * [dict get $choice detect_mirror_l]) \
+                        + 1.0 / ([dict get $choice detect_copy_w] * [dict get $choice detect_mirror_l]))}]
+set sigma_trip [expr {sqrt($sigma_pair ** 2 + $sigma_mirror ** 2)}]
+set copy_ratio [expr {[dict get $choice detect_copy_w] / [dict get $choice detect_mirror_w]}]
+foreach key {tail trip cm ugf pole margin} { set figure($key) {} }
+foreach name $corners {
+    set itail_detect [expr {$detect_ratio * [tail_current $name $itail_tt]}]
+    set half [expr {$itail_detect / 2}]
+    set vfb_side [bias nfet_01v8_lvt $name $detect_w $detect_l $half 0.6 0.3]
+    set vref_side [bias nfet_01v8_lvt $name $skew_w $detect_l $half 0.6 0.3]
+    set trip [expr {[dict get $vfb_side vgs] - [dict get $vref_side vgs]}]
+    set cm [expr {[dict get $choice sink_units] * [mim [dict get $choice mim_side] [dict get $choice mim_side] $name]}]
+    set ugf [expr {$beta * $copy_ratio * [dict get $vfb_side gm] / (2 * $pi * $cm)}]
+    set ut [expr {8.617333e-5 * ([cget $name temp] + 273.15)}]
+    set pole [expr {[dict get $choice sink_test] / (1.3 * $ut) / (2 * $pi * 100e-12)}]
+    lappend figure(tail) [fixed [expr {$itail_detect * 1e9}] 0]
+    lappend figure(trip) [fixed [expr {$trip * 1e3}] 1]
+    lappend figure(cm) [fixed [expr {$cm * 1e12}] 2]
+    lappend figure(ugf) [fixed [expr {$ugf / 1e3}] 1]
+    lappend figure(pole) [fixed [expr {$pole / 1e3}] 1]
+    lappend figure(margin) [fixed [expr {90 - $deg * atan($ugf / $pole)}] 1]
+}
+row "pair nfet_01v8_lvt (W/L um)" "[fixed $detect_w 2]/[fixed $detect_l 2]" "[fixed $skew_w 2]/[fixed $detect_l 2]"
+row "trip spread, 1 sigma at vfb (mV)" [fixed [expr {$sigma_trip * 1e3}] 1]
+row "sink nfet_01v8 (W/L um)" "[fixed [dict get $choice sink_w] 2]/[fixed [dict get $choice sink_l] 2]"
+line ""
+row "" {*}$corners
+row "detector tail by W/L (nA)" {*}$figure(tail)
+row "trip above vref at vfb (mV)" {*}$figure(trip)
+row "Miller capacitor (pF)" {*}$figure(cm)
+row "sink loop unity gain (kHz)" {*}$figure(ugf)
+row "sink pole at 2 uA, weak inv. (kHz)" {*}$figure(pole)
+row "sink loop margin estimate (deg)" {*}$figure(margin)
+line ""
+line "The vref device is detect_skew times wider, so the trip is the pair's"
+line "VGS difference at half the tail. The tail follows the OTA's by W/L,"
+line "which the narrow device exceeds in silicon. The spread refers both pfet"
+line "mirror devices to the input one to one, as in weak inversion."
 
 set channel [open [file join $out report.txt] w]
 puts $channel [join $lines "\n"]
