@@ -71,8 +71,8 @@ foreach {leaf pins} {
     ldo_pass    {vin vss gate vout isense}
     ldo_cc      {top bot}
     ldo_divider {vout vfb vss}
-    ldo_detect  {vin vss vbn vfb vref dsense dup}
-    ldo_discharge {vin vss vbn onb vout gate dsense dup}
+    ldo_detect  {vin vss vbn vfb vref dsense}
+    ldo_discharge {vss onb vout dsense}
 } {
     load $leaf
     select top cell
@@ -135,12 +135,11 @@ foreach {leaf previous} {ldo_enable ldo_bias  ldo_detect ldo_enable  ldo_dischar
         [expr {$margin - [low $leaf y]}] {}]
 }
 
-# dsense and dup on two tracks over the row, under the p-tap strip
+# dsense on a track over the row, under the p-tap strip
 set row_north [tcl::mathfunc::max {*}[lmap leaf {ldo_bias ldo_enable ldo_detect ldo_discharge} {edge $leaf north}]]
-set local_y(dsense) [expr {$row_north + $gap}]
-set local_y(dup)    [expr {$local_y(dsense) + $pitch}]
-set strip_y [expr {$local_y(dup) + $gap}]
-set vref_y  [expr {$strip_y + $gap}]
+set dsense_y [expr {$row_north + $gap}]
+set strip_y  [expr {$dsense_y + $gap}]
+set vref_y   [expr {$strip_y + $gap}]
 
 # OTA flush with the capacitor's east edge, so that the capacitor's gate bar
 # spans the out spine
@@ -233,12 +232,9 @@ set drops {
     ldo_detect  vin   vin
     ldo_detect  vss   vss
     ldo_detect  vbn   vbn
-    ldo_discharge vin  vin
     ldo_discharge vss  vss
-    ldo_discharge vbn  vbn
     ldo_discharge onb  onb
     ldo_discharge vout vout
-    ldo_discharge gate gate
 }
 
 # Spines of the reference row cross the p-tap strip, which the vss spines tap.
@@ -285,7 +281,9 @@ set divider_x [pin_x ldo_divider vfb]
 track $vfb_y [expr {$x - $half_track}] [expr {$divider_x + $half_track}]
 via2 $divider_x $vfb_y
 
-# On along the divider's south edge, which has no metal3, to the detector
+# On along the divider's south edge to the detector. The divider's plates
+# stay 1.6 um clear of this track, and its only metal3 on the line is the
+# vfb via.
 lassign [pin ldo_detect vfb] detect_x y
 column $detect_x $y $vfb_y
 via2 $detect_x $vfb_y
@@ -295,17 +293,15 @@ track $vfb_y $divider_x [expr {$detect_x + $half_track}]
 # Detector to discharge
 # ------------------------------------------------------------------------------
 
-foreach net {dsense dup} {
-    set ends {}
-    foreach leaf {ldo_detect ldo_discharge} {
-        lassign [pin $leaf $net] x y
-        column $x $y $local_y($net)
-        via2 $x $local_y($net)
-        lappend ends $x
-    }
-    track $local_y($net) [expr {[tcl::mathfunc::min {*}$ends] - $half_track}] \
-        [expr {[tcl::mathfunc::max {*}$ends] + $half_track}]
+set ends {}
+foreach leaf {ldo_detect ldo_discharge} {
+    lassign [pin $leaf dsense] x y
+    column $x $y $dsense_y
+    via2 $x $dsense_y
+    lappend ends $x
 }
+track $dsense_y [expr {[tcl::mathfunc::min {*}$ends] - $half_track}] \
+    [expr {[tcl::mathfunc::max {*}$ends] + $half_track}]
 
 # ------------------------------------------------------------------------------
 # Output stage

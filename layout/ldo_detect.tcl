@@ -16,20 +16,18 @@ set cell ldo_detect
 set devices {
     pair    sky130_fd_pr__nfet_01v8_lvt     2     2     5   1
     mt      sky130_fd_pr__nfet_01v8         0.42  8     1   1
-    mh1     sky130_fd_pr__nfet_01v8         1     0.5   1   1
-    mg      sky130_fd_pr__nfet_01v8         1     0.5   1   1
-    mh2     sky130_fd_pr__nfet_01v8         1     0.5   1   1
-    mj      sky130_fd_pr__nfet_01v8         1     0.5   1   1
-    ml      sky130_fd_pr__nfet_01v8         2     0.5   1   1
+    mh1     sky130_fd_pr__nfet_01v8         2     2     1   1
+    mg      sky130_fd_pr__nfet_01v8         2     2     1   1
+    mj      sky130_fd_pr__nfet_01v8         2     2     1   1
+    ml      sky130_fd_pr__nfet_01v8         4     2     1   1
     mz      sky130_fd_pr__nfet_01v8_lvt     0.42  0.15  1   1
     mcl     sky130_fd_pr__nfet_01v8_lvt     4.2   0.15  1   1
-    mk      sky130_fd_pr__pfet_01v8         0.42  0.5   1   1
-    mf      sky130_fd_pr__pfet_01v8         0.42  0.5   1   1
-    me      sky130_fd_pr__pfet_01v8         1     0.5   1   1
-    mc      sky130_fd_pr__pfet_01v8         1     0.5   1   1
-    md1     sky130_fd_pr__pfet_01v8         0.42  0.5   1   1
-    md2     sky130_fd_pr__pfet_01v8         0.42  0.5   1   1
-    mi      sky130_fd_pr__pfet_01v8         0.42  0.5   1   1
+    mk      sky130_fd_pr__pfet_01v8         0.84  2     1   1
+    mf      sky130_fd_pr__pfet_01v8         0.84  2     1   1
+    me      sky130_fd_pr__pfet_01v8         2     2     1   1
+    mc      sky130_fd_pr__pfet_01v8         2     2     1   1
+    md1     sky130_fd_pr__pfet_01v8         0.84  2     1   1
+    mi      sky130_fd_pr__pfet_01v8         0.84  2     1   1
 }
 foreach {name generator w l nf m} $devices {
     set size($name) [dict create generator $generator w $w l $l nf $nf m $m]
@@ -52,10 +50,10 @@ load $cell
 # Rows from the bottom: the pair with its tail, the nfet mirrors with the
 # clamp, and the pfet diodes with their copies. The pair row sends every
 # riser down; a single-finger device sends its drain one way and its gate
-# the other, because at L = 0.5 the two vias are too close side by side.
+# the other, because at L = 0.15 the two vias are too close side by side.
 set pair_row   {pair mt}
-set nfet_row   {mh1 mg mh2 mj ml mz mcl}
-set pfet_row   {mk mf me mc md1 md2 mi}
+set nfet_row   {mh1 mg mj ml mz mcl}
+set pfet_row   {mk mf me mc md1 mi}
 
 foreach row {pair_row nfet_row pfet_row} {
     set half($row) 0
@@ -74,18 +72,17 @@ set top [channel [expr {$pair_y + $half(pair_row) + $margin}] {
 }]
 set nfet_y [expr {$top + $margin + $half(nfet_row)}]
 set top [channel [expr {$nfet_y + $half(nfet_row) + $margin}] {
-    up_dsense dsense  up_dup dup  up_z z
+    up_dsense dsense  up_z z
 }]
 set top [channel [expr {$top + $pitch}] {
-    high_vin vin  high_ngb ngb  high_dsense dsense  high_dup dup  high_nga nga
-    high_z z
+    high_vin vin  high_ngb ngb  high_dsense dsense  high_nga nga  high_z z
 }]
 set pfet_y [expr {$top + $margin + $half(pfet_row)}]
 channel [expr {$pfet_y + $half(pfet_row) + $margin}] {
     top_na na  top_nb nb
 }
 
-set ports  {vin vss vbn vfb vref dsense dup}
+set ports  {vin vss vbn vfb vref dsense}
 set spines [concat $ports {na nb ngb nga z}]
 
 # ------------------------------------------------------------------------------
@@ -131,7 +128,6 @@ ring_riser mt 1 low_vss
 foreach {name drain gate} {
     mh1   dsense  ngb
     mg    -       ngb
-    mh2   dup     ngb
     mj    -       nga
     ml    z       nga
     mz    -       z
@@ -161,7 +157,6 @@ foreach {name drain gate} {
     me    -       nb
     mc    -       na
     md1   dsense  na
-    md2   dup     na
     mi    nga     na
 } {
     if {$drain eq "-"} {

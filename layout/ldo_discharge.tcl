@@ -1,5 +1,5 @@
 # ==============================================================================
-# ldo_discharge.tcl  output sink and gate pull-up from kit devices
+# ldo_discharge.tcl  output sink and its Miller capacitor
 # ==============================================================================
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -10,19 +10,10 @@ set cell ldo_discharge
 # Device sizes
 # ------------------------------------------------------------------------------
 
-# mpu is drawn as two fingers of 5 um.
-#
 # name    generator                   w     l     nf  m
 set devices {
     mpd     sky130_fd_pr__nfet_01v8     4     0.5   1   1
-    mdu     sky130_fd_pr__nfet_01v8     0.42  0.15  1   1
-    mn      sky130_fd_pr__nfet_01v8     1.26  0.15  1   1
-    mhs     sky130_fd_pr__nfet_01v8     0.42  8     1   1
-    mnu     sky130_fd_pr__nfet_01v8     2     0.15  1   1
     mod     sky130_fd_pr__nfet_01v8     0.42  0.15  1   1
-    moh     sky130_fd_pr__nfet_01v8     0.42  0.15  1   1
-    mpl     sky130_fd_pr__pfet_01v8     1     0.3   1   1
-    mpu     sky130_fd_pr__pfet_01v8     5     0.3   2   1
 }
 foreach {name generator w l nf m} $devices {
     set size($name) [dict create generator $generator w $w l $l nf $nf m $m]
@@ -59,33 +50,21 @@ load $cell
 # Floor plan
 # ------------------------------------------------------------------------------
 
-# Rows from the bottom: the capacitor units, the nfets and the pfets, with a
-# channel between each. nfet gates fall and drains rise; pfet drains fall
-# and gates rise.
-set nfet_row {mpd mdu mn mhs mnu mod moh}
-set pfet_row {mpl mpu}
+# Rows from the bottom: the capacitor units and the two nfets, with a
+# channel on either side of the nfets. Gates fall and drains rise.
+set nfet_row {mpd mod}
 
-foreach row {nfet_row pfet_row} {
-    set half($row) 0
-    foreach name [set $row] {
-        set half($row) [expr {max($half($row), [ring_h $name])}]
-    }
+set half 0
+foreach name $nfet_row {
+    set half [expr {max($half, [ring_h $name])}]
 }
 
 set top [channel 0.0 {
-    low_vout vout  low_dsense dsense  low_vss vss  low_dup dup  low_vbn vbn
-    low_h h  low_onb onb
+    low_vout vout  low_dsense dsense  low_vss vss  low_onb onb
 }]
-set nfet_y [expr {$top + $margin + $half(nfet_row)}]
-set top [channel [expr {$nfet_y + $half(nfet_row) + $margin}] {
-    mid_vout vout  mid_p p  mid_h h  mid_vin vin  mid_gate gate  mid_dsense dsense
-}]
-set top [channel [expr {$top + $pitch}] {
-    up_vin vin  up_h h
-}]
-set pfet_y [expr {$top + $margin + $half(pfet_row)}]
-channel [expr {$pfet_y + $half(pfet_row) + $margin}] {
-    top_p p
+set nfet_y [expr {$top + $margin + $half}]
+channel [expr {$nfet_y + $half + $margin}] {
+    mid_vout vout  mid_dsense dsense
 }
 
 # The array's left edge at x = 0, its top bar a margin under the lowest bus
@@ -93,21 +72,19 @@ set first [expr {$cap_side / 2.0 + $bot_surround}]
 set cap_x [expr {$first + $cap_skew / 2 + ($cap_units - 1) / 2.0 * $cap_pitch}]
 set cap_y [expr {-$margin - $bar_out}]
 
-set ports  {vin vss vbn onb vout gate dsense dup}
-set spines [concat $ports {p h}]
+set ports  {vss onb vout dsense}
 
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
 set nfet_end [place 0.0 $nfet_y $nfet_row]
-set pfet_end [place 0.0 $pfet_y $pfet_row]
 
 device caps sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y \
     [list w $cap_side l $cap_side nx $cap_units ny 1 ccov $cap_cover]
 
 # ------------------------------------------------------------------------------
-# Sink, diode and switches
+# Sink and its off switch
 # ------------------------------------------------------------------------------
 
 # Sources are tied to the ring on the right. At L = 0.15 the top gate
@@ -116,52 +93,16 @@ device caps sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y \
 # device  drain   gate
 foreach {name drain gate} {
     mpd   vout    dsense
-    mdu   -       dup
-    mn    p       dup
-    mhs   h       vbn
     mod   dsense  onb
-    moh   h       onb
 } {
-    if {$drain eq "-"} {
-        diode $name 0 1
-    } else {
-        riser $name [strip_x $name 0] 0 mid_$drain
-        if {[dim $name l] < 0.2} {
-            pad $name 0 [pad_y $name]
-        }
+    riser $name [strip_x $name 0] 0 mid_$drain
+    if {[dim $name l] < 0.2} {
+        pad $name 0 [pad_y $name]
     }
     riser $name 0 -[pad_y $name] low_$gate
     tie $name 1 0 [expr {min(0.3, [dim $name w] / 2.0 - 0.01)}]
     ring_riser $name 1 low_vss
 }
-
-# Follower mnu: its source is the gate net, not the ring. Its strips are too
-# close for two risers, so the drain rises from the upper half of its strip
-# and the source jogs out past the ring from the lower half.
-riser mnu [strip_x mnu 0] 0.6 mid_vin
-jog mnu [strip_x mnu 1] -0.6 [expr {[ring_x mnu] + 0.6}] mid_gate
-riser mnu 0 -[pad_y mnu] low_h
-pad mnu 0 [pad_y mnu]
-ring_riser mnu 0 low_vss
-
-# ------------------------------------------------------------------------------
-# Gate pull-up
-# ------------------------------------------------------------------------------
-
-diode mpl 0 -1
-riser mpl 0 [pad_y mpl] top_p
-tie mpl 1
-ring_riser mpl 1 up_vin
-
-set j 0
-foreach net {h vin h} {
-    riser mpu [strip_x mpu $j] 0 up_$net
-    incr j
-}
-gate_line mpu [poly_y mpu] 0 1
-gate_line mpu -[poly_y mpu] 0 1
-riser mpu [gate_x mpu 0] [pad_y mpu] top_p
-ring_riser mpu 2 up_vin
 
 # ------------------------------------------------------------------------------
 # Capacitor units
@@ -203,8 +144,8 @@ lappend bus_x(low_vout) $x
 # Buses, spines and ports
 # ------------------------------------------------------------------------------
 
-set spine_x0 [expr {max($nfet_end, $pfet_end) + $margin + $pitch}]
-spines $spine_x0 $spines $ports
+set spine_x0 [expr {$nfet_end + $margin + $pitch}]
+spines $spine_x0 $ports $ports
 
 # ------------------------------------------------------------------------------
 # Output
