@@ -43,6 +43,12 @@ en| ldo_     |on  | ldo_bias |  vbn | ldo_ota |  gate   | ldo_pass |
     vss                                            +-------------+
 ```
 
+ldo_amp also holds ldo_detect, a small comparator of vfb against vref with its
+own tail on vbn, and ldo_discharge, an nfet that sinks current from vout with
+a Miller capacitor to its gate, dsense, once vfb is about 25 mV above vref.
+dsense is a port between the two, so the discharge loop bench breaks it there.
+ldo_divider carries the lead capacitor, twelve MIM units from vout to vfb.
+
 ldo_amp holds ldo_enable, ldo_bias, ldo_ota, ldo_pass and ldo_cc. The top
 level ldo joins ldo_amp and ldo_divider on vfb, where the main loop closes,
 so the loop bench breaks it there. The replica kick closes a second loop on
@@ -71,7 +77,9 @@ The leaf cells and their ports are listed below.
 | ldo_ota | drawn | vin vss vbn inp inn out isense | lvt pair in a common centroid, pfet mirror, tail, and the kick: sense diode on isense, two MIM units to the kick node, kick diode, kicked tail device, its bias from the mirror and a clamp |
 | ldo_pass | drawn | vin vss gate vout isense | 35 fingers of pfet_01v8 and the 3-finger replica in the middle of the array, in a p-tap ring on vss |
 | ldo_cc | drawn | top bot | ten cap_mim_m3_1 units, top plates on the gate and bottom plates on vout |
-| ldo_divider | drawn | vout vfb vss | 14 res_xhigh_po_2p85 units, 5 above vfb and 9 below, interleaved, with a dummy at each end |
+| ldo_divider | drawn | vout vfb vss | 14 res_xhigh_po_2p85 units, 5 above vfb and 9 below, interleaved, with a dummy at each end, and the lead capacitor of twelve cap_mim_m3_1 units over the string, bottom plates on vout |
+| ldo_detect | drawn | vin vss vbn vfb vref dsense | overshoot detector: lvt pair 2/2 on vfb and 4/2 on vref, tail from vbn, pfet loads with copies, and a clamp that holds dsense low while vfb is under vref |
+| ldo_discharge | drawn | vss onb vout dsense | sink nfet 4/0.5 from vout, three cap_mim_m3_1 units from dsense to vout, and the hold of dsense while en is low |
 
 The six leaves are assembled as one macro, ldo, by layout/ldo.tcl. ldo_cc and
 ldo_pass sit side by side at the top, with vin and vout as 2 um metal3 straps
@@ -152,8 +160,9 @@ curves and the model.
 The specification's rows all pass. The stretch rows gate nothing: the
 quiescent current misses 6 uA (6.18 uA, the replica draws 0.34 uA at no load)
 and the undershoot misses 150 mV. The verdict of signoff/ldo.toml is
-SIGNOFF OPEN, not signed off, because the project's own row startup_peak
-below fails and stands in `signoff/pending`.
+SIGNOFF OPEN, not signed off, because the project's own rows
+release_overshoot, line_up and brownout_peak below fail and stand in
+`signoff/pending`.
 
 The project holds further rows of its own in the same run.
 
@@ -165,17 +174,28 @@ The project holds further rows of its own in the same run.
 | Gain margin of the replica loop at every frequency, 0, 10 and 100 uA | at least 10 dB | 21.3 dB | extracted | ff_hot, 10 uA |
 | Current from vaux (start-up, slew boost, gate hold) in regulation | -0.01 to 0.1 uA | 0.0045 to 0.037 uA | extracted | ff_hot (0.037 uA), ss_cold (0.0045 uA) |
 | Back within 1% after a 10, 20 or 50 ns low pulse on en, no load | at most 50 us | 26.6 us | extracted | ss_cold, 50 ns |
-| Output peak after enable, no load, 10 us ramp (en with the supply and 30 us late) and 1 us ramp | at most 1.442 V | 1.4610 V, missed | extracted | ff_hot, 1 us ramp |
+| Output peak after enable, no load, 10 us ramp (en with the supply and 30 us late) and 1 us ramp | at most 1.442 V | 1.4322 V | extracted | tt |
+| Output rise for a 100 to 1 uA release, 100 ns edges | at most 100 mV | 161.4 mV, missed | extracted, new cells from their schematics | ff_hot_1v7 |
+| Back within 1% after the release | at most 20 us | 8.68 us | same | ss_cold |
+| Output rise for vin stepping 1.7 to 1.9 V in 1 us, 10 and 100 uA | at most 100 mV | 164.1 mV, missed | same | ss_cold, 100 uA |
+| Highest output after a dip of vin to 1.2 V for 20 us or to 0 V for 2 us, 0 and 100 uA | at most 1.5 V | 1.6911 V, missed | same | ff_hot_1v7, 1.2 V dip, no load |
+| Back within 1% after the dip, from the start of the return | at most 50 us | 26.2 us | same | ss_cold, 0 V dip, 100 uA |
+| Phase margin of the discharge loop, sink at 2, 10 and 50 uA | at least 45 deg | 64.3 deg | same | ff_hot, 2 uA |
+| Sink current with vout held 1% above its target | at most 10 nA | 0.037 nA | same | ff_hot_1v7 |
 | Model output level against the transistors, 0 and 100 uA at 1.7 and 1.9 V | at most 1 mV | 0.055 mV | model against extracted | tt |
 | Model 1% settling after the load step against the transistors | at most 25% | 15.71% (2.70 against 3.20 us) | model against extracted | tt |
 | Model output level in dropout, 1.2 V and 50 uA, against the transistors | at most 10 mV | 3.33 mV (1.1400 against 1.1434 V) | model against extracted | tt |
 
-The start-up peak misses at 12 of its 16 cases, from 1.4359 to 1.4610 V.
-Three attempts are recorded in the design notes (the gate hold alone, then a
-soft start on vref with 2 pF and with 4 pF); the peak is the loop's own
-overshoot at the end of the slew. A feed-forward capacitor across the upper
-divider resistor is the proposed fix; it changes the loop, so it is not built
-before its own design review (design note 36).
+The lead capacitor brings the start-up peak to 1.4106 to 1.4322 V at every
+corner and the no-load phase margin at ff_hot to 58.8 deg (design note 50).
+The release, supply-step and brown-out rows miss after three recorded
+attempts (design notes 52 to 54) and stand in `signoff/pending`: the sink of
+ldo_discharge holds a sustained excess current, with its own loop margin,
+but the detector at 0.1 uA is too slow to act within a release, and a gate
+pull-up that was fast enough oscillated with the detector's mismatch
+(design review D1 to D3). The figures of these rows come from
+`signoff run signoff/ldo.toml` at c73bf42 on this host, with ldo_detect and
+ldo_discharge simulated from their schematics, before they were drawn.
 
 The model rows hold the model at tt. `make model-corners` gives its errors at
 the other three corners (datasheet section 8.3): the undershoot within
