@@ -544,12 +544,16 @@ lists the three recorded attempts at the excursion rows.
 54 Excursion rows out of reach of a sink alone
 ==============================================
 
-Three attempts were recorded against release_overshoot, line_up and
+Four attempts were recorded against release_overshoot, line_up and
 brownout_peak (scratch runs on the extracted core at the four corners): a
 pfet gate pull-up to vin (release 142 to 159 mV), a fast detector with an
 nfet follower onto the gate (release 88 to 110 mV, supply step 47 to 77 mV,
 brown-out 1.40 to 1.49 V, but unsafe by note 53), and a matched detector with
-a current-limited pull-up (release 139 to 140 mV). A sink on vout cannot hold
+a current-limited pull-up (release 139 to 140 mV), and a matched detector
+whose tail is kicked by the rate of vout, driving a pull-up current of up to
+about 4 uA into the gate (release 112 to 119 mV and supply step 91 to
+100 mV at tt and ss_cold, but vout then fell 153 to 272 mV under its target,
+because the pull-up kept pushing through the lag of its mirrors). A sink on vout cannot hold
 these excursions, because the pass device sources milliamperes once its gate
 falls behind vin, and the detector at 0.1 uA is too slow to act within the
 0.3 us in which a release overshoots. The rows stay in signoff/pending with
@@ -576,3 +580,15 @@ devices and 0.3 um pfets fixed it before the pull-up was removed (note 53).
 signoff stopped the line step and brown-out benches because they never use
 ``{vdd}``. Both rows start from 1.7 V at every corner by definition, so each
 row now gives that as its reason.
+
+58 Model without the lead capacitor
+===================================
+
+With the lead capacitor in the divider the model, whose vfb was BETA times
+vout, settled the load step in 1.69 us against the transistors' 3.32 us once
+the fit deck was mended (note 51), and model_settling read 21.6%. vfb is now
+a sixth state of the model, joined to vout by C_LEAD and to ground by
+C_FEEDBACK and the divider's two halves. Both capacitances are fitted from
+the divider's response to the 147 mV step at 91 us of the fit deck
+(9.69 pF and 0.17 pF at tt). model_settling reads 20.7%, against 15.7% before
+the lead capacitor.

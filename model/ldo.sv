@@ -75,8 +75,10 @@ module ldo #(
     parameter real C_GATE       = 2.293e-13,      // F, gate to ground
     parameter real C_MILLER     = 8.237e-12,      // F, gate to vout
     parameter real C_OUT        = 100e-12,        // F, domain decoupling
-    parameter real BETA         = 0.6429,
-    parameter real R_DIVIDER    = 3.499e+05,      // Ohm
+    parameter real BETA         = 0.6430,
+    parameter real R_DIVIDER    = 3.498e+05,      // Ohm
+    parameter real C_LEAD       = 9.66e-12,       // F, vout to vfb
+    parameter real C_FEEDBACK   = 0.20e-12,       // F, vfb to ground
     parameter real R_PULLDOWN   = 3149.0,         // Ohm
     parameter real T_START_NS   = 239.1           // ns, enable to biased OTA
 ) (
@@ -88,6 +90,9 @@ module ldo #(
 );
 
     localparam real UT      = 8.617333e-5 * (TEMP + 273.15);
+    localparam real R_TOP   = R_DIVIDER * (1.0 - BETA);
+    localparam real R_BOTTOM = R_DIVIDER * BETA;
+    localparam real C_SERIES = C_LEAD * C_FEEDBACK / (C_LEAD + C_FEEDBACK);
     localparam real TICK_NS = 1e-3;
 
     // ---------------------------------------------------------------------
@@ -98,7 +103,9 @@ module ldo #(
     //   sense   isense             (C_SENSE + C_COUPLE) dsense - C_COUPLE dkick = i_sense
     //   kick    kick node          (C_KICK + C_COUPLE) dkick - C_COUPLE dsense = i_kick
     //   mirror  mirror diode node  C_MIRROR dmirror = i_diode - i_pair
-    real gate, out, sense, kick, mirror;
+    //   feedback vfb               (C_LEAD + C_FEEDBACK) dfeedback - C_LEAD dout = i_top - i_bottom
+    // The out equation carries C_LEAD too, and feedback is eliminated from it.
+    real gate, out, sense, kick, mirror, feedback;
     real enabled_at, updated_at, step_ns;
     logic biased;
     integer steps = 0;
@@ -112,6 +119,7 @@ module ldo #(
         sense      = 0.0;
         kick       = 0.0;
         mirror     = 0.0;
+        feedback   = 0.0;
         enabled_at = 0.0;
         updated_at = 0.0;
         step_ns    = STEP_MIN_NS;
@@ -194,9 +202,9 @@ module ldo #(
 
     // The output device leaves saturation as the gate nears the tail node,
     // which follows vfb down.
-    function automatic real floor_factor(input real vg, input real vo);
+    function automatic real floor_factor(input real vg, input real vf);
         real x;
-        x = (V_FLOOR + FLOOR_SLOPE * (BETA * vo - reference) - vg) / V_FLOOR_KNEE;
+        x = (V_FLOOR + FLOOR_SLOPE * (vf - reference) - vg) / V_FLOOR_KNEE;
         floor_factor = 1.0 - $exp(x < 5.0 ? x : 5.0);
     endfunction
 
@@ -204,32 +212,39 @@ module ldo #(
     // Node equations
     // ---------------------------------------------------------------------
     task automatic slopes(input real vg, input real vo, input real vs, input real vk, input real vm,
-                          input logic held,
+                          input real vf, input logic held,
                           output real dgate, output real dout, output real dsense, output real dkick,
-                          output real dmirror);
-        real tail, share, diode, ig, io, is_, ik, det;
+                          output real dmirror, output real dfeedback);
+        real tail, share, diode, ig, io, is_, ik, det, itop, ifb, cout;
 
         tail  = tail_current(vk, vo);
-        share = $tanh(G_PAIR * (BETA * vo - reference - V_OFFSET));
+        share = $tanh(G_PAIR * (vf - reference - V_OFFSET));
         diode = mirror_current(vm);
         if (biased) begin
             dmirror = (diode - 0.5 * tail * (1.0 + share)) / C_MIRROR;
-            ig = diode - 0.5 * tail * (1.0 - share) * floor_factor(vg, vo)
+            ig = diode - 0.5 * tail * (1.0 - share) * floor_factor(vg, vf)
                  + tail * G_PAIR / GAIN * ((supply - vg) - V_DRIVE0);
         end else begin
             dmirror = 0.0;
             ig = 0.0;
         end
 
-        io  = pass_current(vg, vo) - load_current(vo) - vo / R_DIVIDER - (held ? vo / R_PULLDOWN : 0.0);
-        det = (C_GATE + C_MILLER) * (C_MILLER + C_OUT) - C_MILLER * C_MILLER;
+        // vfb is eliminated: the lead capacitor adds its series value to
+        // C_OUT and its share of the divider's current to io.
+        itop = (vo - vf) / R_TOP;
+        ifb  = itop - vf / R_BOTTOM;
+        cout = C_OUT + C_SERIES;
+        io   = pass_current(vg, vo) - load_current(vo) - itop - (held ? vo / R_PULLDOWN : 0.0)
+               + C_LEAD / (C_LEAD + C_FEEDBACK) * ifb;
+        det = (C_GATE + C_MILLER) * (C_MILLER + cout) - C_MILLER * C_MILLER;
         if (held) begin
             dgate = 0.0;
-            dout  = io / (C_MILLER + C_OUT);
+            dout  = io / (C_MILLER + cout);
         end else begin
-            dgate = ((C_MILLER + C_OUT) * ig + C_MILLER * io) / det;
+            dgate = ((C_MILLER + cout) * ig + C_MILLER * io) / det;
             dout  = (C_MILLER * ig + (C_GATE + C_MILLER) * io) / det;
         end
+        dfeedback = (ifb + C_LEAD * dout) / (C_LEAD + C_FEEDBACK);
 
         is_ = replica_current(vg, vs) - ekv(vs, IS_SENSE, VT_SENSE, N_SENSE);
         ik  = (biased ? kick_pull(diode) : 0.0) - ekv(vk, IS_KICK, VT_KICK, N_KICK);
@@ -270,21 +285,23 @@ module ldo #(
     // One step of h seconds over the state, with the inputs held. The error
     // is the largest node's difference between Heun and Euler.
     task automatic heun(input real h, input logic held, output real error);
-        real g1, o1, s1, k1, m1, g2, o2, s2, k2, m2;
+        real g1, o1, s1, k1, m1, f1, g2, o2, s2, k2, m2, f2;
 
-        slopes(gate, out, sense, kick, mirror, held, g1, o1, s1, k1, m1);
+        slopes(gate, out, sense, kick, mirror, feedback, held, g1, o1, s1, k1, m1, f1);
         slopes(gate + h * g1, out + h * o1, sense + h * s1, kick + h * k1, mirror + h * m1,
-               held, g2, o2, s2, k2, m2);
+               feedback + h * f1, held, g2, o2, s2, k2, m2, f2);
         gate   = gate + 0.5 * h * (g1 + g2);
         out    = out + 0.5 * h * (o1 + o2);
         sense  = sense + 0.5 * h * (s1 + s2);
         kick   = kick + 0.5 * h * (k1 + k2);
         mirror = mirror + 0.5 * h * (m1 + m2);
+        feedback = feedback + 0.5 * h * (f1 + f2);
         error  = 0.5 * h * $abs(g2 - g1);
         if (0.5 * h * $abs(o2 - o1) > error) error = 0.5 * h * $abs(o2 - o1);
         if (0.5 * h * $abs(s2 - s1) > error) error = 0.5 * h * $abs(s2 - s1);
         if (0.5 * h * $abs(k2 - k1) > error) error = 0.5 * h * $abs(k2 - k1);
         if (0.5 * h * $abs(m2 - m1) > error) error = 0.5 * h * $abs(m2 - m1);
+        if (0.5 * h * $abs(f2 - f1) > error) error = 0.5 * h * $abs(f2 - f1);
 
         if (kick < V_CLAMP) kick = V_CLAMP;
         if (gate > supply)  gate = supply;
@@ -300,15 +317,15 @@ module ldo #(
     // can only shrink it, and a span that the 1 ps time precision rounds down
     // still counts as a whole step, or the step would never grow.
     task automatic advance(input real span_ns, input logic held);
-        real done, h, error, proposed, g0, o0, s0, k0, m0;
+        real done, h, error, proposed, g0, o0, s0, k0, m0, f0;
 
         done = 0.0;
         while (span_ns - done > 1e-6) begin
             h = (step_ns < span_ns - done) ? step_ns : span_ns - done;
-            g0 = gate; o0 = out; s0 = sense; k0 = kick; m0 = mirror;
+            g0 = gate; o0 = out; s0 = sense; k0 = kick; m0 = mirror; f0 = feedback;
             heun(h * 1e-9, held, error);
             while (error > TOLERANCE && h > STEP_MIN_NS) begin
-                gate = g0; out = o0; sense = s0; kick = k0; mirror = m0;
+                gate = g0; out = o0; sense = s0; kick = k0; mirror = m0; feedback = f0;
                 h = 0.5 * h;
                 heun(h * 1e-9, held, error);
             end
@@ -368,9 +385,11 @@ module ldo #(
         biased = !held && ($realtime - enabled_at >= T_START_NS - TICK_NS);
 
         if (held) begin
-            out    = out + C_MILLER / (C_MILLER + C_OUT) * (supply - gate);
-            gate   = supply;
-            mirror = supply;
+            feedback = feedback + C_LEAD / (C_LEAD + C_FEEDBACK)
+                       * C_MILLER / (C_MILLER + C_OUT + C_SERIES) * (supply - gate);
+            out      = out + C_MILLER / (C_MILLER + C_OUT + C_SERIES) * (supply - gate);
+            gate     = supply;
+            mirror   = supply;
         end
         vout = out;
     end

@@ -30,7 +30,8 @@ module ldo_tb;
     // ---------------------------------------------------------------------
     // Known answer with no loop
     // ---------------------------------------------------------------------
-    // en stays low, so the gate is held at vin and the pass device is off.
+    // en stays low, so the gate is held at vin and the pass device is off,
+    // and the divider and its lead capacitor are taken out.
     // A current of 1.4 V / 550 Ohm into vout from 99.5 ns charges 100 pF
     // through the 550 Ohm pull-down: vout = 1.4 V (1 - exp(-t / 55 ns)).
     real rc_vin, rc_vref, rc_load, rc_out;
@@ -40,7 +41,8 @@ module ldo_tb;
         .C_MILLER   (0.0),
         .C_OUT      (100e-12),
         .R_PULLDOWN (550.0),
-        .R_DIVIDER  (1e15)
+        .R_DIVIDER  (1e15),
+        .C_LEAD     (0.0)
     ) rc (
         .vin   (rc_vin),
         .vref  (rc_vref),

@@ -491,6 +491,23 @@ set divider [at idivider 127.9e-6]
 report R_DIVIDER [fit::bound R_DIVIDER [expr {1.4 / $divider}] 1e4 1e8]
 report BETA      [fit::bound BETA [expr {[at divided 127.9e-6] / 1.4}] 0.3 0.9]
 
+# Lead capacitor: the divider's vfb takes a share of the 147 mV step at
+# 91 us at once and relaxes through the upper and lower units in parallel
+set step [expr {[at vout 91.03e-6] - [at vout 90.9e-6]}]
+set share [expr {([at divided 91.03e-6] - [at divided 90.9e-6]) / $step}]
+set settled [at divided 96.9e-6]
+set early [expr {[at divided 91.5e-6] - $settled}]
+set late [expr {[at divided 92.5e-6] - $settled}]
+if {$early <= 0 || $late <= 0 || $early <= $late} {
+    error "the divider's vfb does not relax after the step at 91 us"
+}
+set tau [expr {1e-6 / log($early / $late)}]
+set beta_fit [dict get $fitted BETA]
+set parallel [expr {[dict get $fitted R_DIVIDER] * $beta_fit * (1 - $beta_fit)}]
+set feedback_total [expr {$tau / $parallel}]
+report C_LEAD     [fit::bound C_LEAD [expr {$share * $feedback_total}] 1e-13 50e-12]
+report C_FEEDBACK [fit::bound C_FEEDBACK [expr {(1 - $share) * $feedback_total}] 1e-16 5e-12]
+
 # Pull-down with en low, vout still held at 1.4 V
 set pulled [expr {[at ipass 128.4e-6] - [at ihold 128.4e-6] - [at idivider 128.4e-6] - [at icc 128.4e-6]}]
 report R_PULLDOWN [fit::bound R_PULLDOWN [expr {1.4 / $pulled}] 10.0 1e6]
