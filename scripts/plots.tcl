@@ -11,7 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set output doc/plots
-set plots  {model step startup loop psrr noise output layout macro}
+set plots  {model step startup excursion loop psrr noise output layout macro}
 set only   $plots
 foreach {key value} $argv {
     switch -- $key {
@@ -234,11 +234,11 @@ proc columns {data} {
 # gnuplot
 # ------------------------------------------------------------------------------
 
-proc gnuplot {name text} {
+proc gnuplot {name text {size 640,420}} {
     set png  [file join $::output $name.png]
     set file [file join $::work $name.gp]
     set head [list \
-        "set terminal pngcairo size 640,420 font 'sans,9' noenhanced" \
+        "set terminal pngcairo size $size font 'sans,9' noenhanced" \
         "set output '$png'" \
         "set grid xtics ytics lt 1 lc rgb '#dddddd'" \
         "set key box opaque Left reverse width -5 samplen 3"]
@@ -323,9 +323,7 @@ proc plot_step {} {
 # en follows the supply ramp, or steps 30 us after it. The rows of the
 # specification run the bench at 0 and 100 uA with both.
 proc plot_startup {} {
-    # The startup_peak row is open (signoff/pending), so its miss is printed
-    # and the curves are drawn.
-    set out [simulate startup startup {ss_cold tt} "" 1]
+    set out [simulate startup startup {ss_cold tt}]
     set curves {}
     foreach {corner hue} {ss_cold blue tt red} {
         foreach {delay timing} {0 "en with vin" 3e-5 "en 30 us late"} {
@@ -351,7 +349,42 @@ proc plot_startup {} {
         set ylabel 'vout (V)'
         set xrange \[0:140\]
         set yrange \[0:1.6\]
-        set key at graph 0.99,0.04 right bottom width -9 title 'Settling to 1% after enable, highest vout'
+        set key outside below left width -9 maxrows 4 title 'Settling to 1% after enable, highest vout'
+        plot [join $curves {, }]
+    " 640,560
+}
+
+# ------------------------------------------------------------------------------
+# Load release and supply step
+# ------------------------------------------------------------------------------
+
+# Both rows are open (signoff/pending), so their misses are printed and the
+# curves are drawn. Time runs from the edge at 60 us.
+proc plot_excursion {} {
+    set curves {}
+    foreach {bench corners at} {
+        release   {tt ff_hot_1v7} ""
+        line_step {tt ss_cold}    "iload=1e-4"
+    } {
+        set control "save v(vout)\ntran 20n 100u\nwrdata $bench.dat v(vout)"
+        set out [simulate $bench $bench $corners $at 1]
+        foreach corner $corners hue {red blue} {
+            set values [expr {$at eq "" ? {} : [list iload 1e-4]}]
+            set folder [run_folder $out $bench $corner $values]
+            set data [replot $folder $bench $control]
+            set dash [expr {$bench eq "release" ? 1 : 2}]
+            set what [expr {$bench eq "release" ? "100 to 1 uA release" : "vin 1.7 to 1.9 V in 1 us, 100 uA"}]
+            lappend curves "'$data' using (\$1*1e6-60):2 with lines lw 2 dt $dash lc rgb '[colour $hue]'\
+                title '$corner, $what'"
+        }
+    }
+    gnuplot excursion "
+        set title 'Load release and supply step at 60 us, extracted cells'
+        set xlabel 'Time after the edge (us)'
+        set ylabel 'vout (V)'
+        set xrange \[-2:20\]
+        set yrange \[1.38:1.58\]
+        set key top right
         plot [join $curves {, }]
     "
 }
