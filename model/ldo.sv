@@ -11,76 +11,76 @@ module ldo #(
     // ---------------------------------------------------------------------
     // Integration and temperature
     // ---------------------------------------------------------------------
-    parameter real STEP_MIN_NS  = 0.05,           // ns
-    parameter real STEP_MAX_NS  = 50.0,           // ns, quiet regulation
-    parameter real TOLERANCE    = 20e-6,          // V, local error of a step
-    parameter real TEMP         = 27.0,           // C
+    parameter real STEP_MIN_NS  = 0.05,             // ns
+    parameter real STEP_MAX_NS  = 50.0,             // ns, quiet regulation
+    parameter real TOLERANCE    = 20e-6,            // V, local error of a step
+    parameter real TEMP         = 27.0,             // C
 
     // ---------------------------------------------------------------------
     // Pass device, EKV fit at the corner
     // ---------------------------------------------------------------------
-    parameter real IS_PASS      = 0.0003758,      // A
-    parameter real VT_PASS      = 1.043,          // V, source-gate
+    parameter real IS_PASS      = 0.0003758,        // A
+    parameter real VT_PASS      = 1.043,            // V, source-gate
     parameter real N_PASS       = 2.038,
-    parameter real LAMBDA_PASS  = 0.2424,         // 1/V, about VDS_FIT
-    parameter real VDS_FIT      = 0.4,            // V
-    parameter real N_DRAIN      = 1.485,          // triode, from the dropout sweep
-    parameter real I_BODY       = 3.141e-14,      // A, drain to n-well diode
+    parameter real LAMBDA_PASS  = 0.2424,           // 1/V, about VDS_FIT
+    parameter real VDS_FIT      = 0.4,              // V
+    parameter real N_DRAIN      = 1.485,            // triode, from the dropout sweep
+    parameter real I_BODY       = 3.141e-14,        // A, drain to n-well diode
     parameter real N_BODY       = 1.215,
 
     // ---------------------------------------------------------------------
     // Replica and sense diode
     // ---------------------------------------------------------------------
     parameter real K_REPLICA    = 0.09428,
-    parameter real V_REPLICA    = 0.06,           // V, replica drain knee
-    parameter real IS_SENSE     = 3.562e-08,      // A
-    parameter real VT_SENSE     = 0.4355,         // V
+    parameter real V_REPLICA    = 0.06,             // V, replica drain knee
+    parameter real IS_SENSE     = 3.559e-08,        // A
+    parameter real VT_SENSE     = 0.4354,           // V
     parameter real N_SENSE      = 1.604,
 
     // ---------------------------------------------------------------------
     // Kick of the OTA tail
     // ---------------------------------------------------------------------
-    parameter real IS_KICK      = 1.656e-08,      // A, kick diode
-    parameter real VT_KICK      = 0.3729,         // V
+    parameter real IS_KICK      = 1.656e-08,        // A, kick diode
+    parameter real VT_KICK      = 0.3729,           // V
     parameter real N_KICK       = 0.9,
-    parameter real KICK_RATIO   = 4.0,            // kicked tail device over kick diode
-    parameter real I_KICK       = 6.914e-09,      // A, kick diode at rest, pair balanced
-    parameter real KICK_EXP     = 2.156,          // pull-up against mirror current, log-log
-    parameter real C_SENSE      = 5.655e-13,      // F
-    parameter real C_COUPLE     = 6.372e-13,      // F
-    parameter real C_KICK       = 2.198e-13,      // F
-    parameter real V_CLAMP      = -0.09046,       // V, floor of the kick node
+    parameter real KICK_RATIO   = 4.0,              // kicked tail device over kick diode
+    parameter real I_KICK       = 6.914e-09,        // A, kick diode at rest, pair balanced
+    parameter real KICK_EXP     = 2.156,            // pull-up against mirror current, log-log
+    parameter real C_SENSE      = 5.661e-13,        // F
+    parameter real C_COUPLE     = 6.372e-13,        // F
+    parameter real C_KICK       = 2.198e-13,        // F
+    parameter real V_CLAMP      = -0.09047,         // V, floor of the kick node
 
     // ---------------------------------------------------------------------
     // OTA
     // ---------------------------------------------------------------------
-    parameter real I_TAIL       = 5.672e-07,      // A, tail at rest
-    parameter real G_PAIR       = 9.807,          // 1/V, gm over tail current
-    parameter real GAIN         = 128.9,          // V/V, gm ro
-    parameter real V_OFFSET     = 0.001418,       // V, vfb - vref at V_DRIVE0
-    parameter real V_DRIVE0     = 0.8211,         // V, vin - gate at the fit
-    parameter real V_MIRROR     = 1.003,          // V, mirror diode's vsg at balance
+    parameter real I_TAIL       = 5.672e-07,        // A, tail at rest
+    parameter real G_PAIR       = 9.808,            // 1/V, gm over tail current
+    parameter real GAIN         = 129.1,            // V/V, gm ro
+    parameter real V_OFFSET     = 0.001418,         // V, vfb - vref at V_DRIVE0
+    parameter real V_DRIVE0     = 0.8211,           // V, vin - gate at the fit
+    parameter real V_MIRROR     = 1.003,            // V, mirror diode's vsg at balance
     parameter real N_MIRROR     = 2.487,
-    parameter real C_MIRROR     = 1.965e-12,      // F, mirror node
-    parameter real V_FLOOR      = 0.2919,         // V, gate where the OTA stops sinking, vfb at vref
-    parameter real FLOOR_SLOPE  = 0.4637,         // floor against vfb
-    parameter real V_FLOOR_KNEE = 0.05081,        // V
-    parameter real I_BOOST      = 7.482e-07,      // A, slew boost at V_BOOST
-    parameter real V_BOOST      = 0.6347,         // V
-    parameter real V_BOOST_FALL = 0.1418,         // V per e-fold of the boost
+    parameter real C_MIRROR     = 1.967e-12,        // F, mirror node
+    parameter real V_FLOOR      = 0.2919,           // V, gate where the OTA stops sinking, vfb at vref
+    parameter real FLOOR_SLOPE  = 0.4637,           // floor against vfb
+    parameter real V_FLOOR_KNEE = 0.05082,          // V
+    parameter real I_BOOST      = 7.482e-07,        // A, slew boost at V_BOOST
+    parameter real V_BOOST      = 0.6347,           // V
+    parameter real V_BOOST_FALL = 0.1418,           // V per e-fold of the boost
 
     // ---------------------------------------------------------------------
     // Capacitors, divider and enable
     // ---------------------------------------------------------------------
-    parameter real C_GATE       = 2.293e-13,      // F, gate to ground
-    parameter real C_MILLER     = 8.237e-12,      // F, gate to vout
-    parameter real C_OUT        = 100e-12,        // F, domain decoupling
+    parameter real C_GATE       = 2.292e-13,        // F, gate to ground
+    parameter real C_MILLER     = 8.237e-12,        // F, gate to vout
+    parameter real C_OUT        = 100e-12,          // F, domain decoupling
     parameter real BETA         = 0.6430,
-    parameter real R_DIVIDER    = 3.498e+05,      // Ohm
-    parameter real C_LEAD       = 9.66e-12,       // F, vout to vfb
-    parameter real C_FEEDBACK   = 0.20e-12,       // F, vfb to ground
-    parameter real R_PULLDOWN   = 3149.0,         // Ohm
-    parameter real T_START_NS   = 239.1           // ns, enable to biased OTA
+    parameter real R_DIVIDER    = 3.498e+05,        // Ohm
+    parameter real C_LEAD       = 9.693e-12,        // F, vout to vfb
+    parameter real C_FEEDBACK   = 1.712e-13,        // F, vfb to ground
+    parameter real R_PULLDOWN   = 3121.0,           // Ohm
+    parameter real T_START_NS   = 239.1             // ns, enable to biased OTA
 ) (
     input  real  vin,
     input  real  vref,
@@ -89,11 +89,11 @@ module ldo #(
     output real  vout
 );
 
-    localparam real UT      = 8.617333e-5 * (TEMP + 273.15);
-    localparam real R_TOP   = R_DIVIDER * (1.0 - BETA);
+    localparam real UT       = 8.617333e-5 * (TEMP + 273.15);
+    localparam real TICK_NS  = 1e-3;
+    localparam real R_TOP    = R_DIVIDER * (1.0 - BETA);
     localparam real R_BOTTOM = R_DIVIDER * BETA;
     localparam real C_SERIES = C_LEAD * C_FEEDBACK / (C_LEAD + C_FEEDBACK);
-    localparam real TICK_NS = 1e-3;
 
     // ---------------------------------------------------------------------
     // State

@@ -32,9 +32,22 @@ vsense   pass_sense isense 0
 vdivider vout divider_top 0
 xdivider divider_top vfb 0               ldo_divider
 
-* The OTA sees 9/14 of the held vout without the lead capacitor's settling,
-* so every plateau is flat; the divider's own vfb gives BETA.
-bfb      vfb_ota 0 v = v(vout) * 9 / 14
+* The OTA sees the kit's fourteen divider units without the lead capacitor,
+* so every plateau is flat; the drawn divider's own vfb gives BETA.
+xstring1  vout      string1   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring2  string1   string2   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring3  string2   string3   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring4  string3   string4   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring5  string4   vfb_ota   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring6  vfb_ota   string5   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring7  string5   string6   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring8  string6   string7   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring9  string7   string8   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring10 string8   string9   0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring11 string9   string10  0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring12 string10  string11  0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring13 string11  string12  0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
+xstring14 string12  0         0 sky130_fd_pr__res_xhigh_po_2p85 L=34.86
 vccpin   vout cc_bottom 0
 xcc      cc_top cc_bottom                ldo_cc
 
