@@ -43,20 +43,20 @@ btemp temperature 0 v=temper
 * is left off. The two dummies of each cell sit on vss at both ends and
 * carry no signal, so they are not listed.
 
-idivider0  xdut.xdivider.x0.x0.t1     xdut.xdivider.x0.x0.t2     dc 0 ac 0
-idivider2  xdut.xdivider.x2.x0.t1     xdut.xdivider.x2.x0.t2     dc 0 ac 0
-idivider3  xdut.xdivider.x3.x0.t1     xdut.xdivider.x3.x0.t2     dc 0 ac 0
-idivider4  xdut.xdivider.x4.x0.t1     xdut.xdivider.x4.x0.t2     dc 0 ac 0
-idivider5  xdut.xdivider.x5.x0.t1     xdut.xdivider.x5.x0.t2     dc 0 ac 0
-idivider6  xdut.xdivider.x6.x0.t1     xdut.xdivider.x6.x0.t2     dc 0 ac 0
-idivider7  xdut.xdivider.x7.x0.t1     xdut.xdivider.x7.x0.t2     dc 0 ac 0
-idivider9  xdut.xdivider.x9.x0.t1     xdut.xdivider.x9.x0.t2     dc 0 ac 0
-idivider10 xdut.xdivider.x10.x0.t1    xdut.xdivider.x10.x0.t2    dc 0 ac 0
-idivider11 xdut.xdivider.x11.x0.t1    xdut.xdivider.x11.x0.t2    dc 0 ac 0
-idivider12 xdut.xdivider.x12.x0.t1    xdut.xdivider.x12.x0.t2    dc 0 ac 0
-idivider13 xdut.xdivider.x13.x0.t1    xdut.xdivider.x13.x0.t2    dc 0 ac 0
-idivider14 xdut.xdivider.x14.x0.t1    xdut.xdivider.x14.x0.t2    dc 0 ac 0
-idivider15 xdut.xdivider.x15.x0.t1    xdut.xdivider.x15.x0.t2    dc 0 ac 0
+idivider3  xdut.xdivider.x3.x0.t1    xdut.xdivider.x3.x0.t2    dc 0 ac 0
+idivider5  xdut.xdivider.x5.x0.t1    xdut.xdivider.x5.x0.t2    dc 0 ac 0
+idivider6  xdut.xdivider.x6.x0.t1    xdut.xdivider.x6.x0.t2    dc 0 ac 0
+idivider9  xdut.xdivider.x9.x0.t1    xdut.xdivider.x9.x0.t2    dc 0 ac 0
+idivider10 xdut.xdivider.x10.x0.t1   xdut.xdivider.x10.x0.t2   dc 0 ac 0
+idivider11 xdut.xdivider.x11.x0.t1   xdut.xdivider.x11.x0.t2   dc 0 ac 0
+idivider14 xdut.xdivider.x14.x0.t1   xdut.xdivider.x14.x0.t2   dc 0 ac 0
+idivider17 xdut.xdivider.x17.x0.t1   xdut.xdivider.x17.x0.t2   dc 0 ac 0
+idivider21 xdut.xdivider.x21.x0.t1   xdut.xdivider.x21.x0.t2   dc 0 ac 0
+idivider22 xdut.xdivider.x22.x0.t1   xdut.xdivider.x22.x0.t2   dc 0 ac 0
+idivider23 xdut.xdivider.x23.x0.t1   xdut.xdivider.x23.x0.t2   dc 0 ac 0
+idivider24 xdut.xdivider.x24.x0.t1   xdut.xdivider.x24.x0.t2   dc 0 ac 0
+idivider25 xdut.xdivider.x25.x0.t1   xdut.xdivider.x25.x0.t2   dc 0 ac 0
+idivider26 xdut.xdivider.x26.x0.t1   xdut.xdivider.x26.x0.t2   dc 0 ac 0
 
 ibias3     xdut.xamp.xbias.x3.x0.t1   xdut.xamp.xbias.x3.x0.t2   dc 0 ac 0
 ibias13    xdut.xamp.xbias.x13.x0.t1  xdut.xamp.xbias.x13.x0.t2  dc 0 ac 0
@@ -84,7 +84,7 @@ let four_kt = 4*1.380649e-23*kelvin
 * Each body's resistance is its drop over its current, and the drops of the
 * whole resistors, heads included, must add up to each string's span.
 let divider_span = 0
-foreach index 0 2 3 4 5 6 7 9 10 11 12 13 14 15
+foreach index 3 5 6 9 10 11 14 17 21 22 23 24 25 26
   let current = abs(@r.xdut.xdivider.x{$index}.x0.rend1[i])
   let body = abs(v(xdut.xdivider.x{$index}.x0.t1) - v(xdut.xdivider.x{$index}.x0.t2))
   let heads = @r.xdut.xdivider.x{$index}.x0.rend1[r] + @r.xdut.xdivider.x{$index}.x0.rend2[r]
@@ -111,7 +111,7 @@ if vout_op > 1.3 and vout_op < 1.5 and vbn_op > 0.3 and vbn_op < 1.2 and divider
 
   * Each listed resistor's two heads must stand in the kit's summary.
   let heads_power = 0
-  foreach index 0 2 3 4 5 6 7 9 10 11 12 13 14 15
+  foreach index 3 5 6 9 10 11 14 17 21 22 23 24 25 26
     let heads_power = heads_power + onoise_total_r.xdut.xdivider.x{$index}.x0.rend1^2
     let heads_power = heads_power + onoise_total_r.xdut.xdivider.x{$index}.x0.rend2^2
   end
@@ -131,7 +131,7 @@ if vout_op > 1.3 and vout_op < 1.5 and vbn_op > 0.3 and vbn_op < 1.2 and divider
   * Bodies restored, one unit current at a time
   * ----------------------------------------------------------------------------
 
-  foreach index 0 2 3 4 5 6 7 9 10 11 12 13 14 15
+  foreach index 3 5 6 9 10 11 14 17 21 22 23 24 25 26
     alter idivider{$index} acmag = 1
     ac dec 20 10 100k
     set transfer = $curplot

@@ -8,7 +8,7 @@ novrail_ldo datasheet
 novrail_ldo is a capless low-dropout regulator in SKY130 for the always-on
 retention domain of an edge-AI processor. It delivers 1.4 V from a 1.7 to
 1.9 V supply at 0 to 100 uA, with the domain's 100 pF of decoupling as its
-only output capacitor, and draws 6.18 uA at no load.
+only output capacitor, and draws 6.32 uA at no load.
 
 A five-transistor OTA with an nfet_01v8_lvt pair compares the divided output
 with an external 0.9 V reference and drives the gate of a pfet_01v8 pass
@@ -22,12 +22,16 @@ plain OTA at every load. A beta-multiplier reference with a slew boost
 biases the OTA. Its start-up senses the reference itself, so it fires
 whenever en is high and the reference is off, and until the reference runs a
 hold device keeps the pass gate at the supply. The enable input powers the
-regulator down and pulls vout to ground.
+regulator down and pulls vout to ground. A lead capacitor across the upper
+part of the divider lets vfb lead vout at the crossover, which removes the
+overshoot at the end of the start-up slew. A small comparator of its own
+watches vfb against vref and, once vout stands about 2% high, turns on an
+nfet that sinks current from vout.
 
 The transistors are sized by a knowledge-based gm/ID flow in Tcl that ships
-with the IP. All six leaf cells are drawn in Magic and signed off one by one,
-and they are assembled by hand as one macro of 184.77 by 162.27 um with its
-LEF abstract (section 6.2).
+with the IP. All eight leaf cells are drawn in Magic and signed off one by
+one, and they are assembled by hand as one macro of 291.82 by 187.07 um with
+its LEF abstract (section 6.2).
 
 2 Pins
 ======
@@ -109,13 +113,10 @@ Every figure of this datasheet holds under the conditions below.
 ------------------------
 
 Each figure below comes from one ``make check`` run of 2026-12-25 on a clean
-clone at revision f319a25 with an empty HOME, in which ``signoff run`` ran
-every configuration whole. The four model rows come from the clean-clone
-``make check`` run of 2026-12-25 at revision c5eb33c, which changed only the
-model and gave the same figures for every other row of section 4. A figure
-is marked by what was simulated:
+clone at revision dd973d0 with an empty HOME, in which ``signoff run`` ran
+every configuration whole. A figure is marked by what was simulated:
 
-- extracted: the six cells from their extracted layouts (capacitance only),
+- extracted: the eight cells from their extracted layouts (capacitance only),
   joined by the hand-written levels ldo_amp and ldo, or one drawn cell alone.
   signoff's own table marks these rows 'extracted'. The routes between the
   cells are not in these rows.
@@ -154,38 +155,38 @@ The table gives every binding row of the specification.
    * - Lowest output over 0, 10 and 100 uA, mean - 3 sigma of 30 mismatch
        samples, 1.7 and 1.9 V
      - at least 1.358 V
-     - 1.3915 V
+     - 1.3911 V
      - ss_cold, 1.7 V
      - extracted
    * - Highest output over load, mean + 3 sigma of 30 samples
      - at most 1.442 V
-     - 1.4103 V
-     - ff_hot, 1.7 V
+     - 1.4101 V
+     - ff_hot_1v7, 1.7 V
      - extracted
    * - Quiescent current, no load, 1.8 V, 27 C
      - at most 10 uA
-     - 6.18 uA
+     - 6.32 uA
      - tt
      - extracted
    * - Phase margin at 0, 10 and 100 uA
      - at least 45 deg
-     - 51.9 deg
+     - 58.7 deg
      - ff_hot, no load
      - extracted
    * - Undershoot, 1 to 100 uA in 100 ns
      - at most 200 mV
-     - 176.1 mV
+     - 173.4 mV
      - ff_hot_1v7
      - extracted
    * - Settling to 1% after the step
      - at most 20 us
-     - 4.15 us
+     - 4.34 us
      - ff_hot_1v7
      - extracted
    * - Time to 1% after enable, 10 us supply ramp, 0 and 100 uA, en with the
        supply or 30 us late
      - at most 50 us
-     - 42.9 us
+     - 41.0 us
      - ss_cold, no load, en with the supply
      - extracted
    * - Reference current 20 us after enable, supply steady
@@ -200,25 +201,25 @@ The table gives every binding row of the specification.
      - extracted
    * - Model undershoot against the extracted cells
      - at most 20%
-     - 1.38%
-     - tt (156.47 mV against 154.34 mV)
+     - 1.51%
+     - tt (154.72 mV against 152.42 mV)
      - model against extracted
 
 Every specification row passes. The two stretch rows gate nothing and are
-both missed. The quiescent current is 6.18 uA at tt against 6 uA, because
-the replica draws 0.34 uA at no load, and the undershoot is 176.1 mV at
-ff_hot_1v7 against 150 mV. The gate hold of section 7 adds the reference's
-start and the gate's fall from vin to the start-up with en rising with the
-supply: at tt that case went from 13.5 us to 26.0 us, and the worst case
-from 38.0 us (ss_cold, en 30 us late) to 42.9 us (ss_cold, en with the
-supply), against 50 us (design note 29).
+both missed. The quiescent current is 6.32 uA at tt against 6 uA, because
+the replica draws 0.34 uA at no load and the overshoot detector 0.14 uA, and
+the undershoot is 173.4 mV at ff_hot_1v7 against 150 mV. The gate hold of
+section 7 adds the reference's start and the gate's fall from vin to the
+start-up with en rising with the supply, so the worst start-up is 41.0 us
+(ss_cold, en with the supply) against 50 us (design note 29).
 
 4.3 Rows of the project
 -----------------------
 
-The project adds rows of its own, run in the same configuration. The output
-peak after enable misses its limit, so signoff's verdict on the regulator is
-SIGNOFF OPEN, not signed off; the row stands in section 10.
+The project adds rows of its own, run in the same configuration. The load
+release, the supply step and the brown-out miss their limits, so signoff's
+verdict on the regulator is SIGNOFF OPEN, not signed off; the rows stand in
+section 10.
 
 .. list-table::
    :header-rows: 1
@@ -236,17 +237,17 @@ SIGNOFF OPEN, not signed off; the row stands in section 10.
      - extracted
    * - Undershoot for a second step, 20 us after a step down
      - at most 200 mV
-     - 176.4 mV
+     - 173.5 mV
      - ff_hot_1v7
      - extracted
    * - Settling after the second step
      - at most 20 us
-     - 4.15 us
+     - 4.34 us
      - ff_hot_1v7
      - extracted
    * - Gain margin of the replica loop at every frequency, 0, 10 and 100 uA
      - at least 10 dB
-     - 21.3 dB
+     - 21.2 dB
      - ff_hot, 10 uA
      - extracted
    * - Current from vaux (start-up stack, slew boost, gate hold) in
@@ -258,32 +259,70 @@ SIGNOFF OPEN, not signed off; the row stands in section 10.
    * - Back within 1% of the final output after a low pulse of 10, 20 or
        50 ns on en, no load
      - at most 50 us
-     - 26.6 us
+     - 28.0 us
      - ss_cold, 50 ns
      - extracted
    * - Output peak after enable, no load, 10 us supply ramp with en rising
        with the supply and 30 us late, and 1 us ramp with en rising with
        the supply
      - at most 1.442 V
-     - 1.4610 V, missed
-     - ff_hot, 1 us ramp (1.4359 V at best; 12 of 16 cases miss)
+     - 1.4327 V
+     - tt, 1 us ramp, en 30 us late (1.4112 V at best)
+     - extracted
+   * - Output rise for a 100 to 1 uA release with 100 ns edges
+     - at most 100 mV
+     - 161.3 mV, missed
+     - ff_hot_1v7 (139.3 mV at best)
+     - extracted
+   * - Back within 1% after the release
+     - at most 20 us
+     - 8.68 us
+     - ss_cold
+     - extracted
+   * - Output rise for vin stepping 1.7 to 1.9 V in 1 us, 10 and 100 uA
+     - at most 100 mV
+     - 164.0 mV, missed
+     - ss_cold, 100 uA (128.6 mV at best)
+     - extracted
+   * - Highest output after vin dips to 1.2 V for 20 us or to 0 V for
+       2 us, edges 1 us, en with vin, 0 and 100 uA
+     - at most 1.5 V
+     - 1.6912 V, missed
+     - ff_hot_1v7, 1.2 V dip, no load (7 of 16 cases miss)
+     - extracted
+   * - Back within 1% of the final level after the dip, from the start of
+       the supply's return
+     - at most 50 us
+     - 19.5 us
+     - ff_hot_1v7, 0 V dip, 100 uA
+     - extracted
+   * - Phase margin of the discharge loop (Tian's probe on dsense), sink at
+       2, 10 and 50 uA
+     - at least 45 deg
+     - 63.5 deg
+     - ff_hot, 2 uA
+     - extracted
+   * - Sink current with vout held 1% above its target
+     - at most 10 nA
+     - 0.071 nA
+     - ff_hot_1v7
      - extracted
    * - Model output level against the transistors, 0 and 100 uA at 1.7 and
        1.9 V
      - at most 1 mV
-     - 0.055 mV
+     - 0.25 mV
      - tt
      - model against extracted
    * - Model 1% settling time after the load step against the transistors
      - at most 25%
-     - 15.71%
-     - tt (2.70 against 3.20 us)
+     - 18.0%
+     - tt (2.72 against 3.32 us)
      - model against extracted
    * - Model output level in dropout, 1.2 V and 50 uA, against the
        transistors
      - at most 10 mV
-     - 3.33 mV
-     - tt (1.1400 against 1.1434 V)
+     - 3.40 mV
+     - tt
      - model against extracted
 
 5 Corners and crossings
@@ -345,9 +384,11 @@ among the crossing benches.
 6.1 Drawn cells
 ---------------
 
-Each of the six cells has a configuration of its own, with DRC, LVS,
+Each of the eight cells has a configuration of its own, with DRC, LVS,
 extraction and one row on the cell alone at tt, ss_cold and ff_hot, from the
-same ``make check`` run. All six were signed off (SIGNOFF PASS).
+same ``make check`` run. All eight were signed off (SIGNOFF PASS). The five
+cells from ldo_enable to ldo_cc did not change after the run at f319a25,
+whose figures they keep.
 
 .. list-table::
    :header-rows: 1
@@ -398,19 +439,38 @@ same ``make check`` run. All six were signed off (SIGNOFF PASS).
    * - ldo_divider
      - 0 errors
      - match
-     - 2599 um2
+     - 6381 um2
      - Feedback ratio vfb/vout
      - 0.6410 to 0.6447
      - 0.64294
+   * - ldo_detect
+     - 0 errors
+     - match
+     - 1642 um2
+     - Input above vref at which dsense crosses half the supply
+     - 9 to 40 mV
+     - 25.1 to 34.3 mV, 34.3 mV at ff_hot
+   * - ldo_discharge
+     - 0 errors
+     - match
+     - 2639 um2
+     - Sink current at vout 1.5 V with dsense at 0.9 V
+     - at least 50 uA
+     - 67.4 uA, ss_cold
 
 The wiring capacitance that extraction finds inside each cell is 29.6 fF in
 ldo_enable, 325.8 fF in ldo_bias, 494.9 fF in ldo_ota, 94.0 fF in ldo_pass,
-148.6 fF in ldo_cc and 43.7 fF in ldo_divider.
+148.6 fF in ldo_cc, 212.5 fF in ldo_divider, 119.3 fF in ldo_detect and
+63.4 fF in ldo_discharge.
 
 The input pair of ldo_ota is a common centroid (ABBA over BAAB) with
 dummies, the mirror is interdigitated, the replica sits in the middle of the
 pass array, and the divider interleaves its 5 upper and 9 lower units with a
-dummy at each end. In ldo_bias the K = 4 device's units and the unit device
+dummy at each end, under a 4 by 3 array of the lead capacitor's MIM units
+with their bottom plates on vout. ldo_detect holds its pair in one row of
+2 um fingers (dummy, A, B, B, dummy), its pfet loads and copies in one row
+and its nfet mirrors in another; ldo_discharge holds the sink, the enable
+switch and three MIM units in one generator array. In ldo_bias the K = 4 device's units and the unit device
 sit in one row (D B B A B B D) with dummies at both ends, the two pfet mirror
 devices side by side and the four bias resistor units in one row with
 dummies; the start-up stack, the boost and the gate hold sit apart from the
@@ -422,22 +482,24 @@ its bottom plates on vout. ldo_pass sits in a p-tap ring on vss.
 
 .. figure:: plots/layout.png
 
-   The six drawn cells at one scale (``make plots`` on 2026-12-25 at
+   The eight drawn cells at one scale (``make plots`` on 2026-12-25 at
    revision f319a25, from the GDS of ``make layout``).
 
 6.2 Macro
 ---------
 
-The macro ldo places the six cells and joins them by hand-drawn routes on
+The macro ldo places the eight cells and joins them by hand-drawn routes on
 metal2 to metal4. ldo_cc and ldo_pass sit side by side along the north edge,
-ldo_ota below ldo_cc with ldo_divider beside it, and ldo_bias and ldo_enable
-in a row along the south edge, on the far side from the output. A p-tap strip
+ldo_ota below ldo_cc with ldo_divider beside it, and ldo_bias, ldo_enable,
+ldo_detect and ldo_discharge in a row along the south edge, on the far side
+from the output. ldo_discharge reaches vout through the channel tracks and
+the east trunks, about 80 um from the pass device. A p-tap strip
 on vss runs across the macro between that row and the rest, and ldo_pass
 keeps its own p-tap ring. Every n-well is on vin inside its cell. vfb runs
 about 23 um under the OTA to the divider and crosses only the vref route;
 gate and vout stay 2 um or more from it.
 
-The macro measures 184.77 by 162.27 um (29,983 um2), with its origin at the
+The macro measures 291.82 by 187.07 um (54,591 um2), with its origin at the
 lower-left corner. The pins lie at its edge and are listed below.
 
 .. list-table::
@@ -452,12 +514,12 @@ lower-left corner. The pins lie at its edge and are listed below.
    * - vin
      - metal3
      - east
-     - y 127.47 to 129.47
+     - y 152.27 to 154.27
      - 2 um strap, carries the load current
    * - vss
      - metal3
      - east
-     - y 52.59 to 53.09
+     - y 54.09 to 54.59
      - 0.5 um track, quiescent current only
    * - en
      - metal2
@@ -467,12 +529,12 @@ lower-left corner. The pins lie at its edge and are listed below.
    * - vref
      - metal3
      - west
-     - y 44.59 to 45.09
+     - y 46.09 to 46.59
      - 0.5 um
    * - vout
      - metal3
      - east
-     - y 117.47 to 119.47
+     - y 142.27 to 144.27
      - 2 um strap, carries the load current
 
 The macro uses metal1 to metal4 and the MIM layer. The LEF abstract
@@ -488,9 +550,9 @@ reference. The macro's substrate must be the chip's vss.
 
 The macro has a configuration of its own, with DRC in the kit's KLayout deck
 and in Magic's full rules, LVS of the flattened macro against ldo, ldo_amp
-and the six cells, extraction, the LEF check and the undershoot row on the
+and the eight cells, extraction, the LEF check and the undershoot row on the
 macro extracted whole, marked 'extracted macro' below. Its figures come from
-the clean-clone ``make check`` run of 2026-12-25 at revision 5cb5722, whose
+the clean-clone ``make check`` run of 2026-12-25 at revision dd973d0, whose
 verdict for the macro was SIGNOFF PASS.
 
 .. list-table::
@@ -504,19 +566,20 @@ verdict for the macro was SIGNOFF PASS.
      - ff_hot_1v7
    * - Undershoot, 1 to 100 uA step, extracted macro
      - at most 200 mV
-     - 154.98 mV
-     - 155.42 mV
-     - 176.74 mV
+     - 153.42 mV
+     - 154.94 mV
+     - 174.59 mV
    * - Undershoot, the cells joined by the SPICE levels, extracted
      - at most 200 mV
-     - 154.34 mV
-     - 154.81 mV
-     - 176.08 mV
+     - 152.42 mV
+     - 153.85 mV
+     - 173.36 mV
 
-The routes raise the undershoot by less than 1 mV. The macro's wiring
-capacitance is 1252.6 fF, of which 1136.6 fF lies inside the six cells.
-On the nets between the cells the routes add 32.0 fF on the gate,
-3.1 fF on vfb, 29.0 fF on vout and 8.1 fF on isense. No phase margin is
+The routes raise the undershoot by 1.0 to 1.2 mV. The macro's wiring
+capacitance is 1742.7 fF. Before the lead capacitor and the two new cells
+(the run at 5cb5722) it was 1252.6 fF, of which 1136.6 fF lay inside the six
+cells, and the routes added 32.0 fF on the gate, 3.1 fF on vfb, 29.0 fF on
+vout and 8.1 fF on isense; the route split was not measured again. No phase margin is
 measured on the macro, because no bench can cut vfb inside its flat
 extraction. The vfb pole, set by the divider's 80 to 92 kOhm and some 52 fF of
 wiring, lies near 33 MHz, over 400 times the highest unity-gain frequency,
@@ -530,36 +593,40 @@ and the route moves it by under 0.01 deg of phase.
 7 Typical curves
 ================
 
-The curves come from ``make plots`` on 2026-12-25 at revision f319a25,
-which ran each bench again through ``signoff sim`` on the six extracted cells
-and wrote its waveforms. The step and noise curves were drawn again by the
-same script (``tclsh scripts/plots.tcl -only model,step,noise``) on
-2026-12-25 at revision 40f2e72. The routes between the cells are not in
+The curves come from scripts/plots.tcl (``make plots``), which runs each
+bench again through ``signoff sim`` on the eight extracted cells and writes
+its waveforms. The start-up and excursion curves were drawn at revision
+4403de8 and the others at dd973d0 with the plot script of this release,
+both with the cells of dd973d0. The routes between the cells are not in
 them.
 
 .. figure:: plots/step.png
 
    Load step from 1 to 100 uA in 100 ns at ff_hot_1v7, the worst corner, with
-   the model of section 8 over the transistors. The undershoot is 176.1 mV on
-   the extracted cells and 176.75 mV in the model, an error of 0.38%, and the
-   model follows the recovery (1% settling 4.29 against 4.15 us,
+   the model of section 8 over the transistors. The undershoot is 173.4 mV on
+   the extracted cells and 174.7 mV in the model, an error of 0.76%, and the
+   model follows the recovery (1% settling 4.28 against 4.34 us,
    section 8.3).
 
 .. figure:: plots/startup.png
 
    Start-up after enable at ss_cold and tt, at 0 and 100 uA, with en rising
-   with the supply and 30 us late, on the 10 us supply ramp. The pass gate is
-   held at the supply until the reference runs. With en rising with the
-   supply, vout rises to about 0.37 V during the ramp before the hold takes
-   the gate. At no load the output overshoots to 1.4445 to 1.4516 V at the
-   end of the slew, above the 1.442 V of the open startup_peak row
-   (section 10).
+   with the supply and 30 us late, on the 10 us supply ramp
+   (``tclsh scripts/plots.tcl -only startup`` at revision 4403de8, whose
+   cells are those of dd973d0). The pass gate is held at the supply until
+   the reference runs. With en rising with the supply at no load, vout first
+   rises to about 0.37 V while vin passes the pfet threshold, because the
+   pass device conducts before the hold device can, falls back to about
+   0.25 V, and then rises under the loop, so the power-up is not monotonic.
+   The discharge cannot deepen that dip: its detector holds dsense low while
+   vfb is under vref. With the lead capacitor the output peaks at 1.4036 to
+   1.4327 V, under the 1.442 V of the project's startup_peak row.
 
 .. figure:: plots/loop.png
 
    Loop gain and phase at 0, 10 and 100 uA at tt, and at no load at ff_hot,
-   where the phase margin is lowest (52 deg at 79 kHz; 57 deg at 59 kHz at
-   tt, no load).
+   where the phase margin is lowest (58.7 deg at 81.9 kHz; 63.4 deg at
+   61.3 kHz at tt, no load).
 
 .. figure:: plots/psrr.png
 
@@ -569,7 +636,8 @@ them.
 .. figure:: plots/output.png
 
    Output against load at 1.7, 1.8 and 1.9 V, tt. The load regulation is
-   2.35 to 2.46 mV from 0 to 100 uA, and the three supplies lie within 0.1 mV.
+   2.35 to 2.46 mV from 0 to 100 uA, and the three supplies lie within
+   0.06 mV.
 
 .. figure:: plots/noise.png
 
@@ -579,22 +647,26 @@ them.
 7.1 Output noise
 ----------------
 
-The output noise at 10 uA load, 1.8 V and 27 C is 52.4 uV rms from 10 Hz to
-100 kHz, and 217 nV/sqrt(Hz) at 1 kHz. These figures are estimates. The
+The output noise at 10 uA load, 1.8 V and 27 C is 48.9 uV rms from 10 Hz to
+100 kHz, and 217 nV/sqrt(Hz) at 1 kHz (the noise run of ``make plots`` at
+dd973d0; 52.9 uV and 243 nV/sqrt(Hz) at ff_hot_1v7). These figures are
+estimates. The
 kit's res_xhigh_po body is a behavioural resistor and makes no noise in
 ngspice, so the noise bench (benches/noise.sp) puts each body's thermal
 noise back from the operating point: 4kT/R of each body, with R its voltage
 over its current, reaches vout through the transfer of an ac run with a unit
-current across that body. The bodies add 15.8 uV rms from the divider and
-1.9 uV from the bias string to the 49.9 uV that the kit models. The bench
+current across that body. The bodies add 14.4 uV rms from the divider and
+1.7 uV from the bias string to the 46.7 uV that the kit models. The bench
 checks that both contact heads of every restored resistor appear in the
 kit's noise summary. The figures include the 10 kOhm source resistance on
-vref of every bench (5.6 uV rms at tt) and no noise of the reference
+vref of every bench (5.2 uV rms at tt) and no noise of the reference
 itself.
 
-The table gives the four corners, each from ``signoff sim signoff/ldo.toml
-noise --corner CORNER`` on 2026-12-25 with the extracted cells, at revision
-bd3ae93, whose noise bench and cells are those of 4b41e71.
+The table gives the four corners before the lead capacitor, each from
+``signoff sim signoff/ldo.toml noise --corner CORNER`` on 2026-12-25 with
+the extracted cells, at revision bd3ae93, whose noise bench and cells are
+those of 4b41e71. The lead capacitor lowers the noise at tt from 52.4 to
+48.9 uV; the four corners were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -633,46 +705,54 @@ about 8% lower there, and the bodies' share about 4% lower than shown.
 7.2 Load release and supply step
 --------------------------------
 
-The specification binds neither of the following behaviours. The pass
-device can only source, so an excursion above regulation decays through the
-load and the divider alone. The load release steps the load from 100 to
-1 uA in 100 ns (benches/release.sp) and gives the overshoot above the level
-before the release and the time back within 1% of the final level. The
-supply step raises vin from 1.7 to 1.9 V in 1 us at 10 uA and lowers it
-again 40 us later (benches/line_step.sp), and gives the rise of vout on the
-step up and its fall on the step down. Each figure comes from
-``signoff sim signoff/ldo.toml BENCH --corner CORNER`` on 2026-12-25 at
-revision c84d705 with the extracted cells.
+The load release steps the load from 100 to 1 uA in 100 ns
+(benches/release.sp), and the supply step raises vin from 1.7 to 1.9 V in
+1 us and lowers it 40 us later (benches/line_step.sp). Both are rows of the
+project now (section 4.3), and both miss their 100 mV: the pass device can
+only source, and the sink of ldo_discharge, which holds a sustained excess
+current, acts too slowly for these edges (section 10). The table gives the
+four corners from the clean-clone ``make check`` run at dd973d0, with the
+figures before the lead capacitor and the discharge (``signoff sim`` at
+c84d705, supply step at 10 uA) beside them. The fall on the step down is
+printed by the bench but held by no row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 21 21 21 21
 
    * - Corner
-     - Release overshoot
-     - Release, back within 1%
-     - Supply step up, rise
-     - Supply step down, fall
+     - Release overshoot, now (before)
+     - Release, back within 1%, now (before)
+     - Supply step up at 10 uA, now (before)
+     - Supply step up at 100 uA
    * - tt
-     - 145.1 mV
-     - 10.5 us
-     - 149.4 mV
-     - 157.6 mV
+     - 140.2 mV (145.1 mV)
+     - 6.7 us (10.5 us)
+     - 139.0 mV (149.4 mV)
+     - 153.9 mV
    * - ss_cold
-     - 143.6 mV
-     - 8.4 us
-     - 158.6 mV
-     - 166.5 mV
+     - 139.3 mV (143.6 mV)
+     - 8.7 us (8.4 us)
+     - 150.2 mV (158.6 mV)
+     - 164.0 mV
    * - ff_hot
-     - 149.3 mV
-     - 9.1 us
-     - 139.5 mV
-     - 145.5 mV
+     - 143.4 mV (149.3 mV)
+     - 7.9 us (9.1 us)
+     - 128.6 mV (139.5 mV)
+     - 141.3 mV
    * - ff_hot_1v7
-     - 166.8 mV
-     - 12.4 us
-     - 152.3 mV
-     - 159.9 mV
+     - 161.3 mV (166.8 mV)
+     - 8.4 us (12.4 us)
+     - 141.4 mV (152.3 mV)
+     - 160.8 mV
+
+.. figure:: plots/excursion.png
+
+   Load release at tt and ff_hot_1v7 and supply step at 100 uA at tt and
+   ss_cold, the edge at 0 us (``tclsh scripts/plots.tcl -only excursion`` at
+   revision 4403de8, whose cells are those of dd973d0). No curve before the
+   lead capacitor and the discharge is drawn; the table above gives those
+   figures.
 
 8 SystemVerilog model
 =====================
@@ -736,7 +816,7 @@ no file I/O.
 
 The model holds the blocks' equations, one node equation for each state.
 
-- Pair: the pair shares the tail as tanh(g vd), with vd the divided output
+- Pair: the pair shares the tail as tanh(g vd), with vd the feedback node
   less vref and the offset. The mirror's diode side takes
   I_tail (1 + tanh(g vd)) / 2 and charges the mirror node, whose
   capacitance C_MIRROR sets the lag of the mirror's copy.
@@ -746,7 +826,7 @@ The model holds the blocks' equations, one node equation for each state.
 - OTA output: the mirror's copy less the output side's share of the tail,
   plus the output conductance g I_tail / A (v_SG - V_DRIVE0) referred to
   vin. Near its floor the output side's sink fades as
-  1 - exp((V_FLOOR + FLOOR_SLOPE (beta vout - vref) - v_gate) / V_FLOOR_KNEE),
+  1 - exp((V_FLOOR + FLOOR_SLOPE (vfb - vref) - v_gate) / V_FLOOR_KNEE),
   because the output device leaves saturation as the gate reaches the tail
   node, and the tail node follows vfb down.
 - Tail: the rest current, plus the kicked device at KICK_RATIO times the kick
@@ -766,7 +846,11 @@ The model holds the blocks' equations, one node equation for each state.
   to the kick node.
 - Gate and vout: the gate capacitance to ground, the Miller capacitance
   (ldo_cc with the pass device's gate-drain capacitance) between gate and
-  vout, 100 pF and the load on vout, and the divider's ratio and resistance.
+  vout, 100 pF and the load on vout, and the divider's upper half.
+- Feedback node: vfb is a state, joined to vout by the lead capacitor C_LEAD
+  and the divider's upper half, and to ground by C_FEEDBACK and its lower
+  half. It is eliminated from the vout equation, which gains the two
+  capacitors in series.
 - Enable: with en low the gate is held at vin and vout is pulled down through
   R_PULLDOWN. The OTA runs T_START_NS after en rises.
 
@@ -781,6 +865,10 @@ the OTA drives ldo_pass while the bench holds vout and the pass gate.
 - The pass gate is swept for the pass law, the replica and the sense diode.
 - ldo_pass at 1.2 V gives the triode factor with the gate at 0.15 to 0.3 V,
   where it sits in dropout, and the body diode with vout above vin.
+- The OTA reads vfb from a string of the kit's fourteen divider units
+  without the lead capacitor, so its plateaus are flat; the drawn divider,
+  held on vout beside it, gives BETA, R_DIVIDER and, from its response to a
+  147 mV step, C_LEAD and C_FEEDBACK.
 - The OTA's current is read on 13 DC plateaus of vfb - vref from -150 to
   +40 mV at the gate of 5 uA, and on 5 plateaus at the gate of 104 uA. The
   first give the offset, the tail and g where the pair balances, the mirror
@@ -803,9 +891,8 @@ and plateaus in Icarus, and the dropout level is read 245 us after the
 supply falls.
 
 The table gives the model's errors against the transistor references at the
-four corners, from ``make model-corners`` on 2026-12-25 at revision 33c1034.
-The clean-clone ``make check`` run at revision c5eb33c gave the same figures
-at tt for the model rows of section 4.3.
+four corners, from ``make model-corners`` on 2026-12-25 at revision dd973d0,
+which also gave the figures at tt of the model rows of section 4.3.
 
 .. list-table::
    :header-rows: 1
@@ -817,32 +904,29 @@ at tt for the model rows of section 4.3.
      - Output level
      - Dropout level
    * - tt
-     - 156.47 against 154.34 mV, 1.38%
-     - 2.70 against 3.20 us, 15.7%
-     - 0.055 mV
-     - 1.1400 against 1.1434 V, 3.3 mV
+     - 154.72 against 152.42 mV, 1.51%
+     - 2.72 against 3.32 us, 18.0%
+     - 0.250 mV
+     - 3.40 mV
    * - ss_cold
-     - 159.61 against 154.81 mV, 3.10%
-     - 3.80 against 3.88 us, 2.0%
-     - 2.977 mV
-     - 1.0383 against 1.0382 V, 0.1 mV
+     - 157.78 against 153.85 mV, 2.55%
+     - 3.33 against 3.88 us, 14.1%
+     - 0.946 mV
+     - 0.29 mV
    * - ff_hot
-     - 159.71 against 160.33 mV, 0.38%
-     - 2.25 against 2.74 us, 17.7%
-     - 0.074 mV
-     - 1.1742 against 1.1756 V, 1.4 mV
+     - 156.96 against 156.95 mV, 0.01%
+     - 2.39 against 2.97 us, 19.5%
+     - 0.112 mV
+     - 1.44 mV
    * - ff_hot_1v7
-     - 176.75 against 176.08 mV, 0.38%
-     - 4.29 against 4.15 us, 3.4%
-     - 0.270 mV
-     - 1.1720 against 1.1740 V, 2.0 mV
+     - 174.67 against 173.36 mV, 0.76%
+     - 4.28 against 4.34 us, 1.4%
+     - 0.889 mV
+     - 2.13 mV
 
-The output level is the largest error of the four plateaus. At ss_cold it
-comes from the first plateau at 1.7 V and no load, read 50 us after enable,
-where the model's start-up still rings (1.486 V at 52 us against the
-transistors' 1.445 V at 43 us). The other three plateaus at ss_cold agree
-within 0.1 mV. The model's start-up is not fitted beyond its delay and is
-not compared with the transistors.
+The output level is the largest error of the four plateaus. The model's
+start-up is not fitted beyond its delay and is not compared with the
+transistors.
 
 The main parameters of the four sets are listed below.
 
@@ -866,10 +950,10 @@ The main parameters of the four sets are listed below.
      - 8.24 /V
      - 8.82 /V
    * - OTA gain GAIN
-     - 128.9
-     - 116.6
-     - 145.6
-     - 130.6
+     - 129.1
+     - 116.1
+     - 145.2
+     - 131.9
    * - Offset V_OFFSET
      - 1.42 mV
      - 1.23 mV
@@ -905,28 +989,31 @@ The main parameters of the four sets are listed below.
      - 402 kOhm
      - 297 kOhm
      - 402 kOhm
+   * - Lead capacitor C_LEAD
+     - 9.69 pF
+     - 10.86 pF
+     - 8.54 pF
+     - 10.86 pF
    * - Start-up delay T_START_NS
      - 239 ns
      - 313 ns
      - 206 ns
      - 272 ns
 
-The kick diode's slope factor comes out at 0.9 at tt and 1.1 to 1.2 at the
-other corners, and the pull-up's exponent at 1.3 to 2.2. These are
+The kick diode's slope factor comes out at 0.9 to 1.2, and the pull-up's
+exponent at 1.3 to 2.2. These are
 effective values: the kick node settles over several microseconds, so its
 plateau readings are not fully at rest, and the clamp's current is folded
 into the pull-up.
 
-With the Miller capacitor wired to vfb in place of vout (the planted fault
-of section 9) the transistor loop no longer settles: vout is 1.306 V before
-the step and 1.553 V at the end of the run. Its undershoot is 196.6 mV, the
-model's 156.5 mV, and the error is 20.41% against the row's 20%
-(the planted fault in the clean-clone ``make check`` run at revision
-c5eb33c). The fault is
-caught by a thin margin that depends on where the unsettled loop stands when
-the step comes. The same fault moves the level error to 177 mV and the
-settling error to 93%, far outside the model rows of section 4.3, but the
-fault entry names the undershoot row only.
+With the Miller capacitor wired to vfb in place of vout (the first planted
+fault of section 9) the lead capacitor now hides the slip: above its zero
+vfb follows vout, so the faulted loop undershoots 154.0 mV against the
+model's 154.5 mV, an error of 0.3%, and the fault is not caught (design note
+59). With the Miller capacitor wired to vin the loop loses its compensation,
+the transistors undershoot 1311 mV against the model's 154.5 mV, and
+model_undershoot reads 88.2% (``signoff sim`` of the model bench at 484aae5
+with each patch).
 
 The self-checking testbench model/ldo_tb.sv runs in ``make check``. It
 checks the following.
@@ -955,7 +1042,7 @@ them the fits' failures at a search limit, out of bounds and on a NaN.
 ==============
 
 The planted faults below are patches that signoff applies to a copy of the
-project in the same ``make check`` run. All three were caught.
+project in the same ``make check`` run. Three of the four were caught.
 
 .. list-table::
    :header-rows: 1
@@ -971,7 +1058,10 @@ project in the same ``make check`` run. All three were caught.
      - caught, 8.1e-06 uA at ss_cold
    * - Miller capacitor's bottom plate on vfb
      - model_undershoot
-     - caught, 20.41%
+     - missed, 0.3% (listed in signoff/pending)
+   * - Miller capacitor's bottom plate on vin
+     - model_undershoot
+     - caught
    * - Pair gates swapped in one quadrant of the drawn OTA
      - LVS of ldo_ota
      - caught
@@ -986,7 +1076,7 @@ no logic fault is planted.
 
 The following were not simulated or not checked.
 
-- The routes between the six cells in every row but the macro's
+- The routes between the eight cells in every row but the macro's
   undershoot. The locked rows hold each cell extracted alone and joined by
   the hand-written levels ldo_amp and ldo. The phase margin, the output
   accuracy and the start-up were not run on the extracted macro.
@@ -1005,8 +1095,11 @@ The following were not simulated or not checked.
   ``make model-corners``.
 - The load release and the supply step at mismatch or at the crossings
   (section 7.2 gives the four corners).
-- A dropout of the whole supply after start-up (brown-out), beyond the one
-  case in the open items below.
+- The brown-out at mismatch or at the crossings, and the model's response
+  to it.
+- The spread of ldo_detect's trip point with mismatch, beyond 18 fixed
+  seeds on a scratch copy with vout held 1% high (the sizing report
+  estimates 6.4 mV sigma at vfb).
 
 The open items of signoff/pending are listed below with their figures, from
 the same run where the item is a row.
@@ -1017,30 +1110,34 @@ the same run where the item is a row.
 
    * - Item
      - Reason and best figure
-   * - Output peak after enable (startup_peak)
-     - 1.4359 to 1.4610 V at the four corners against 1.442 V, worst at
-       ff_hot on the 1 us ramp; 12 of 16 cases miss. Three attempts are
-       recorded (the gate hold alone, a soft start on vref with 2 pF and
-       with 4 pF). The peak is the loop's own overshoot at the end of the
-       slew. A feed-forward capacitor across the upper divider resistor is
-       the proposed fix; on a scratch copy it raised the no-load phase
-       margin at ff_hot from 51.9 to 58.8 deg, and it is not built before
-       its own design review.
-   * - Brown-out
-     - A 2 us dropout of the whole supply leaves vbn charged, and vout peaks
-       at 1.556 V at tt and recovers in 22 us. The specification sets no
-       brown-out case, and no fix is built.
-   * - Phase margin budget
-     - 51.9 deg at ff_hot, no load, against the plan's 58 deg. The
-       specification's 45 deg is met.
+   * - Load release (release_overshoot)
+     - 139.3 to 161.3 mV at the four corners against 100 mV. Four attempts
+       are recorded (design notes 52 to 54). The sink of ldo_discharge holds
+       a sustained excess current, but the detector at 0.1 uA is too slow to
+       act within the 0.3 us in which a release overshoots, and the gate
+       pull-ups that were fast enough oscillated with the detector's
+       mismatch or pulled vout under its target afterwards.
+   * - Supply step up (line_up)
+     - 128.6 to 164.0 mV at 10 and 100 uA against 100 mV, with the same
+       attempts. The pass device sources milliamperes once its gate falls
+       behind vin.
+   * - Brown-out (brownout_peak)
+     - 1.3995 to 1.6912 V against 1.5 V; the dip to 1.2 V for 20 us misses
+       at every corner at no load (1.684 to 1.691 V) and at ff_hot and
+       ff_hot_1v7 at 100 uA (1.603 V). The same attempts.
+   * - Miller-to-vfb fault (faults)
+     - No longer caught by model_undershoot: above the lead capacitor's
+       zero vfb follows vout, so the faulted loop undershoots 154.0 mV
+       against the model's 154.5 mV (0.3%). The case stays in as a miss,
+       and the Miller-to-vin slip beside it is caught.
    * - Undershoot budget
-     - 176.1 mV at ff_hot_1v7 against the plan's 165 mV. The
+     - 173.4 mV at ff_hot_1v7 against the plan's 165 mV. The
        specification's 200 mV is met.
    * - Start-up budget
-     - 42.9 us at ss_cold with en rising with the supply against the plan's
+     - 41.0 us at ss_cold with en rising with the supply against the plan's
        35 us, because the gate hold adds the reference's start and the
        gate's fall from vin. The specification's 50 us is met.
    * - Quiescent budget
-     - 6.18 uA at tt against the plan's 5.7 to 6.1 uA, because the replica
-       draws 0.34 uA at no load. The specification's 10 uA is met and the
-       6 uA stretch row is missed.
+     - 6.32 uA at tt against the plan's 5.7 to 6.1 uA, because the replica
+       draws 0.34 uA at no load and the overshoot detector 0.14 uA. The
+       specification's 10 uA is met and the 6 uA stretch row is missed.

@@ -539,7 +539,7 @@ detector offset of 30 mV made the pull-up take over regulation and oscillate
 (32 mV peak to peak at tt, design review D1). The pull-up also left vout
 54 mV under its target after a release (D2). The pull-up was removed, the
 mirrors were lengthened to 2/2 um, and the sink alone was kept. Note 54
-lists the three recorded attempts at the excursion rows.
+lists the recorded attempts at the excursion rows.
 
 54 Excursion rows out of reach of a sink alone
 ==============================================
@@ -590,5 +590,31 @@ the fit deck was mended (note 51), and model_settling read 21.6%. vfb is now
 a sixth state of the model, joined to vout by C_LEAD and to ground by
 C_FEEDBACK and the divider's two halves. Both capacitances are fitted from
 the divider's response to the 147 mV step at 91 us of the fit deck
-(9.69 pF and 0.17 pF at tt). model_settling reads 20.7%, against 15.7% before
-the lead capacitor.
+(9.69 pF and 0.17 pF at tt). The fit deck's OTA first read 9/14 of vout from
+an ideal source, which removed the divider's 80 kOhm from the pair's gates;
+the kick fit then ended at the edge of its grid at ss_cold and ff_hot. It now
+reads a string of the kit's fourteen units without the lead capacitor, and
+``make model-corners`` fits all four corners again. model_settling reads
+18.0% at tt (``make model-corners`` at dd973d0),
+against 15.7% before the lead capacitor.
+
+59 Miller fault hidden by the lead capacitor
+============================================
+
+The planted fault that wires ldo_cc from the gate to vfb was caught at 20.41%
+against the model row's 20%. Above the lead capacitor's zero vfb follows
+vout, so a Miller capacitor on vfb compensates almost as on vout: the
+transistor reference now undershoots 154.0 mV against the model's 154.5 mV
+(0.3%). The case stays in and is listed in signoff/pending as a miss. A
+second slip, ldo_cc wired to vin, removes the Miller compensation; its
+reference undershoots 1311 mV and the model row reads 88.2%.
+
+60 Noise bench names after the divider's new layout
+===================================================
+
+The noise bench puts each divider body's thermal noise back by name, and the
+names are the extraction's. The lead capacitor's MIM units renumbered the
+divider's devices, so the bench addressed a capacitor as a resistor and
+ngspice stopped with a segmentation fault. The bench now names the fourteen
+units of the new extraction, and its span check still stops a run that
+leaves a unit out.

@@ -497,20 +497,21 @@ M6 and of the Miller fault from the clean-clone ``make check`` run of
      - ldo_discharge sinks current from vout above a trip of about 2% (own
        detector, ldo_detect). It holds a pushed current, but it acts too
        slowly to cut the release overshoot (design notes 52 to 54).
-     - Own rows ``release_overshoot`` (pending, 139.3 to 161.4 mV) and
+     - Own rows ``release_overshoot`` (pending, 139.3 to 161.3 mV at dd973d0) and
        ``release_settling`` (6.7 to 8.7 us against 20 us), four corners.
    * - X2
      - A supply step of 0.2 V in 1 us lifts vout 154 to 173 mV at 100 uA.
      - medium
      - As X1; the pass device sources milliamperes once its gate falls
        behind vin, which no sink of the budget holds.
-     - Own row ``line_up`` at 10 and 100 uA (pending, 128.6 to 164.1 mV).
+     - Own row ``line_up`` at 10 and 100 uA (pending, 128.6 to 164.0 mV at dd973d0).
    * - X3
      - After a dip of vin to 1.2 V, vout returns with a peak of up to
        1.641 V.
      - medium
      - As X1. The brown-out bench loads vout with a resistor (D7).
-     - Own rows ``brownout_peak`` (pending) and ``brownout_settling``, dips
+     - Own rows ``brownout_peak`` (pending, 1.3995 to 1.6912 V at dd973d0)
+       and ``brownout_settling``, dips
        to 1.2 V for 20 us and to 0 V for 2 us, 0 and 100 uA, four corners.
    * - X4
      - The start-up peak misses the project's 1.442 V at 1.436 to 1.461 V.
@@ -518,7 +519,7 @@ M6 and of the Miller fault from the clean-clone ``make check`` run of
      - Lead capacitor of twelve MIM units from vout to vfb, its zero 1.94 to
        2.10 times the crossover at every corner (sizing report section 3).
      - ``startup_peak`` row, four corners, 1 and 10 us ramps, en with the
-       supply and 30 us late (1.4106 to 1.4322 V).
+       supply and 30 us late (1.4112 to 1.4327 V at dd973d0).
    * - X5
      - A step starting from the release overshoot swings 212 to 237 mV from
        its own start.
@@ -531,20 +532,24 @@ M6 and of the Miller fault from the clean-clone ``make check`` run of
      - low
      - The sink holds dsense low while vfb is under vref (D8, design note
        55), so it cannot deepen the dip.
-     - ``startup_peak`` and ``enable_glitch`` rows. The datasheet's start-up
-       text and curve were not revised in this release.
+     - ``startup_peak`` and ``enable_glitch`` rows; the datasheet's start-up
+       curve and its text (section 7).
    * - X7
      - The planted Miller fault is caught at 20.41% against the model row's
        20%.
      - medium
-     - The fault entry is kept; its margin with the lead capacitor was not
-       rerun separately.
-     - The ``[[fault]]`` entry of ldo.toml in the clean-clone run.
+     - With the lead capacitor the slip is no longer caught (0.3%), because
+       vfb follows vout above the lead's zero. The case stays in as a
+       listed miss, and a second slip, ldo_cc wired to vin, is caught at
+       88.2% (design note 59).
+     - Both ``[[fault]]`` entries of ldo.toml; ``ldo:faults:miller_to_vfb``
+       in signoff/pending.
    * - X8
      - ``make check`` used most of its CPU budget on the slower machine.
      - medium
      - Budget of 7200 CPU s, printed by stage.
-     - CPU seconds by stage, printed by ``make check``.
+     - CPU seconds by stage, printed by ``make check`` (1868.5 s on this
+       host at dd973d0; the slower host was not run).
    * - D1
      - With a detector offset of 30 mV the gate pull-up took over regulation
        and oscillated (32 mV peak to peak at tt), and 2 of 12 mismatch
@@ -571,8 +576,8 @@ M6 and of the Miller fault from the clean-clone ``make check`` run of
      - The sink is the only discharge path left, so its bench measures the
        whole discharge loop. Its transient weakness is recorded against the
        excursion rows.
-     - ``discharge_margin`` row (64.3 to 91.2 deg at 2, 10 and 50 uA, four
-       corners).
+     - ``discharge_margin`` row (63.5 to 90.4 deg at 2, 10 and 50 uA, four
+       corners, at dd973d0).
    * - D5
      - The pull-up's node h sat near 1 V in regulation at ff_hot.
      - medium

@@ -676,14 +676,15 @@ proc plot_layout {} {
     set folder [file join $::work layout]
     set files {}
     set arguments {}
-    foreach cell {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider} {
+    set cells {ldo_enable ldo_bias ldo_ota ldo_pass ldo_cc ldo_divider ldo_detect ldo_discharge}
+    foreach cell $cells {
         set gds [file join build layout $cell.gds]
         lappend files $gds
         lappend arguments $gds [file join $folder $cell.png]
     }
     set log [render layout $::render 320 190 $files $arguments]
 
-    # Six tiles in one image
+    # All tiles in one image
     set tiles {}
     foreach line [split [slurp $log] \n] {
         if {![regexp {^(\S+\.gds) (\S+) (\S+) (\S+) (\S+)$} $line -> gds width height span_x span_y]} continue
@@ -697,13 +698,13 @@ proc plot_layout {} {
             plot '$png' binary filetype=png with rgbimage notitle
         "
     }
-    if {[llength $tiles] != 6} {
-        error "KLayout rendered [llength $tiles] of 6 cells, see $log"
+    if {[llength $tiles] != [llength $cells]} {
+        error "KLayout rendered [llength $tiles] of [llength $cells] cells, see $log"
     }
     set layers [layer_file]
     set source [expr {$layers eq "" ? "default KLayout colours" : "layer colours of [file tail $layers]"}]
     gnuplot layout "
-        set multiplot layout 2,3 title 'Drawn cells at one scale, each tile [format %.0f $span_x] x [format %.0f $span_y] um, $source'\
+        set multiplot layout 2,4 title 'Drawn cells at one scale, each tile [format %.0f $span_x] x [format %.0f $span_y] um, $source'\
             margins 0.01,0.99,0.05,0.92 spacing 0.02,0.09
         unset border
         unset tics
@@ -711,7 +712,7 @@ proc plot_layout {} {
         set size ratio -1
         [join $tiles \n]
         unset multiplot
-    "
+    " 900,460
 }
 
 # ------------------------------------------------------------------------------
@@ -759,8 +760,8 @@ proc plot_macro {} {
             lappend labels "set label '$cell' at $x,$y center front boxed textcolor rgb 'black' font 'sans,10'"
         }
     }
-    if {$size eq "" || [llength $labels] != 6} {
-        error "the macro render gave [llength $labels] of 6 leaves, see $log"
+    if {$size eq "" || [llength $labels] != 8} {
+        error "the macro render gave [llength $labels] of 8 leaves, see $log"
     }
     gnuplot macro "
         set title 'Macro ldo, $size, leaf cells placed and routed by hand'

@@ -39,8 +39,14 @@ en| ldo_     |on  | ldo_bias |  vbn | ldo_ota |  gate   | ldo_pass |
      |      pull-down on vout, pull-up   |  vfb                        |
      |      on gate while disabled       |         +-------------+     |
      |                                   +---------+ ldo_divider +<----+
-     |                                             | 5 + 9 units |
-    vss                                            +-------------+
+     |                                   |         | 5 + 9 units |     |
+     |                                   |         | lead C      |     |
+     |                                   |         +-------------+     |
+     |                              +----+-----+  dsense +-----------+ |
+     |                        vref->+ ldo_     +-------->+ ldo_      +-+
+     |                        vbn-->+ detect   |         | discharge | sink
+     |                              +----------+   onb-->+ Miller C  |
+    vss                                                  +-----------+
 ```
 
 ldo_amp also holds ldo_detect, a small comparator of vfb against vref with its
@@ -81,15 +87,17 @@ The leaf cells and their ports are listed below.
 | ldo_detect | drawn | vin vss vbn vfb vref dsense | overshoot detector: lvt pair 2/2 on vfb and 4/2 on vref, tail from vbn, pfet loads with copies, and a clamp that holds dsense low while vfb is under vref |
 | ldo_discharge | drawn | vss onb vout dsense | sink nfet 4/0.5 from vout, three cap_mim_m3_1 units from dsense to vout, and the hold of dsense while en is low |
 
-The six leaves are assembled as one macro, ldo, by layout/ldo.tcl. ldo_cc and
+The eight leaves are assembled as one macro, ldo, by layout/ldo.tcl. ldo_cc and
 ldo_pass sit side by side at the top, with vin and vout as 2 um metal3 straps
 from the pass to pins on the east edge. ldo_ota lies under ldo_cc, with
 ldo_divider beside it, so vfb runs about 23 um under the OTA to the divider
 and the gate runs about 52 um from the OTA's output past ldo_cc to the pass.
-ldo_bias and ldo_enable form the bottom row, on the far side from the output,
-below a p-tap strip on vss. A channel of metal3 tracks joins them to the OTA,
-and metal4 trunks down the east side bring vin, vss, gate and vout to it. The
-macro measures 184.77 by 162.27 um.
+ldo_bias, ldo_enable, ldo_detect and ldo_discharge form the bottom row, on the
+far side from the output, below a p-tap strip on vss. A channel of metal3
+tracks joins them to the OTA, and metal4 trunks down the east side bring vin,
+vss, gate and vout to it. ldo_discharge reaches vout through the channel and
+the trunks, about 80 um from the pass device. The macro measures 291.8 by
+187.1 um.
 
 ![Floorplan of the macro ldo](doc/plots/macro.png)
 
@@ -124,15 +132,13 @@ review table, A1 to A5).
 
 The figures below were made by `signoff run` on each configuration inside one
 `make check` run on a clean clone with an empty HOME on 2026-12-25, at
-revision f319a25. The regulator's rows run at the four corners of the
+revision dd973d0. The regulator's rows run at the four corners of the
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and
 capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low) and
 ff_hot_1v7 (ff, 1.7 V, 85 C, resistors and capacitors high). Each row gives
-the worst value over its corners and conditions. The four model rows come
-from the clean-clone `make check` run of 2026-12-25 at revision c5eb33c,
-which changed only the model and gave the same figures for every other row.
+the worst value over its corners and conditions.
 
-All six cells are drawn, and every row of the regulator runs on their
+All eight cells are drawn, and every row of the regulator runs on their
 extracted netlists (capacitance only), which signoff's own table marks
 'extracted'. These locked rows hold every leaf extracted alone and joined by
 the SPICE levels, so the routes between the leaves are not in them. The
@@ -146,19 +152,19 @@ curves and the model.
 |---|---|---|---|---|
 | Regulated output after start-up, typical | 1.358 to 1.442 V | 1.4021 V | extracted | tt |
 | Regulated output after start-up, every corner | 1.358 to 1.442 V | 1.3995 to 1.4026 V | extracted | ff_hot_1v7, no load |
-| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3915 V | extracted | ss_cold, 1.7 V |
-| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4103 V | extracted | ff_hot, 1.7 V |
-| Quiescent current at no load | at most 10 uA | 6.18 uA | extracted | tt |
-| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 51.9 deg | extracted | ff_hot, no load |
-| Undershoot for a 1 to 100 uA step | at most 200 mV | 176.1 mV | extracted | ff_hot_1v7 |
-| Settling to 1% after the step | at most 20 us | 4.15 us | extracted | ff_hot_1v7 |
-| Time to 1% after enable | at most 50 us | 42.9 us | extracted | ss_cold, en with the supply, no load |
+| Lowest output over load, mean - 3 sigma, 30 samples | at least 1.358 V | 1.3911 V | extracted | ss_cold, 1.7 V |
+| Highest output over load, mean + 3 sigma, 30 samples | at most 1.442 V | 1.4101 V | extracted | ff_hot_1v7, 1.7 V |
+| Quiescent current at no load | at most 10 uA | 6.32 uA | extracted | tt |
+| Loop phase margin at 0, 10 and 100 uA | at least 45 deg | 58.7 deg | extracted | ff_hot, no load |
+| Undershoot for a 1 to 100 uA step | at most 200 mV | 173.4 mV | extracted | ff_hot_1v7 |
+| Settling to 1% after the step | at most 20 us | 4.34 us | extracted | ff_hot_1v7 |
+| Time to 1% after enable | at most 50 us | 41.0 us | extracted | ss_cold, en with the supply, no load |
 | Supply current of ldo_bias 20 us after enable | at least 0.05 uA | 1.60 uA | extracted | ss_cold |
 | Supply rejection at 1 kHz, 10 uA | at least 30 dB | 34.3 dB | extracted | ss_cold |
-| Model undershoot against the extracted cells | at most 20% | 1.38% (156.47 against 154.34 mV) | model against extracted | tt |
+| Model undershoot against the extracted cells | at most 20% | 1.51% (154.72 against 152.42 mV) | model against extracted | tt |
 
 The specification's rows all pass. The stretch rows gate nothing: the
-quiescent current misses 6 uA (6.18 uA, the replica draws 0.34 uA at no load)
+quiescent current misses 6 uA (6.32 uA, the replica draws 0.34 uA at no load and the overshoot detector 0.14 uA)
 and the undershoot misses 150 mV. The verdict of signoff/ldo.toml is
 SIGNOFF OPEN, not signed off, because the project's own rows
 release_overshoot, line_up and brownout_peak below fail and stand in
@@ -169,22 +175,22 @@ The project holds further rows of its own in the same run.
 | Row | Limit | Worst | Basis | Where |
 |---|---|---|---|---|
 | Reference current 20 us after enable, 30 mismatch samples | at least 0.05 uA | 1.55 uA | extracted | ss_cold, sample 19 |
-| Undershoot for a second step, 20 us after a step down | at most 200 mV | 176.4 mV | extracted | ff_hot_1v7 |
-| Settling after the second step | at most 20 us | 4.15 us | extracted | ff_hot_1v7 |
-| Gain margin of the replica loop at every frequency, 0, 10 and 100 uA | at least 10 dB | 21.3 dB | extracted | ff_hot, 10 uA |
+| Undershoot for a second step, 20 us after a step down | at most 200 mV | 173.5 mV | extracted | ff_hot_1v7 |
+| Settling after the second step | at most 20 us | 4.34 us | extracted | ff_hot_1v7 |
+| Gain margin of the replica loop at every frequency, 0, 10 and 100 uA | at least 10 dB | 21.2 dB | extracted | ff_hot, 10 uA |
 | Current from vaux (start-up, slew boost, gate hold) in regulation | -0.01 to 0.1 uA | 0.0045 to 0.037 uA | extracted | ff_hot (0.037 uA), ss_cold (0.0045 uA) |
-| Back within 1% after a 10, 20 or 50 ns low pulse on en, no load | at most 50 us | 26.6 us | extracted | ss_cold, 50 ns |
-| Output peak after enable, no load, 10 us ramp (en with the supply and 30 us late) and 1 us ramp | at most 1.442 V | 1.4322 V | extracted | tt |
-| Output rise for a 100 to 1 uA release, 100 ns edges | at most 100 mV | 161.4 mV, missed | extracted, new cells from their schematics | ff_hot_1v7 |
-| Back within 1% after the release | at most 20 us | 8.68 us | same | ss_cold |
-| Output rise for vin stepping 1.7 to 1.9 V in 1 us, 10 and 100 uA | at most 100 mV | 164.1 mV, missed | same | ss_cold, 100 uA |
-| Highest output after a dip of vin to 1.2 V for 20 us or to 0 V for 2 us, 0 and 100 uA | at most 1.5 V | 1.6911 V, missed | same | ff_hot_1v7, 1.2 V dip, no load |
-| Back within 1% after the dip, from the start of the return | at most 50 us | 26.2 us | same | ss_cold, 0 V dip, 100 uA |
-| Phase margin of the discharge loop, sink at 2, 10 and 50 uA | at least 45 deg | 64.3 deg | same | ff_hot, 2 uA |
-| Sink current with vout held 1% above its target | at most 10 nA | 0.037 nA | same | ff_hot_1v7 |
-| Model output level against the transistors, 0 and 100 uA at 1.7 and 1.9 V | at most 1 mV | 0.055 mV | model against extracted | tt |
-| Model 1% settling after the load step against the transistors | at most 25% | 15.71% (2.70 against 3.20 us) | model against extracted | tt |
-| Model output level in dropout, 1.2 V and 50 uA, against the transistors | at most 10 mV | 3.33 mV (1.1400 against 1.1434 V) | model against extracted | tt |
+| Back within 1% after a 10, 20 or 50 ns low pulse on en, no load | at most 50 us | 28.0 us | extracted | ss_cold, 50 ns |
+| Output peak after enable, no load, 10 us ramp (en with the supply and 30 us late) and 1 us ramp | at most 1.442 V | 1.4327 V | extracted | tt, 1 us ramp, en 30 us late |
+| Output rise for a 100 to 1 uA release, 100 ns edges | at most 100 mV | 161.3 mV, missed | extracted | ff_hot_1v7 |
+| Back within 1% after the release | at most 20 us | 8.68 us | extracted | ss_cold |
+| Output rise for vin stepping 1.7 to 1.9 V in 1 us, 10 and 100 uA | at most 100 mV | 164.0 mV, missed | extracted | ss_cold, 100 uA |
+| Highest output after a dip of vin to 1.2 V for 20 us or to 0 V for 2 us, 0 and 100 uA | at most 1.5 V | 1.6912 V, missed | extracted | ff_hot_1v7, 1.2 V dip, no load |
+| Back within 1% after the dip, from the start of the return | at most 50 us | 19.5 us | extracted | ff_hot_1v7, 0 V dip, 100 uA |
+| Phase margin of the discharge loop, sink at 2, 10 and 50 uA | at least 45 deg | 63.5 deg | extracted | ff_hot, 2 uA |
+| Sink current with vout held 1% above its target | at most 10 nA | 0.071 nA | extracted | ff_hot_1v7 |
+| Model output level against the transistors, 0 and 100 uA at 1.7 and 1.9 V | at most 1 mV | 0.25 mV | model against extracted | tt |
+| Model 1% settling after the load step against the transistors | at most 25% | 18.0% (2.72 against 3.32 us) | model against extracted | tt |
+| Model output level in dropout, 1.2 V and 50 uA, against the transistors | at most 10 mV | 3.40 mV | model against extracted | tt |
 
 The lead capacitor brings the start-up peak to 1.4106 to 1.4322 V at every
 corner and the no-load phase margin at ff_hot to 58.8 deg (design note 50).
@@ -193,28 +199,27 @@ attempts (design notes 52 to 54) and stand in `signoff/pending`: the sink of
 ldo_discharge holds a sustained excess current, with its own loop margin,
 but the detector at 0.1 uA is too slow to act within a release, and a gate
 pull-up that was fast enough oscillated with the detector's mismatch
-(design review D1 to D3). The figures of these rows come from
-`signoff run signoff/ldo.toml` at c73bf42 on this host, with ldo_detect and
-ldo_discharge simulated from their schematics, before they were drawn.
+(design review D1 to D3). The planted Miller-to-vfb fault is no longer
+caught by the model row, because vfb follows vout above the lead
+capacitor's zero; it stays in as a listed miss, and a Miller-to-vin slip
+beside it is caught (design note 59).
 
-The model rows hold the model at tt. `make model-corners` gives its errors at
-the other three corners (datasheet section 8.3): the undershoot within
-3.10%, the settling within 17.7%, the dropout level within 2.0 mV and the
-output level within 0.27 mV, except 2.98 mV at ss_cold, where the first
-plateau is read while the model's start-up still rings (`model_startup` in
+The model rows hold the model at tt. `make model-corners` at dd973d0 gives
+its errors at the other three corners: the undershoot within 2.55%, the
+settling within 19.5%, the dropout level within 2.1 mV and the output level
+within 0.95 mV. The model's start-up is still not fitted (`model_startup` in
 `signoff/pending`).
 
-The datasheet also gives figures that no row holds, from `signoff sim` at
-the four corners on the extracted cells: the output noise at 10 uA, 46.3 to
-55.3 uV rms from 10 Hz to 100 kHz as the kit models it and 48.6 to
-57.9 uV rms with the poly resistor bodies' thermal noise put back, an
-estimate (52.4 uV at tt); the overshoot of a 100 to 1 uA load release, 143.6
-to 166.8 mV; and the rise of vout for a 0.2 V supply step in 1 us, 139.5 to
-158.6 mV.
+The datasheet also gives a figure that no row holds: the output noise at
+10 uA and tt, 46.7 uV rms from 10 Hz to 100 kHz as the kit models it and
+48.9 uV rms with the poly resistor bodies' thermal noise put back, an
+estimate (the noise run of `make plots` at dd973d0).
 
 Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
-one row on that cell alone at tt, ss_cold and ff_hot. All six are signed off
-(SIGNOFF PASS).
+one row on that cell alone at tt, ss_cold and ff_hot. All eight are signed
+off (SIGNOFF PASS). ldo_divider, ldo_detect and ldo_discharge are from the
+run at dd973d0, the other five from the run at f319a25, whose cells did not
+change.
 
 | Cell | DRC | LVS | Area | Wiring | Row | Limit | Worst | Basis |
 |---|---|---|---|---|---|---|---|---|
@@ -223,24 +228,27 @@ one row on that cell alone at tt, ss_cold and ff_hot. All six are signed off
 | ldo_ota | 0 errors | match | 7379 um2 | 494.9 fF | OTA gain on the pass gate | at least 40 dB | 41.4 dB at ss_cold | extracted |
 | ldo_pass | 0 errors | match | 434 um2 | 94.0 fF | pass current at dropout, gate at 0.5 V | at least 104 uA | 519 uA at ss_cold | extracted |
 | ldo_cc | 0 errors | match | 5351 um2 | 148.6 fF | Miller capacitance | 6.76 to 9.40 pF | 9.19 pF at ss_cold (7.21 pF at ff_hot) | extracted |
-| ldo_divider | 0 errors | match | 2599 um2 | 43.7 fF | feedback ratio | 0.6410 to 0.6447 | 0.64294 | extracted |
+| ldo_divider | 0 errors | match | 6381 um2 | 212.5 fF | feedback ratio | 0.6410 to 0.6447 | 0.64294 | extracted |
+| ldo_detect | 0 errors | match | 1642 um2 | 119.3 fF | input above vref at which dsense crosses half the supply | 9 to 40 mV | 25.1 to 34.3 mV, 34.3 at ff_hot | extracted |
+| ldo_discharge | 0 errors | match | 2639 um2 | 63.4 fF | sink current at vout 1.5 V, dsense 0.9 V | at least 50 uA | 67.4 uA at ss_cold | extracted |
 
 The assembled macro has its own configuration, signoff/ldo_macro.toml, with
 DRC in the kit's KLayout deck and in Magic's full rules, LVS of the flattened
-macro against ldo, ldo_amp and the six leaves, extraction, the LEF check and
+macro against ldo, ldo_amp and the eight leaves, extraction, the LEF check and
 one row on the macro extracted whole: the undershoot of the step bench, whose
 deck instantiates ldo directly, at tt, ss_cold and ff_hot_1v7. Its figures
 come from the clean-clone `make check` run of 2026-12-25 at revision
-5cb5722, which left the regulator's circuits as they were at f319a25 and drew
-the same GDS as be724df, and its verdict there was SIGNOFF PASS. The macro's area is 29,983
-um2 and its wiring 1252.6 fF, against 1136.6 fF inside the six leaves
-alone.
+dd973d0, and its verdict there was SIGNOFF PASS. The macro's area is 54,591
+um2 (291.8 by 187.1 um) and its wiring 1742.7 fF. The net table below is
+from the run at 5cb5722, before the lead capacitor and the two new cells,
+when the macro's wiring was 1252.6 fF against 1136.6 fF inside the six
+leaves alone.
 
 | Corner | Undershoot, macro extracted whole | Undershoot, leaves joined by the SPICE levels |
 |---|---|---|
-| tt | 154.98 mV | 154.34 mV |
-| ss_cold | 155.42 mV | 154.81 mV |
-| ff_hot_1v7 | 176.74 mV | 176.08 mV |
+| tt | 153.42 mV | 152.42 mV |
+| ss_cold | 154.94 mV | 153.85 mV |
+| ff_hot_1v7 | 174.59 mV | 173.36 mV |
 
 The leaf-level figures are those of the locked undershoot row in the same
 run. The routes add the following wiring
@@ -269,35 +277,34 @@ high), phase margin 51.9 deg (ff, 85 C, 1.9 V, passives low), PSRR 34.3 dB
 and start-up 36.2 us (both ss, 0 C, 1.7 V, passives high). The start-up peak
 and the glitch, idle and mismatch rows are not among the crossing benches.
 
-The clean-clone `make check` run at c5eb33c took the following CPU seconds
-(user plus system, so the figures hold on a machine with fewer cores). The
-run at 5cb5722 took 3233.5 s on a slower host, where the stages that did
-not change took 1.3 to 2.4 times longer, so the figures depend on the host
-as well as on the work. With this revision the model bench, which signoff ldo
-runs twice (its rows and the Miller fault), grew from about 30 to about 60
-CPU seconds a run on this host, because it now runs four fit decks and three
-transistor references. The model testbench stage took 11.5 s here against
-35.4 s on the slower host. On the slower host the bench would add about
-120 s to 3233.5 s, under the 3600 s budget; that estimate was not run
-there.
+The clean-clone `make check` run at dd973d0 took the following CPU seconds
+(user plus system, so the figures hold on a machine with fewer cores), and
+`make check` prints them by stage. The run at 5cb5722 took 3233.5 s on a
+slower host, where the stages took 1.3 to 2.4 times longer than on this one.
+At 2.4 times, the 1868.5 s below would be about 4500 s there, under the
+budget of 7200 s; that estimate was not run on the slower host. The new rows
+of the release, the supply step, the brown-out and the discharge loop and
+the second Miller fault added about 420 s to signoff ldo here.
 
 | Stage | CPU seconds |
 |---|---|
-| tables | 206.6 |
-| netlist | 0.9 |
-| layout | 4.3 |
-| sizing | 23.6 |
-| tests | 31.4 |
-| model | 11.5 |
-| signoff ldo | 1085.5 |
-| signoff ldo_bias | 10.9 |
-| signoff ldo_cc | 7.3 |
-| signoff ldo_divider | 6.4 |
-| signoff ldo_enable | 6.3 |
-| signoff ldo_macro | 31.1 |
-| signoff ldo_ota | 11.0 |
-| signoff ldo_pass | 6.9 |
-| total | 1443.7 |
+| tables | 193.5 |
+| netlist | 1.0 |
+| layout | 5.1 |
+| sizing | 26.7 |
+| tests | 31.7 |
+| model | 10.5 |
+| signoff ldo | 1503.1 |
+| signoff ldo_bias | 9.0 |
+| signoff ldo_cc | 6.2 |
+| signoff ldo_detect | 9.6 |
+| signoff ldo_discharge | 6.9 |
+| signoff ldo_divider | 7.0 |
+| signoff ldo_enable | 6.1 |
+| signoff ldo_macro | 34.5 |
+| signoff ldo_ota | 10.8 |
+| signoff ldo_pass | 6.8 |
+| total | 1868.5 |
 
 The signoff run of ldo includes the model bench and two planted faults, that
 of ldo_ota the planted pair swap and that of ldo_macro the via from vfb to
@@ -316,7 +323,7 @@ transistors, but its entry names the undershoot row only.
 `make` builds everything from source: the gm/ID tables (`make tables`), the
 netlists from xschem (`make netlist`), the sizing report (`make sizing`) and
 the model with its self-checking testbench (`make model`). `make layout`
-draws the six cells and the macro into build/layout, with the macro's LEF
+draws the eight cells and the macro into build/layout, with the macro's LEF
 abstract (build/layout/ldo.lef), where signoff extracts and checks them.
 `make check` is the test command. It builds, runs the tcltest suite and the
 model's testbench, runs `signoff run` whole on each configuration in
@@ -333,7 +340,7 @@ The views of the IP are the following.
 | View | Where |
 |---|---|
 | schematic | cells/*.sch, with spice/ldo_amp.spice and spice/ldo.spice above them |
-| layout | layout/ldo_*.tcl for the six cells ldo_enable, ldo_bias, ldo_ota, ldo_pass, ldo_cc and ldo_divider, and layout/ldo.tcl for the macro ldo (GDS in build/layout) |
+| layout | layout/ldo_*.tcl for the eight cells ldo_enable, ldo_bias, ldo_ota, ldo_pass, ldo_cc, ldo_divider, ldo_detect and ldo_discharge, and layout/ldo.tcl for the macro ldo (GDS in build/layout) |
 | LEF abstract | build/layout/ldo.lef, written by layout/ldo.tcl |
 | extracted netlist | made by signoff from the layouts (build/signoff/NAME/cells) |
 | model | model/ldo.sv, with its testbench model/ldo_tb.sv and its parameter sets at the four corners in model/corners |
@@ -362,14 +369,14 @@ The files are arranged as follows.
 | cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
 | layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators, `ldo.tcl`, which assembles the macro, and `draw.tcl`, the shapes, vias, generator offsets and wiring procedures that every script sources |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
-| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, and one for each drawn cell; the datasheet's noise, release and line_step benches, which no row uses; `model/` holds the model bench, its fit and reference decks and its two testbenches |
+| benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, release, line_step, brownout, discharge_loop, discharge_idle, and one for each drawn cell; the datasheet's noise bench, which no row uses; `model/` holds the model bench, its fit and reference decks and its two testbenches |
 | model/ | `ldo.sv`, the timed real-number model, `ldo_tb.sv`, its self-checking testbench, and `corners/`, the parameter sets that `make model-corners` generates |
 | signoff/ | the configurations, the copy of the locked limits, the shared cell list in `parts/`, and the open items |
 | tests/ | tcltest files, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | scripts/ | `stage.sh`, which times each stage of `make check`, `crossings.tcl` and `plots.tcl` |
 | doc/ | the datasheet and its plots, the design review table, the design notes and the crossing table |
 
-The schematics carry no wire loads. signoff extracts the six drawn cells and
+The schematics carry no wire loads. signoff extracts the eight drawn cells and
 simulates their extracted netlists, which hold the wiring capacitance inside
 each cell. The routes between the cells are in the macro's own row alone,
 where the macro is extracted whole.
