@@ -483,7 +483,7 @@ its bottom plates on vout. ldo_pass sits in a p-tap ring on vss.
 .. figure:: plots/layout.png
 
    The eight drawn cells at one scale (``make plots`` on 2026-12-25 at
-   revision f319a25, from the GDS of ``make layout``).
+   revision d966d66, from the GDS of ``make layout``).
 
 6.2 Macro
 ---------
@@ -587,8 +587,8 @@ and the route moves it by under 0.01 deg of phase.
 
 .. figure:: plots/macro.png
 
-   The macro's floorplan (``make plots`` on 2026-12-25, from the GDS of
-   ``make layout``).
+   The macro's floorplan (``make plots`` on 2026-12-25 at revision d966d66,
+   from the GDS of ``make layout``).
 
 7 Typical curves
 ================
@@ -596,8 +596,8 @@ and the route moves it by under 0.01 deg of phase.
 The curves come from scripts/plots.tcl (``make plots``), which runs each
 bench again through ``signoff sim`` on the eight extracted cells and writes
 its waveforms. The start-up and excursion curves were drawn at revision
-4403de8 and the others at dd973d0 with the plot script of this release,
-both with the cells of dd973d0. The routes between the cells are not in
+4403de8, the noise curve at d966d66 and the others at dd973d0, all with the
+cells of dd973d0. The routes between the cells are not in
 them.
 
 .. figure:: plots/step.png
@@ -649,7 +649,7 @@ them.
 
 The output noise at 10 uA load, 1.8 V and 27 C is 48.9 uV rms from 10 Hz to
 100 kHz, and 217 nV/sqrt(Hz) at 1 kHz (the noise run of ``make plots`` at
-dd973d0; 52.9 uV and 243 nV/sqrt(Hz) at ff_hot_1v7). These figures are
+d966d66; 52.9 uV and 243 nV/sqrt(Hz) at ff_hot_1v7). These figures are
 estimates. The
 kit's res_xhigh_po body is a behavioural resistor and makes no noise in
 ngspice, so the noise bench (benches/noise.sp) puts each body's thermal

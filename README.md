@@ -213,7 +213,7 @@ within 0.95 mV. The model's start-up is still not fitted (`model_startup` in
 The datasheet also gives a figure that no row holds: the output noise at
 10 uA and tt, 46.7 uV rms from 10 Hz to 100 kHz as the kit models it and
 48.9 uV rms with the poly resistor bodies' thermal noise put back, an
-estimate (the noise run of `make plots` at dd973d0).
+estimate (the noise run of `make plots` at d966d66).
 
 Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
 one row on that cell alone at tt, ss_cold and ff_hot. All eight are signed
