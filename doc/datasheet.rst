@@ -1111,7 +1111,7 @@ the same run where the item is a row.
    * - Item
      - Reason and best figure
    * - Load release (release_overshoot)
-     - 139.3 to 161.3 mV at the four corners against 100 mV. Four attempts
+     - 139.3 to 161.3 mV at the four corners against 100 mV. Five attempts
        are recorded (design notes 52 to 54). The sink of ldo_discharge holds
        a sustained excess current, but the detector at 0.1 uA is too slow to
        act within the 0.3 us in which a release overshoots, and the gate

@@ -544,7 +544,7 @@ lists the recorded attempts at the excursion rows.
 54 Excursion rows out of reach of a sink alone
 ==============================================
 
-Four attempts were recorded against release_overshoot, line_up and
+Five attempts were recorded against release_overshoot, line_up and
 brownout_peak (scratch runs on the extracted core at the four corners): a
 pfet gate pull-up to vin (release 142 to 159 mV), a fast detector with an
 nfet follower onto the gate (release 88 to 110 mV, supply step 47 to 77 mV,
@@ -553,7 +553,10 @@ a current-limited pull-up (release 139 to 140 mV), and a matched detector
 whose tail is kicked by the rate of vout, driving a pull-up current of up to
 about 4 uA into the gate (release 112 to 119 mV and supply step 91 to
 100 mV at tt and ss_cold, but vout then fell 153 to 272 mV under its target,
-because the pull-up kept pushing through the lag of its mirrors). A sink on vout cannot hold
+because the pull-up kept pushing through the lag of its mirrors), then the
+same detector driving an nfet follower onto the gate whose drive is clamped
+at the level of a pass replica carrying about 5 uA (release 97 to 128 mV,
+with vout 7 to 52 mV under its target afterwards). A sink on vout cannot hold
 these excursions, because the pass device sources milliamperes once its gate
 falls behind vin, and the detector at 0.1 uA is too slow to act within the
 0.3 us in which a release overshoots. The rows stay in signoff/pending with

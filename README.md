@@ -194,7 +194,7 @@ The project holds further rows of its own in the same run.
 
 The lead capacitor brings the start-up peak to 1.4106 to 1.4322 V at every
 corner and the no-load phase margin at ff_hot to 58.8 deg (design note 50).
-The release, supply-step and brown-out rows miss after three recorded
+The release, supply-step and brown-out rows miss after five recorded
 attempts (design notes 52 to 54) and stand in `signoff/pending`: the sink of
 ldo_discharge holds a sustained excess current, with its own loop margin,
 but the detector at 0.1 uA is too slow to act within a release, and a gate
@@ -366,7 +366,7 @@ The files are arranged as follows.
 |---|---|
 | gmid/ | `sweep.tcl` drives ngspice sweeps of nfet_01v8_lvt and pfet_01v8 at tt 27 C, ss 0 C and ff 85 C; `lookup.tcl` is the `gmid` package that interpolates them |
 | sizing/ | `size.tcl` calibrates the loop model and sizes the cells, the replica kick included; `report.txt` and `sizes.txt` are its committed output; `check_sizes.tcl` holds the schematics to it |
-| cells/ | the six hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
+| cells/ | the eight hand-drawn xschem leaf cells and symbols, and `netlist.sh` |
 | layout/ | one Magic Tcl script for each drawn cell, placing the kit's device generators, `ldo.tcl`, which assembles the macro, and `draw.tcl`, the shapes, vias, generator offsets and wiring procedures that every script sources |
 | spice/ | `ldo_amp.spice` and `ldo.spice`, the two hand-written levels above the cells |
 | benches/ | one ngspice deck for each row: dc, iq, loop, step, restep, startup, bias, bias_idle, glitch, sense, psrr, release, line_step, brownout, discharge_loop, discharge_idle, and one for each drawn cell; the datasheet's noise bench, which no row uses; `model/` holds the model bench, its fit and reference decks and its two testbenches |
