@@ -170,7 +170,7 @@ lappend lines "temperature, supply and the passive corner. The figures come from
 lappend lines "\`\`make crossings\`\` on $date at revision $revision, which ran"
 lappend lines "\`\`signoff run\`\` on the generated configuration build/crossings/crossings.toml"
 lappend lines "with the same cells as the sign-off configuration. Its verdict was"
-lappend lines "\`\`[lrange $verdict 0 1]\`\`. Status is signoff's own. All six leaf cells"
+lappend lines "\`\`[lrange $verdict 0 1]\`\`. Status is signoff's own. All eight leaf cells"
 lappend lines "are simulated from their extracted layouts. The routes between them exist"
 lappend lines "only in the assembled macro and are in none of these runs."
 lappend lines ""
