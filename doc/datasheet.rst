@@ -369,12 +369,12 @@ mismatch rows run 30 fixed-seed samples at each corner and at both supplies.
 The shortest bench of each block also ran once at the 26 crossings that the
 ranges allow outside these corners (ss, tt and ff at 0 C and 85 C, each at
 1.7 V and 1.9 V with the passives high and low, and tt with the passives
-alone moved), with all six cells from their extracted layouts. All 234
-figures were met, from ``make crossings`` on 2026-12-25 at revision f319a25
-with only the documents changed (novrail_ldo corner crossings). The worst are
-an undershoot of 178.7 mV at ss, 85 C, 1.7 V with the passives high, a phase
-margin of 51.9 deg at ff, 85 C, 1.9 V with the passives low, and a PSRR of
-34.3 dB and a start-up of 36.2 us at ss, 0 C, 1.7 V with the passives high.
+alone moved), with all eight cells from their extracted layouts. All 234
+figures were met, from ``make crossings`` on 2026-12-25 at revision f7fbc5c
+(novrail_ldo corner crossings). The worst are an undershoot of 176.6 mV at
+ss, 85 C, 1.7 V with the passives high, a phase margin of 58.7 deg at ff,
+85 C, 1.9 V with the passives low, and a PSRR of 34.3 dB and a start-up of
+34.5 us at ss, 0 C, 1.7 V with the passives high.
 The start-up peak, enable glitch, idle current and mismatch rows are not
 among the crossing benches.
 

@@ -269,12 +269,12 @@ frequency, so the leaf-level loop rows stand (design review table, R25).
 
 The shortest bench of each block also ran at the 26 crossings of process,
 temperature, supply and passive corner that lie outside the five corners
-(`make crossings` on 2026-12-25 at revision f319a25, with only these
-documents changed; its table is novrail_ldo corner crossings). All 234 figures were met
-and its verdict was SIGNOFF PASS, with all six cells from their extracted
-layouts. Worst among them: undershoot 178.7 mV (ss, 85 C, 1.7 V, passives
-high), phase margin 51.9 deg (ff, 85 C, 1.9 V, passives low), PSRR 34.3 dB
-and start-up 36.2 us (both ss, 0 C, 1.7 V, passives high). The start-up peak
+(`make crossings` on 2026-12-25 at revision f7fbc5c; its table is novrail_ldo
+corner crossings). All 234 figures were met and its verdict was SIGNOFF
+PASS, with all eight cells from their extracted layouts. Worst among them:
+undershoot 176.6 mV (ss, 85 C, 1.7 V, passives high), phase margin 58.7 deg
+(ff, 85 C, 1.9 V, passives low), PSRR 34.3 dB and start-up 34.5 us (both
+ss, 0 C, 1.7 V, passives high). The start-up peak
 and the glitch, idle and mismatch rows are not among the crossing benches.
 
 The clean-clone `make check` run at dd973d0 took the following CPU seconds
