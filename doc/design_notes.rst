@@ -621,3 +621,35 @@ divider's devices, so the bench addressed a capacitor as a resistor and
 ngspice stopped with a segmentation fault. The bench now names the fourteen
 units of the new extraction, and its span check still stops a run that
 leaves a unit out.
+
+61 Tie of zero width in ldo_detect
+==================================
+
+A metal1 tie's half-width was computed as ``[dim $name w] / 2``, which Tcl
+takes as integer division, so a 1 um device gave a tie 0.02 um wide and
+broke rule m1.1. The script divides by 2.0.
+
+62 Floating poly contacts under minimum area
+============================================
+
+In a first ldo_discharge the unused lower gate contacts of a 0.3 um pfet
+were left alone and broke rule m1.6 (0.083 um2). A metal1 line joins them,
+as the upper contacts are joined. The device left the cell with the gate
+pull-up.
+
+63 Fault patches behind a changed context
+=========================================
+
+The macro's planted vfb-to-vref patch and the Miller patches quote the
+lines around their change. Adding the detector's routes to layout/ldo.tcl
+and realigning spice/ldo_amp.spice moved or changed those lines, so the
+patches failed to apply (the Miller patch stopped the fault run of one
+``signoff run``). Each patch was made again against its file.
+
+64 Lead capacitor over the divider string
+=========================================
+
+Twelve 20 x 20 um units do not fit over the 57 x 46 um string. They are
+drawn as a 4 by 3 array over the string and past its vout end, with the vfb
+edge inside the guard ring so that the macro's via onto vfb clears the
+plates, and the cell grew to 92.5 x 69.0 um.
