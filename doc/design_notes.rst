@@ -620,7 +620,9 @@ names are the extraction's. The lead capacitor's MIM units renumbered the
 divider's devices, so the bench addressed a capacitor as a resistor and
 ngspice stopped with a segmentation fault. The bench now names the fourteen
 units of the new extraction, and its span check still stops a run that
-leaves a unit out.
+leaves a unit out. The toy dividers of the noise bench's tests (tests/cases/noise)
+carry the same names, and a first CI run failed six tests until they were
+renamed with the bench.
 
 61 Tie of zero width in ldo_detect
 ==================================

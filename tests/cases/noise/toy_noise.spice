@@ -36,18 +36,18 @@ xdivider vout vfb vss ldo_divider
 .ends
 
 .subckt ldo_divider vout vfb vss
-x6   vout    top1    toy_unit
-x12  top1    top2    toy_unit
-x2   top2    top3    toy_unit
-x13  top3    top4    toy_unit
-x10  top4    vfb     toy_unit
-x14  vfb     bottom1 toy_unit
-x9   bottom1 bottom2 toy_unit
-x5   bottom2 bottom3 toy_unit
-x0   bottom3 bottom4 toy_unit
-x4   bottom4 bottom5 toy_unit
-x3   bottom5 bottom6 toy_unit
-x15  bottom6 bottom7 toy_unit
-x11  bottom7 bottom8 toy_unit
-x7   bottom8 vss     toy_unit
+x11  vout    top1    toy_unit
+x23  top1    top2    toy_unit
+x5   top2    top3    toy_unit
+x24  top3    top4    toy_unit
+x21  top4    vfb     toy_unit
+x25  vfb     bottom1 toy_unit
+x17  bottom1 bottom2 toy_unit
+x10  bottom2 bottom3 toy_unit
+x3   bottom3 bottom4 toy_unit
+x9   bottom4 bottom5 toy_unit
+x6   bottom5 bottom6 toy_unit
+x26  bottom6 bottom7 toy_unit
+x22  bottom7 bottom8 toy_unit
+x14  bottom8 vss     toy_unit
 .ends
