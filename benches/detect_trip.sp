@@ -13,13 +13,17 @@ novrail_ldo overshoot detector bench
 vin   vin  0 {vdd}
 ibias vin  vbn 0.5u
 xbias vbn  vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-vref  vref 0 0.9
-vfb   vfb  0 0.9
+* vref comes through the 10 kOhm of every bench's reference, and vfb
+* through the divider's 80 kOhm.
+vref0 vref0 0 0.9
+rref  vref0 vref 10k
+vfb0  vfb0  0 0.9
+rfb   vfb0  vfb 80k
 
 xdut  vin 0 vbn vfb vref dsense ldo_detect
 
 .control
-dc vfb 0.88 0.96 0.0005
+dc vfb0 0.88 0.96 0.0005
 let half_supply = v(vin)[0]/2
 * The trip point is where dsense first crosses half the supply.
 meas dc vfb_trip when v(dsense)=$&half_supply cross=1

@@ -9,27 +9,31 @@ V {}
 S {}
 E {}
 T {Pair} -60 -220 0 0 0.45 0.45 {layer=4}
-T {2/2 on vfb against 4/2 on vref:
-the sides balance 18 to 25 mV
-above vref, vout about 2% high} -60 -40 0 0 0.25 0.25 {layer=8}
+T {2/2 on vfb against 4/2 on vref, drawn
+as a common centroid of 1 um fingers:
+the sides balance about 25 mV above
+vref (25 to 34 mV extracted), vout
+about 2% high} -60 -40 0 0 0.25 0.25 {layer=8}
 T {Tail} 60 120 0 0 0.45 0.45 {layer=4}
-T {0.42/8 on vbn, about 0.1 uA:
+T {0.42/8 on vbn, 0.07 uA by W/L at tt:
 its own tail, so the replica
 kick of ldo_ota cannot reach it} 240 180 0 0 0.25 0.25 {layer=8}
 T {Loads and copies} 380 -560 0 0 0.45 0.45 {layer=4}
 T {2/2 diodes and 0.84/2 copies at
-0.42 of each side: 4 um2 keeps the
-trip point's spread near 3.5 mV
-sigma, so it stays 4 sigma above
-the 1% band} 380 -520 0 0 0.25 0.25 {layer=8}
+0.42 of each side: 4 um2 diodes for
+matching at 0.1 uA, where the sizing
+report puts the trip's spread at
+6.4 mV sigma at vfb} 380 -520 0 0 0.25 0.25 {layer=8}
 T {dsense rails high once I(vfb side)
 tops I(vref side)} 620 40 0 0 0.25 0.25 {layer=8}
 T {Clamp} 1480 -220 0 0 0.45 0.45 {layer=4}
 T {ml at twice the vfb-side copy:
 z rises only while vfb is under
-vref, and mcl at 10 x holds dsense
-low against the Miller capacitor
-of the sink while vout ramps up} 1480 -180 0 0 0.25 0.25 {layer=8}
+vref. mz 0.42/0.15 lvt is the
+smallest diode, and mcl at 10 x
+holds dsense low against the
+Miller capacitor of the sink
+while vout ramps up} 1480 -180 0 0 0.25 0.25 {layer=8}
 C {iopin.sym} -300 -600 0 1 {name=p1 lab=vin}
 C {iopin.sym} -300 -560 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 -520 0 0 {name=p3 lab=vbn}

@@ -17,6 +17,10 @@ T {3 x 20 x 20 um, 2.4 pF Miller
 capacitor, bottom plate on vout:
 the sink loop crosses near 30 kHz} 300 -120 0 0 0.25 0.25 {layer=8}
 T {Off while en is low} 640 -220 0 0 0.45 0.45 {layer=4}
+T {0.42/0.15 on onb: the smallest
+switch that holds dsense at vss,
+since only the detector's copies
+drive it} 760 -180 0 0 0.25 0.25 {layer=8}
 C {iopin.sym} -300 -600 0 1 {name=p1 lab=vss}
 C {ipin.sym} -300 -560 0 0 {name=p2 lab=onb}
 C {iopin.sym} -300 -520 0 1 {name=p3 lab=vout}

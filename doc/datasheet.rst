@@ -446,10 +446,10 @@ whose figures they keep.
    * - ldo_detect
      - 0 errors
      - match
-     - 1642 um2
+     - 1598 um2
      - Input above vref at which dsense crosses half the supply
      - 9 to 40 mV
-     - 25.1 to 34.3 mV, 34.3 mV at ff_hot
+     - 25.3 to 34.4 mV, 34.4 mV at ff_hot
    * - ldo_discharge
      - 0 errors
      - match
@@ -460,16 +460,19 @@ whose figures they keep.
 
 The wiring capacitance that extraction finds inside each cell is 29.6 fF in
 ldo_enable, 325.8 fF in ldo_bias, 494.9 fF in ldo_ota, 94.0 fF in ldo_pass,
-148.6 fF in ldo_cc, 212.5 fF in ldo_divider, 119.3 fF in ldo_detect and
-63.4 fF in ldo_discharge.
+148.6 fF in ldo_cc, 212.5 fF in ldo_divider, 123.9 fF in ldo_detect and
+63.4 fF in ldo_discharge. ldo_detect's figures come from its own
+configuration after its pair was redrawn as a common centroid, the others'
+from the run at dd973d0.
 
 The input pair of ldo_ota is a common centroid (ABBA over BAAB) with
 dummies, the mirror is interdigitated, the replica sits in the middle of the
 pass array, and the divider interleaves its 5 upper and 9 lower units with a
 dummy at each end, under a 4 by 3 array of the lead capacitor's MIM units
 with their bottom plates on vout. ldo_detect holds its pair in one row of
-2 um fingers (dummy, A, B, B, dummy), its pfet loads and copies in one row
-and its nfet mirrors in another; ldo_discharge holds the sink, the enable
+1 um fingers as a common centroid (dummy, B, B, A, A, B, B, dummy), its pfet
+loads and copies in one row and its nfet mirrors in another, each device in
+its own ring, so the mirrors are not interdigitated; ldo_discharge holds the sink, the enable
 switch and three MIM units in one generator array. In ldo_bias the K = 4 device's units and the unit device
 sit in one row (D B B A B B D) with dummies at both ends, the two pfet mirror
 devices side by side and the four bias resistor units in one row with
@@ -482,8 +485,8 @@ its bottom plates on vout. ldo_pass sits in a p-tap ring on vss.
 
 .. figure:: plots/layout.png
 
-   The eight drawn cells at one scale (``make plots`` on 2026-12-25 at
-   revision d966d66, from the GDS of ``make layout``).
+   The eight drawn cells at one scale (``make plots`` on 2026-12-25 after
+   ldo_detect's pair was redrawn, from the GDS of ``make layout``).
 
 6.2 Macro
 ---------
@@ -587,8 +590,8 @@ and the route moves it by under 0.01 deg of phase.
 
 .. figure:: plots/macro.png
 
-   The macro's floorplan (``make plots`` on 2026-12-25 at revision d966d66,
-   from the GDS of ``make layout``).
+   The macro's floorplan (``make plots`` on 2026-12-25 after ldo_detect's
+   pair was redrawn, from the GDS of ``make layout``).
 
 7 Typical curves
 ================

@@ -655,3 +655,13 @@ Twelve 20 x 20 um units do not fit over the 57 x 46 um string. They are
 drawn as a 4 by 3 array over the string and past its vout end, with the vfb
 edge inside the guard ring so that the macro's via onto vfb clears the
 plates, and the cell grew to 92.5 x 69.0 um.
+
+65 Detector pair drawn end to end
+=================================
+
+ldo_detect's pair was first drawn as dummy, A, B, B, dummy in 2 um fingers,
+so a gradient along the row shifted the trip point. It is now a common
+centroid of 1 um fingers (dummy, B, B, A, A, B, B, dummy), each pair of
+fingers round its shared drain, with the end dummies wholly on tail. The
+cell still passes DRC and LVS, and its trip point reads 25.3 to 34.4 mV. The
+pfet loads and copies and the nfet mirrors stay one device to a ring.

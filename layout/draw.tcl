@@ -309,3 +309,42 @@ proc spines {x0 nets ports} {
         incr port
     }
 }
+
+# ------------------------------------------------------------------------------
+# One row of MIM units
+# ------------------------------------------------------------------------------
+
+# Plate pitch, plate centre to its bottom-plate strip, the ends of the
+# top-plate contact and of the strip, and the bars beyond them, for units of
+# side um with the contact at cover percent
+proc mim_row {side cover} {
+    foreach name {cap_side cap_cover cap_skew contact_x cap_pitch plate_end strip_end
+                  contact_w strip_w bar_gap bar_w bar_in bar_out} {
+        upvar #0 $name $name
+    }
+    global bot_surround end_spacing via_size end_surround cap_surround top_surround via_surround
+    set cap_side  $side
+    set cap_cover $cover
+    set cap_skew  [expr {$end_spacing + $via_size / 2 + $end_surround}]
+    set contact_x [expr {$cap_side / 2.0 + $bot_surround + $end_spacing}]
+    set cap_pitch [expr {$contact_x + $cap_side / 2.0 + $bot_surround + $cap_skew}]
+    set plate_end [expr {$cap_side / 2.0 - $cap_surround + $top_surround}]
+    set strip_end [expr {$cap_side / 2.0 + $bot_surround - $end_surround + $via_surround / 2}]
+    set contact_w [expr {($cap_side - 2 * $cap_surround) * $cap_cover / 100.0 + 2 * $top_surround}]
+    set strip_w   [expr {$via_size + 2 * $via_surround}]
+    set bar_gap   0.8
+    set bar_w     1.0
+    set bar_in    [expr {$strip_end + $bar_gap}]
+    set bar_out   [expr {$bar_in + $bar_w}]
+}
+
+# ------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------
+
+# Rows of name, generator, w, l, nf and m into the size array
+proc device_sizes {table} {
+    foreach {name generator w l nf m} $table {
+        set ::size($name) [dict create generator $generator w $w l $l nf $nf m $m]
+    }
+}

@@ -10,11 +10,11 @@ set cell ldo_detect
 # Device sizes
 # ------------------------------------------------------------------------------
 
-# pair is the row of ma and mb with a dummy at each end, in fingers of 2 um.
+# pair is the row of ma and mb with a dummy at each end, in fingers of 1 um.
 #
 # name    generator                       w     l     nf  m
 set devices {
-    pair    sky130_fd_pr__nfet_01v8_lvt     2     2     5   1
+    pair    sky130_fd_pr__nfet_01v8_lvt     1     2     8   1
     mt      sky130_fd_pr__nfet_01v8         0.42  8     1   1
     mh1     sky130_fd_pr__nfet_01v8         2     2     1   1
     mg      sky130_fd_pr__nfet_01v8         2     2     1   1
@@ -29,9 +29,7 @@ set devices {
     md1     sky130_fd_pr__pfet_01v8         0.84  2     1   1
     mi      sky130_fd_pr__pfet_01v8         0.84  2     1   1
 }
-foreach {name generator w l nf m} $devices {
-    set size($name) [dict create generator $generator w $w l $l nf $nf m $m]
-}
+device_sizes $devices
 
 # Risers and spines on metal2 run vertically, buses on metal3 horizontally.
 set pitch   1.0
@@ -98,19 +96,20 @@ foreach row {pair_row nfet_row pfet_row} y [list $pair_y $nfet_y $pfet_y] {
 # Pair and tail
 # ------------------------------------------------------------------------------
 
-# D A B B D (A ma, B mb). Each end dummy has its gate on the strip net beside
-# it, so that all three terminals meet and LVS drops it.
+# D B B A A B B D (A ma, B mb), a common centroid along the row, each pair
+# of fingers round its shared drain. The end dummies sit wholly on tail, so
+# LVS drops them.
 set j 0
-foreach net {na na tail nb tail tail} {
+foreach net {tail tail nb tail na tail nb tail tail} {
     riser pair [strip_x pair $j] 0 low_$net
     incr j
 }
 set k 0
-foreach net {na vfb vref vref tail} {
+foreach net {tail vref vref vfb vfb vref vref tail} {
     riser pair [gate_x pair $k] -[pad_y pair] low_$net
     incr k
 }
-ring_riser pair 5 low_vss
+ring_riser pair 8 low_vss
 
 riser mt [strip_x mt 0] 0 low_tail
 riser mt 0 -[pad_y mt] low_vbn

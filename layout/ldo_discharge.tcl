@@ -15,9 +15,7 @@ set devices {
     mpd     sky130_fd_pr__nfet_01v8     4     0.5   1   1
     mod     sky130_fd_pr__nfet_01v8     0.42  0.15  1   1
 }
-foreach {name generator w l nf m} $devices {
-    set size($name) [dict create generator $generator w $w l $l nf $nf m $m]
-}
+device_sizes $devices
 
 # Risers and spines on metal2 run vertically, buses on metal3 horizontally.
 set pitch   1.0
@@ -27,22 +25,9 @@ set spine_w 0.4
 set margin  1.2
 set gap     1.5
 
-# Capacitor units cm1 to cm3: plate pitch, plate centre to its bottom-plate
-# strip, and the ends of the top-plate contact and of the strip
-set cap_units   3
-set cap_side    20
-set cap_cover   5
-set cap_skew    [expr {$end_spacing + $via_size / 2 + $end_surround}]
-set contact_x   [expr {$cap_side / 2.0 + $bot_surround + $end_spacing}]
-set cap_pitch   [expr {$contact_x + $cap_side / 2.0 + $bot_surround + $cap_skew}]
-set plate_end   [expr {$cap_side / 2.0 - $cap_surround + $top_surround}]
-set strip_end   [expr {$cap_side / 2.0 + $bot_surround - $end_surround + $via_surround / 2}]
-set contact_w   [expr {($cap_side - 2 * $cap_surround) * $cap_cover / 100.0 + 2 * $top_surround}]
-set strip_w     [expr {$via_size + 2 * $via_surround}]
-set bar_gap     0.8
-set bar_w       1.0
-set bar_in      [expr {$strip_end + $bar_gap}]
-set bar_out     [expr {$bar_in + $bar_w}]
+# Capacitor units cm1 to cm3
+set cap_units 3
+mim_row 20 5
 
 load $cell
 

@@ -31,21 +31,8 @@ foreach {name generator w l nf m} $devices {
     set size($name) [dict create generator $generator w $w l $l nf $nf m $m]
 }
 
-# Kick capacitor units: plate centre to its bottom-plate strip, plate to
-# plate, and the ends of the top-plate contact and of the strip
-set cap_side    20
-set cap_cover   5
-set contact_x   [expr {$cap_side / 2.0 + $bot_surround + $end_spacing}]
-set cap_skew    [expr {$end_spacing + $via_size / 2 + $end_surround}]
-set cap_pitch   [expr {$contact_x + $cap_side / 2.0 + $bot_surround + $cap_skew}]
-set plate_end   [expr {$cap_side / 2.0 - $cap_surround + $top_surround}]
-set strip_end   [expr {$cap_side / 2.0 + $bot_surround - $end_surround + $via_surround / 2}]
-set contact_w   [expr {($cap_side - 2 * $cap_surround) * $cap_cover / 100.0 + 2 * $top_surround}]
-set strip_w     [expr {$via_size + 2 * $via_surround}]
-set bar_gap     0.8
-set bar_w       1.0
-set bar_in      [expr {$strip_end + $bar_gap}]
-set bar_out     [expr {$bar_in + $bar_w}]
+# Kick capacitor units
+mim_row 20 5
 
 load $cell
 

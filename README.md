@@ -217,9 +217,10 @@ estimate (the noise run of `make plots` at d966d66).
 
 Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
 one row on that cell alone at tt, ss_cold and ff_hot. All eight are signed
-off (SIGNOFF PASS). ldo_divider, ldo_detect and ldo_discharge are from the
-run at dd973d0, the other five from the run at f319a25, whose cells did not
-change.
+off (SIGNOFF PASS). ldo_divider and ldo_discharge are from the run at
+dd973d0, and ldo_detect from `signoff run signoff/ldo_detect.toml` after its
+pair was redrawn as a common centroid (the commit that follows 40d2a8a). The
+other five are from the run at f319a25, whose cells did not change.
 
 | Cell | DRC | LVS | Area | Wiring | Row | Limit | Worst | Basis |
 |---|---|---|---|---|---|---|---|---|
@@ -229,7 +230,7 @@ change.
 | ldo_pass | 0 errors | match | 434 um2 | 94.0 fF | pass current at dropout, gate at 0.5 V | at least 104 uA | 519 uA at ss_cold | extracted |
 | ldo_cc | 0 errors | match | 5351 um2 | 148.6 fF | Miller capacitance | 6.76 to 9.40 pF | 9.19 pF at ss_cold (7.21 pF at ff_hot) | extracted |
 | ldo_divider | 0 errors | match | 6381 um2 | 212.5 fF | feedback ratio | 0.6410 to 0.6447 | 0.64294 | extracted |
-| ldo_detect | 0 errors | match | 1642 um2 | 119.3 fF | input above vref at which dsense crosses half the supply | 9 to 40 mV | 25.1 to 34.3 mV, 34.3 at ff_hot | extracted |
+| ldo_detect | 0 errors | match | 1598 um2 | 123.9 fF | input above vref at which dsense crosses half the supply | 9 to 40 mV | 25.3 to 34.4 mV, 34.4 at ff_hot | extracted |
 | ldo_discharge | 0 errors | match | 2639 um2 | 63.4 fF | sink current at vout 1.5 V, dsense 0.9 V | at least 50 uA | 67.4 uA at ss_cold | extracted |
 
 The assembled macro has its own configuration, signoff/ldo_macro.toml, with
