@@ -219,7 +219,7 @@ Each drawn cell has a configuration of its own, with DRC, LVS, extraction and
 one row on that cell alone at tt, ss_cold and ff_hot. All eight are signed
 off (SIGNOFF PASS). ldo_divider and ldo_discharge are from the run at
 dd973d0, and ldo_detect from `signoff run signoff/ldo_detect.toml` after its
-pair was redrawn as a common centroid (the commit that follows 40d2a8a). The
+pair was redrawn as a common centroid at f627573. The
 other five are from the run at f319a25, whose cells did not change.
 
 | Cell | DRC | LVS | Area | Wiring | Row | Limit | Worst | Basis |
