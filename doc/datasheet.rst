@@ -114,7 +114,15 @@ Every figure of this datasheet holds under the conditions below.
 
 Each figure below comes from one ``make check`` run of 2026-12-25 on a clean
 clone at revision dd973d0 with an empty HOME, in which ``signoff run`` ran
-every configuration whole. A figure is marked by what was simulated:
+every configuration whole. The last clean-clone ``make check`` run, at
+06a7e65 after ldo_detect's pair was redrawn as a common centroid, exited 0
+in 1853.6 CPU s with the same verdicts. Its figures differ from those below
+by at most 0.5 mV on the output rows (1.3909 and 1.4096 V for the 3-sigma
+rows), 0.1 us on the start-up (41.1 us), 0.2 deg on the discharge loop
+(63.7 deg) and 0.034 nA on the sink's idle current (0.037 nA). Every other
+row reads the same to the digits given.
+
+A figure is marked by what was simulated:
 
 - extracted: the eight cells from their extracted layouts (capacitance only),
   joined by the hand-written levels ldo_amp and ldo, or one drawn cell alone.

@@ -138,6 +138,14 @@ capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low) and
 ff_hot_1v7 (ff, 1.7 V, 85 C, resistors and capacitors high). Each row gives
 the worst value over its corners and conditions.
 
+The last clean-clone `make check` run, at 06a7e65 after ldo_detect's pair
+was redrawn as a common centroid, exited 0 in 1853.6 CPU s with the same
+verdicts. Its figures differ from those below by at most 0.5 mV on the output
+rows (1.3909 and 1.4096 V for the 3-sigma rows), 0.1 us on the start-up
+(41.1 us), 0.2 deg on the discharge loop (63.7 deg) and 0.034 nA on the
+sink's idle current (0.037 nA). Every other row reads the same to the
+digits given.
+
 All eight cells are drawn, and every row of the regulator runs on their
 extracted netlists (capacitance only), which signoff's own table marks
 'extracted'. These locked rows hold every leaf extracted alone and joined by
