@@ -141,7 +141,7 @@ the worst value over its corners and conditions.
 The last clean-clone `make check` run, at 06a7e65 after ldo_detect's pair
 was redrawn as a common centroid, exited 0 in 1853.6 CPU s with the same
 verdicts. Its figures differ from those below by at most 0.5 mV on the output
-rows (1.3909 and 1.4096 V for the 3-sigma rows), 0.1 us on the start-up
+rows (1.3909 and 1.4096 V for the 3-sigma rows, 1.6913 V for the brown-out), 0.1 us on the start-up
 (41.1 us), 0.2 deg on the discharge loop (63.7 deg) and 0.034 nA on the
 sink's idle current (0.037 nA). Every other row reads the same to the
 digits given.
