@@ -94,9 +94,9 @@ Every figure of this datasheet holds under the conditions below.
      -
      - 100 uA
    * - Output capacitance (domain decoupling)
-     -
      - 100 pF
-     -
+     - 100 pF
+     - 100 pF
    * - Reference, behind 10 kOhm
      -
      - 0.9 V
@@ -106,6 +106,9 @@ Every figure of this datasheet holds under the conditions below.
      -
      -
 
+The figures hold with 100 pF on vout, the only value simulated. More
+capacitance lowers the phase margin at light load.
+
 4 Electrical characteristics
 ============================
 
@@ -114,7 +117,7 @@ Every figure of this datasheet holds under the conditions below.
 
 Each figure below comes from one ``make check`` run of 2026-12-25 on a clean
 clone at revision dd973d0 with an empty HOME, in which ``signoff run`` ran
-every configuration whole. The last clean-clone ``make check`` run, at
+every configuration whole. A later clean-clone ``make check`` run, at
 06a7e65 after ldo_detect's pair was redrawn as a common centroid, exited 0
 in 1853.6 CPU s with the same verdicts. Its figures differ from those below
 by at most 0.5 mV on the output rows (1.3909 and 1.4096 V for the 3-sigma

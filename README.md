@@ -72,7 +72,7 @@ The pins of ldo are the interface of the IP.
 | vss  | ground    | 0 V           | ground and substrate                           |
 | en   | input     | CMOS at vin   | high enables, low powers down and pulls vout to ground |
 | vref | input     | 0.9 V         | reference, behind its source impedance         |
-| vout | output    | 1.4 V         | regulated output, 0 to 100 uA, 100 pF external |
+| vout | output    | 1.4 V         | regulated output, 0 to 100 uA, 100 pF external, the only value simulated |
 
 The leaf cells and their ports are listed below.
 
@@ -138,7 +138,7 @@ capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low) and
 ff_hot_1v7 (ff, 1.7 V, 85 C, resistors and capacitors high). Each row gives
 the worst value over its corners and conditions.
 
-The last clean-clone `make check` run, at 06a7e65 after ldo_detect's pair
+A later clean-clone `make check` run, at 06a7e65 after ldo_detect's pair
 was redrawn as a common centroid, exited 0 in 1853.6 CPU s with the same
 verdicts. Its figures differ from those below by at most 0.5 mV on the output
 rows (1.3909 and 1.4096 V for the 3-sigma rows, 1.6913 V for the brown-out), 0.1 us on the start-up
